@@ -1,0 +1,22 @@
+PYTHON ?= python3
+VENV := build/venv
+BIN := $(VENV)/bin
+CELL ?= sky130_fd_sc_hd__dfxtp_1
+
+.PHONY: run test setup clean
+
+setup: $(VENV)/.installed
+
+$(VENV)/.installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(BIN)/python -m pip install --quiet --disable-pip-version-check --no-cache-dir -e '.[test]'
+	touch $@
+
+run: setup
+	$(BIN)/python -m tiskew characterise $(CELL)
+
+test: setup
+	$(BIN)/python -m pytest -q
+
+clean:
+	rm -rf build

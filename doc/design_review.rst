@@ -1,0 +1,99 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had only the specification and the plan. Each finding below is a failing case that was shown, the fix taken into the design, and the test or run that covers it. A finding whose part is not built yet names its row in ``signoff/pending``. Cases 2-1 and 2-2 come from a second reading of the plan, and each was checked with the shortest run that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - DR-1
+     - The knee as the Liberty value. The window is flat near the knee, so its position is poorly conditioned and a test that it moves by 0.1 ps fails on a correct build.
+     - high
+     - The Liberty holds the far ends of the two branches, one bisection each. The knee is reported only.
+     - ``tests/test_operating_point.py``; the knee itself is ``spec:arc:dfxtp_1/knee``
+   * - DR-2
+     - At a 1.5 ns data slew a pulse shorter than its 2.5 ns ramp never reaches the rail, and a PWL whose time points go back is clipped by ngspice with only a warning.
+     - high
+     - Only complete pulses are traced, the far skew is 2 ns plus the ramp, and the deck generator rejects time points that do not increase.
+     - ``tests/test_deck.py``
+   * - DR-3
+     - A DE pulse of edfxtp_1 that disables leaves Q without an edge, so the reference has no delay and the search has a bad bracket.
+     - high
+     - A kept-level criterion with D opposite to Q.
+     - ``spec:cell:sky130_fd_sc_hd__edfxtp_1``
+   * - DR-4
+     - One side state for SCE or DE can leave the written setup about 0.1 ns optimistic for the other stored level.
+     - high
+     - Every sensitising side state is measured and the larger value is written.
+     - ``spec:cell:sky130_fd_sc_hd__sdfxtp_1``
+   * - DR-5
+     - The swapped RESET_B removal senses are never caught by signoff, which finds no race for RESET_B falling against CLK.
+     - medium
+     - The fault runs the Liberty writer's sense check as a command.
+     - ``spec:fault:removal-senses-swapped``
+   * - DR-6
+     - A user's ``.spiceinit`` hides the BSIM4 fatal, a transient that never ran leaves the previous plot for ``meas``, and warnings would fail a strict parser.
+     - high
+     - ``ngspice -b -n``, stdout and stderr read as one stream, ``$curplot`` compared after every transient, and BSIM4 lines kept as notes.
+     - ``tests/test_ngspice.py``
+   * - DR-7
+     - PMOS shortening leaves the range the models were fitted for long before ngspice stops.
+     - high
+     - A DC model-range step per corner, with the PMOS shortening side listed.
+     - ``spec:stage:model-range``
+   * - DR-8
+     - A cache key of the deck's own include lines misses an edit two includes deep.
+     - high
+     - The key hashes the whole include tree, the ngspice executable, its command line and the tiskew version.
+     - ``tests/test_cache.py``
+   * - DR-9
+     - "Never crosses 50 %" accepts a runt just under 0.9 V, which a clock input can switch on.
+     - medium
+     - A kept level must stay within 10 % of its rail.
+     - ``tests/test_contour.py`` (a stray just past and just inside the band, both edges)
+   * - DR-10
+     - CI times rested on a 3.6 ns transient, while slow slews need 6 to 9 ns windows.
+     - high
+     - Sessions hold fixed chunks of searches, and CI prints its own run time.
+     - the run time printed by ``.ci/run``
+   * - DR-11
+     - The kit median has no margin for dfxtp_1, and signoff pools it over the library.
+     - medium
+     - The median of each cell is reported beside signoff's pooled figure.
+     - the report of ``make run``; the separate library is ``spec:rule:median-miss-library``
+   * - DR-12
+     - Monte Carlo at about 200 draws cannot resolve a nonlinear share of 1 %.
+     - medium
+     - The interval width is reported as the resolution, and each draw is also an unseen point.
+     - ``spec:proof:monte-carlo``
+   * - DR-13
+     - About half of the draws fall where the PMOS models do not hold.
+     - high
+     - Such draws are counted and not simulated, and the truncated variance is compared.
+     - ``spec:proof:monte-carlo``
+   * - DR-14
+     - Device sums against A and B fail a third of the time at the bisection step of 0.015 ps.
+     - medium
+     - Device searches and their baseline run to 0.001 ps.
+     - ``spec:stage:devices``
+   * - DR-15
+     - Re-finding the knee at each process point costs too much.
+     - medium
+     - Each arc's surface is its own far-end search.
+     - ``spec:stage:process-surface``
+   * - 2-1
+     - Constraints were written on the kit's 3 by 3 grid and never checked between grid points. Measured on dfxtp_1, bilinear interpolation of that grid missed direct searches by up to 11.0 ps (setup rise at a clock slew of 0.255 ns and a data slew of 1 ns, against a bound of 4.8 ps).
+     - high
+     - ``tiskew grid`` grows the grid until every both-axes midpoint lies within 5 % or 2 ps (11 by 9 for dfxtp_1 D), and ``make run`` checks every arc at a fixed sample of off-grid pairs that visits every interval of both axes, the last intervals and the study slews. An arc that misses is left out of the library.
+     - ``tests/test_grid.py``; the check in ``make run``
+   * - 2-2
+     - A cell that misses the kit median keeps its constraints but loses its clock-to-output arc, so OpenSTA times no path launched from it and reports no violation.
+     - high
+     - Not built yet. The rule taken is that such a cell leaves the timing library, so that its use fails at link, and its constraint tables go to a separate Liberty marked as unfit for path timing.
+     - ``spec:rule:median-miss-library``

@@ -1,0 +1,35 @@
+library ("case_no_upper_rise") {
+    delay_model : "table_lookup";
+    time_unit : "1ps";
+    voltage_unit : "1V";
+    leakage_power_unit : "1nW";
+    current_unit : "1uA";
+    pulling_resistance_unit : "1kohm";
+    capacitive_load_unit(1.0, "ff");
+    default_operating_conditions : "case_typical";
+    operating_conditions ("case_typical") {
+        voltage : 1.2;
+        process : 1.0;
+        temperature : 40.0;
+    }
+    lu_table_template ("grid_2_2") {
+        variable_1 : "related_pin_transition";
+        variable_2 : "constrained_pin_transition";
+        index_1("10, 100");
+        index_2("20, 200");
+    }
+    voltage_map("VDD", 1.2);
+    voltage_map("VSS", 0.0);
+    input_threshold_pct_fall : 50.0;
+    input_threshold_pct_rise : 50.0;
+    nom_process : 1.0;
+    nom_temperature : 40.0;
+    nom_voltage : 1.2;
+    output_threshold_pct_fall : 50.0;
+    output_threshold_pct_rise : 50.0;
+    slew_derate_from_library : 0.5;
+    slew_lower_threshold_pct_fall : 30.0;
+    slew_lower_threshold_pct_rise : 10.0;
+    slew_upper_threshold_pct_fall : 70.0;
+
+}

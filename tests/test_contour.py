@@ -1,0 +1,85 @@
+import math
+import subprocess
+
+import pytest
+
+from tiskew import contour, ngspice
+from tiskew.ngspice import Measurement
+
+CONDITIONS = contour.Conditions(1.8, 25.0, 0.5, 0.5, 1.0, 0.2, 0.8)
+BENCH = contour.Bench("cell", ("CLK", "D", "Q"), "CLK", "D", "Q")
+PS = 1e-12
+
+
+def search(kind="setup", edge="rise"):
+    return contour.cold(CONDITIONS, kind, edge, 50 * PS, 50 * PS)
+
+
+def measurement(**fields):
+    return Measurement("key", {name: str(value) for name, value in fields.items()})
+
+
+def test_wide_end_failing_is_bad_bracket():
+    found = contour.read(search(), measurement(bracket="bad", wide=0, narrow=0, reference_pass=1))
+    assert found.status == "bad bracket" and math.isnan(found.value)
+
+
+def test_narrow_end_passing_is_bad_bracket():
+    found = contour.read(search(), measurement(bracket="bad", wide=1, narrow=1, reference_pass=1))
+    assert found.status == "bad bracket" and math.isnan(found.value)
+
+
+def test_failed_reference_gives_no_value():
+    found = contour.read(search(), measurement(bracket="bad", wide=0, narrow=0, reference_pass=0))
+    assert found.status == "reference failed" and math.isnan(found.value)
+
+
+def test_bracket_just_past_limit_is_not_converged():
+    found = contour.read(search(), measurement(pass_whole=38, pass_part=0.051, fail_whole=38, fail_part=0.0,
+                                               reference=1.8e-10))
+    assert not found.converged and found.status == "not converged"
+
+
+def test_bracket_at_limit_is_converged():
+    found = contour.read(search(), measurement(pass_whole=38, pass_part=0.049, fail_whole=38, fail_part=0.0,
+                                               reference=1.8e-10))
+    assert found.converged and found.status == "ok"
+    assert abs(found.value - 38.049 * PS) < 1e-18
+
+
+def test_pulses_name_their_arcs():
+    assert contour.constraint_arc("setup", "rise") == ("setup_rising", "rise_constraint")
+    assert contour.constraint_arc("setup", "fall") == ("setup_rising", "fall_constraint")
+    assert contour.constraint_arc("hold", "rise") == ("hold_rising", "fall_constraint")
+    assert contour.constraint_arc("hold", "fall") == ("hold_rising", "rise_constraint")
+
+
+def test_cold_bracket_keeps_pulse_complete():
+    hold = 20 * PS
+    found = contour.cold(CONDITIONS, "setup", "rise", 50 * PS, 1.5e-9, partner=hold)
+    assert found.narrow + hold >= CONDITIONS.ramp(1.5e-9)
+    assert found.wide - found.narrow > 0 and (found.wide - found.narrow) / 2 ** found.steps <= contour.FINAL_STEP
+
+
+def kept_level_deck(edge, stray):
+    """A deck without models whose output reaches its rail after the clock and then strays by the given share."""
+    vdd = CONDITIONS.voltage
+    t_clock = 1e-9
+    probe = contour.probe(CONDITIONS, edge, 50 * PS, 50 * PS, 0.5e-9, 0.5e-9)
+    start, end = (0.0, vdd) if edge == "rise" else (vdd, 0.0)
+    dip = vdd * (1 - stray) if edge == "rise" else vdd * stray
+    times = [0, 1.10e-9, 1.13e-9, 1.40e-9, 1.45e-9, 1.50e-9]
+    levels = [start, start, end, end, dip, end]
+    lines = ["* kept level", "vclock clk 0 pwl(0 0 0.958e-9 0 1.042e-9 1.8)",
+             "vq q 0 pwl(" + " ".join(f"{time!r} {level!r}" for time, level in zip(times, levels)) + ")",
+             "r1 q 0 1k", ".option noinit", ".control", "set tiskew_void = 0"]
+    lines += contour._trial(BENCH, CONDITIONS, probe, 2e-9, t_clock, "1", 5 * PS)
+    lines += ['echo "tiskew kept pass=$tiskew_pass"', 'echo "tiskew end"', "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+@pytest.mark.parametrize("stray, passes", [(0.102, False), (0.098, True)])
+def test_kept_level_band(tmp_path, edge, stray, passes):
+    found = ngspice.run(kept_level_deck(edge, stray), tmp_path, ["kept"])
+    assert found["kept"].fields["pass"] == ("1" if passes else "0")

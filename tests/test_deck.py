@@ -1,0 +1,45 @@
+import pytest
+
+from tiskew import contour, deck
+from tiskew.deck import DeckError, Waveform
+
+CONDITIONS = contour.Conditions(1.8, 25.0, 0.5, 0.5, 1.0, 0.2, 0.8)
+
+
+def test_increasing_waveform_passes():
+    wave = Waveform("vdata", "data").add("0", "0").add("t-r/2", "0").add("t+r/2", "vdd")
+    wave.check({"t": 1e-9, "r": 1e-10, "vdd": 1.8})
+
+
+def test_decreasing_time_point_fails():
+    wave = Waveform("vdata", "data").add("0", "0").add("t-r/2", "0").add("t+r/2", "vdd").add("t-s", "vdd")
+    with pytest.raises(DeckError, match="do not increase"):
+        wave.check({"t": 1e-9, "r": 1e-10, "s": 2e-10, "vdd": 1.8})
+
+
+def test_repeated_time_point_fails():
+    wave = Waveform("vdata", "data").add("0", "0").add("t", "0").add("t", "vdd")
+    with pytest.raises(DeckError):
+        wave.check({"t": 1e-9})
+
+
+def test_incomplete_pulse_is_rejected_before_ngspice():
+    ramp = CONDITIONS.ramp(1.5e-9)
+    search = contour.probe(CONDITIONS, "rise", 50e-12, 1.5e-9, 0.2e-9, ramp - 0.3e-9)
+    with pytest.raises(DeckError, match="shorter than its ramp"):
+        contour.timing(CONDITIONS, search)
+
+
+def test_expression_with_unknown_name_fails():
+    with pytest.raises(DeckError, match="no value"):
+        deck.evaluate("t_clock+nothing", {"t_clock": 1e-9})
+
+
+def test_split_keeps_sub_femtosecond_digits():
+    whole, part = deck.split_ps(-43.074291e-12)
+    assert whole == "-44"
+    assert abs(float(whole) + float(part) + 43.074291) < 1e-9
+
+
+def test_ramp_follows_slew_thresholds():
+    assert abs(CONDITIONS.ramp(0.05e-9) - 0.05e-9 / 0.6) < 1e-21

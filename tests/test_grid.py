@@ -1,0 +1,50 @@
+from tiskew import characterise, report
+
+AXIS_CLOCK = [0.01, 0.5, 1.5]
+AXIS_DATA = [0.01, 0.2, 1.5]
+# unequal corners and steps, so that no axis is mistaken for the other
+VALUES = [[0.030, 0.060, 0.200],
+          [0.010, 0.045, 0.150],
+          [0.004, 0.020, 0.120]]
+
+
+def estimate(x, y):
+    return characterise.tables.lookup(AXIS_CLOCK, AXIS_DATA, VALUES, x, y)
+
+
+def test_five_percent_just_past_misses():
+    middle = estimate(1.0, 0.85)
+    direct_inside = middle / 1.0499
+    direct_past = middle / 1.0501
+    assert characterise.interpolation_misses(AXIS_CLOCK, AXIS_DATA, VALUES, [(1.0, 0.85, direct_inside)]) == []
+    assert len(characterise.interpolation_misses(AXIS_CLOCK, AXIS_DATA, VALUES, [(1.0, 0.85, direct_past)])) == 1
+
+
+def test_two_picoseconds_just_past_misses():
+    middle = estimate(0.25, 0.1)
+    assert abs(middle) < 0.04
+    assert characterise.interpolation_misses(AXIS_CLOCK, AXIS_DATA, VALUES, [(0.25, 0.1, middle + 0.00199)]) == []
+    assert len(characterise.interpolation_misses(AXIS_CLOCK, AXIS_DATA, VALUES, [(0.25, 0.1, middle - 0.00201)])) == 1
+
+
+def test_sample_visits_every_interval_and_the_last():
+    clock = [0.01, 0.03, 0.05, 0.15, 0.5, 1.5]
+    data = [0.01, 0.2, 1.5]
+    pairs = characterise.sample_checks(clock, data)
+    for axis, position in ((clock, 0), (data, 1)):
+        for low, high in zip(axis, axis[1:]):
+            assert any(low < pair[position] < high for pair in pairs)
+    assert (characterise.midpoints(clock)[-1], characterise.midpoints(data)[-1]) in pairs
+    assert all(pair[0] not in clock and pair[1] not in data for pair in pairs)
+
+
+def test_worst_cell_in_both_orders():
+    assert report.worst_cell({"a": 24.0, "b": 26.0}) == "b"
+    assert report.worst_cell({"b": 26.0, "a": 24.0}) == "b"
+    assert report.worst_cell({"a": 26.0, "b": 24.0}) == "a"
+
+
+def test_kit_errors_match_index_points():
+    ours = {"index_1": [0.01, 0.5], "index_2": [0.001, 0.01], "values": [[1.0, 2.0], [3.0, 4.0]]}
+    theirs = ([0.01, 0.5, 1.5], [0.001, 0.01], [[1.25, 2.0], [3.0, 5.0], [9.0, 9.0]])
+    assert sorted(report.kit_errors(ours, theirs)) == [0.0, 0.0, 0.2, 0.2]

@@ -1,0 +1,326 @@
+import json
+import math
+import sys
+from dataclasses import asdict, dataclass, field
+from pathlib import Path
+
+from . import contour, delay, jobs, kit, tables
+from .contour import NS, PS
+
+STUDY_SLEWS = (50 * PS, 50 * PS)
+CONSTRAINT_LOAD_INDEX = 0          # constraints are measured at the lightest load of the delay grid
+ACCURACY_PCT = 5.0
+ACCURACY_PS = 2.0
+REFINE_ROUNDS = 2
+
+
+class CharacteriseError(Exception):
+    pass
+
+
+@dataclass
+class Setup:
+    paths: kit.KitPaths
+    kit_conditions: kit.Conditions
+    conditions: contour.Conditions
+    cell: kit.Cell
+    ports: tuple
+    size: tuple
+
+
+def prepare(cell_name):
+    paths = kit.kit_paths()
+    found = kit.read_conditions(paths.liberty)
+    pairs = [(found.input_threshold_rise, found.input_threshold_fall), (found.output_threshold_rise, found.output_threshold_fall),
+             (found.slew_lower_rise, found.slew_lower_fall), (found.slew_upper_rise, found.slew_upper_fall)]
+    if any(rise != fall for rise, fall in pairs):
+        raise CharacteriseError("the decks take one threshold for both edges, and the kit header states different ones")
+    if found.input_threshold_rise != found.output_threshold_rise:
+        raise CharacteriseError("the decks take one delay threshold for input and output")
+    conditions = contour.Conditions(found.voltage, found.temperature, found.input_threshold_rise, found.output_threshold_rise,
+                                    found.slew_derate, found.slew_lower_rise, found.slew_upper_rise)
+    cell = kit.read_cell(paths.liberty, cell_name)
+    return Setup(paths, found, conditions, cell, kit.subcircuit(paths.spice, cell_name), kit.cell_size(paths.lef, cell_name))
+
+
+def _arc(cell, pin, timing_type):
+    for arc in cell.arcs:
+        if arc.pin == pin and arc.timing_type == timing_type:
+            return arc
+    raise CharacteriseError(f"{cell.name} has no {timing_type} arc on {pin} in the kit's Liberty")
+
+
+def _delay_arc(cell, related, output):
+    for arc in cell.arcs:
+        if arc.pin == output and arc.related_pin == related and arc.timing_type in ("rising_edge", "falling_edge"):
+            return arc
+    raise CharacteriseError(f"{cell.name} has no {related} to {output} arc in the kit's Liberty")
+
+
+def flip_flop_bench(setup, data="D", clock="CLK", output="Q"):
+    return contour.Bench(setup.cell.name, setup.ports, clock, data, output)
+
+
+def run_searches(setup, bench, searches, build, label, load, max_step=contour.MAX_STEP):
+    deck_jobs = []
+    for number, chunk in enumerate(jobs.chunks(searches)):
+        text = contour.session_deck(bench, setup.conditions, chunk, str(setup.paths.models), setup.paths.section,
+                                    str(setup.paths.spice), load, max_step)
+        deck_jobs.append(jobs.Job(f"{label}-{number:03d}", text, [search.key for search in chunk]))
+    results = jobs.run(deck_jobs, build)
+    found = {}
+    for chunk, result in zip(jobs.chunks(searches), results):
+        for search in chunk:
+            found[search.key] = contour.read(search, result[search.key])
+    return found
+
+
+def run_delays(setup, bench, points, build, label, capacitance_load, max_step=contour.MAX_STEP):
+    deck_jobs = []
+    groups = jobs.chunks(points, 12)
+    for number, chunk in enumerate(groups):
+        extra = capacitance_load if number == 0 else None
+        text = delay.session_deck(bench, setup.conditions, chunk, str(setup.paths.models), setup.paths.section,
+                                  str(setup.paths.spice), max_step, extra)
+        keys = [point.key for point in chunk] + ["capacitance"] * (extra is not None)
+        deck_jobs.append(jobs.Job(f"{label}-{number:03d}", text, keys))
+    results = jobs.run(deck_jobs, build)
+    found, capacitance = {}, None
+    for chunk, result in zip(groups, results):
+        for point in chunk:
+            found[point.key] = delay.read(point, result[point.key])
+        if "capacitance" in result:
+            measurement = result["capacitance"]
+            if measurement.void:
+                raise CharacteriseError("the capacitance run voided")
+            capacitance = {name: float(value) for name, value in measurement.fields.items()}
+    return found, capacitance
+
+
+def interpolation_misses(index_1, index_2, values, checks):
+    """Check points (x, y, direct) whose interpolated value misses by more than 5 % or 2 ps; ns throughout."""
+    misses = []
+    for x, y, direct in checks:
+        estimate = tables.lookup(index_1, index_2, values, x, y)
+        bound = max(ACCURACY_PCT / 100 * abs(direct), ACCURACY_PS * 1e-3)
+        if abs(estimate - direct) > bound:
+            misses.append((x, y, direct, estimate))
+    return misses
+
+
+def midpoints(index):
+    return [round((low + high) / 2, 9) for low, high in zip(index, index[1:])]
+
+
+@dataclass
+class ArcResult:
+    timing_type: str
+    table: str
+    index_1: list
+    index_2: list
+    values: list = None
+    failures: list = field(default_factory=list)
+    checks: list = field(default_factory=list)
+    misses: list = field(default_factory=list)
+
+
+def _constraint_setup(setup, bench):
+    arc = _arc(setup.cell, bench.pin, "setup_rising")
+    if arc.violation_delay_degrade_pct is None:
+        raise CharacteriseError(f"{setup.cell.name} {bench.pin}: the kit states no violation_delay_degrade_pct")
+    delay_arc = _delay_arc(setup.cell, bench.related, bench.output)
+    load = delay_arc.index_2[CONSTRAINT_LOAD_INDEX] * setup.kit_conditions.capacitive_load_unit
+    return arc, arc.violation_delay_degrade_pct, load
+
+
+class Operating:
+    """Far-end searches of the four constraint arcs of one pin, measured at slew pairs as they are asked for."""
+
+    def __init__(self, setup, bench, build):
+        self.setup, self.bench, self.build = setup, bench, build
+        self.unit = setup.kit_conditions.time_unit
+        self.arc, self.pct, self.load = _constraint_setup(setup, bench)
+        self.measured = {}
+
+    def key(self, kind, edge, slew_clock, slew_data):
+        return (kind, edge, slew_clock * self.unit, slew_data * self.unit)
+
+    def measure(self, pairs, label):
+        searches = []
+        for slew_clock, slew_data in pairs:
+            for kind in ("setup", "hold"):
+                for edge in ("rise", "fall"):
+                    if self.key(kind, edge, slew_clock, slew_data) not in self.measured:
+                        searches.append(contour.cold(self.setup.conditions, kind, edge, slew_clock * self.unit,
+                                                     slew_data * self.unit, pct=self.pct))
+        searches = list({search.key: search for search in searches}.values())
+        if searches:
+            found = run_searches(self.setup, self.bench, searches, self.build, label, self.load)
+            for search in searches:
+                self.measured[(search.kind, search.edge, search.slew_clock, search.slew_data)] = found[search.key]
+
+    def table(self, kind, edge, axis_clock, axis_data):
+        values, failures = [], []
+        for slew_clock in axis_clock:
+            row = []
+            for slew_data in axis_data:
+                found = self.measured[self.key(kind, edge, slew_clock, slew_data)]
+                if found.status != "ok":
+                    failures.append((slew_clock, slew_data, found.status))
+                    row.append(math.nan)
+                else:
+                    row.append(found.value / self.unit)
+            values.append(row)
+        return values, failures
+
+    def arcs(self, axis_clock, axis_data, checks):
+        """ArcResult of each search kind and edge, with its interpolation checked at the given off-grid pairs."""
+        found = {}
+        for kind in ("setup", "hold"):
+            for edge in ("rise", "fall"):
+                timing_type, name = contour.constraint_arc(kind, edge)
+                values, failures = self.table(kind, edge, axis_clock, axis_data)
+                result = ArcResult(timing_type, name, list(axis_clock), list(axis_data), values, failures)
+                if not failures:
+                    direct = []
+                    for slew_clock, slew_data in checks:
+                        search = self.measured[self.key(kind, edge, slew_clock, slew_data)]
+                        if search.status == "ok":
+                            direct.append((slew_clock, slew_data, search.value / self.unit))
+                        else:
+                            result.failures.append((slew_clock, slew_data, search.status))
+                    result.checks = direct
+                    result.misses = interpolation_misses(axis_clock, axis_data, values, direct)
+                found[(kind, edge)] = result
+        return found
+
+
+def sample_checks(axis_clock, axis_data):
+    """Off-grid pairs that visit every interval of both axes, the last intervals in both, and the study slews."""
+    middle_clock, middle_data = midpoints(axis_clock), midpoints(axis_data)
+    pairs = []
+    for step in range(max(len(middle_clock), len(middle_data))):
+        pairs.append((middle_clock[min(step, len(middle_clock) - 1)], middle_data[min(step, len(middle_data) - 1)]))
+    pairs += [(middle_clock[0], middle_data[-1]), (middle_clock[-1], middle_data[0]), (middle_clock[-1], middle_data[-1])]
+    return list(dict.fromkeys(pairs))
+
+
+def study_pair(unit):
+    return (round(STUDY_SLEWS[0] / unit, 9), round(STUDY_SLEWS[1] / unit, 9))
+
+
+def constraint_tables(setup, bench, build, axes=None):
+    """Operating points on the cell's committed grid, checked at a fixed sample of off-grid pairs."""
+    operating = Operating(setup, bench, build)
+    axis_clock, axis_data = axes or grid_axes(setup, bench)
+    checks = sample_checks(axis_clock, axis_data) + [study_pair(operating.unit)]
+    grid = [(slew_clock, slew_data) for slew_clock in axis_clock for slew_data in axis_data]
+    operating.measure(grid + checks, f"{setup.cell.name}-{bench.pin}-grid")
+    return operating.arcs(axis_clock, axis_data, checks), operating.measured
+
+
+def refine_grid(setup, bench, build, log=sys.stderr):
+    """Grow the kit's constraint grid until interpolation meets the bound at every both-axes midpoint."""
+    operating = Operating(setup, bench, build)
+    axis_clock, axis_data = list(operating.arc.index_1), list(operating.arc.index_2)
+    for round_number in range(REFINE_ROUNDS + 1):
+        checks = [(x, y) for x in midpoints(axis_clock) for y in midpoints(axis_data)] + [study_pair(operating.unit)]
+        grid = [(slew_clock, slew_data) for slew_clock in axis_clock for slew_data in axis_data]
+        operating.measure(grid + checks, f"{setup.cell.name}-{bench.pin}-refine{round_number}")
+        found = operating.arcs(axis_clock, axis_data, checks)
+        wider_clock = {miss[0] for result in found.values() for miss in result.misses}
+        wider_data = {miss[1] for result in found.values() for miss in result.misses}
+        misses = sum(len(result.misses) for result in found.values())
+        print(f"tiskew: round {round_number}, {len(axis_clock)} by {len(axis_data)} grid, {misses} misses", file=log)
+        if not misses or round_number == REFINE_ROUNDS:
+            return axis_clock, axis_data, found
+        axis_clock = sorted(set(axis_clock) | wider_clock)
+        axis_data = sorted(set(axis_data) | wider_data)
+
+
+GRIDS = Path(__file__).parent / "grids"
+
+
+def grid_axes(setup, bench):
+    """The committed constraint grid of a pin, or the kit's own where none is committed."""
+    path = GRIDS / f"{setup.cell.name}.json"
+    if path.exists():
+        entry = json.loads(path.read_text())["pins"].get(bench.pin)
+        if entry:
+            return list(entry["related_pin_transition"]), list(entry["constrained_pin_transition"])
+    arc = _arc(setup.cell, bench.pin, "setup_rising")
+    return list(arc.index_1), list(arc.index_2)
+
+
+def write_grid(setup, bench, axes, command):
+    path = GRIDS / f"{setup.cell.name}.json"
+    record = json.loads(path.read_text()) if path.exists() else {"generated_by": command, "pins": {}}
+    record["generated_by"] = command
+    record["pins"][bench.pin] = {"related_pin_transition": axes[0], "constrained_pin_transition": axes[1]}
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(record, indent=1) + "\n")
+    return path
+
+
+def delay_tables(setup, bench, build):
+    unit = setup.kit_conditions.time_unit
+    load_unit = setup.kit_conditions.capacitive_load_unit
+    arc = _delay_arc(setup.cell, bench.related, bench.output)
+    slews, loads = list(arc.index_1), list(arc.index_2)
+    points = [delay.Point(slew * unit, load * load_unit) for slew in slews for load in loads]
+    light = loads[0] * load_unit
+    found, capacitance = run_delays(setup, bench, points, build, f"{setup.cell.name}-delay", light)
+    tables_out, failures = {}, []
+    for name, edge, column in (("cell_rise", "rise", 0), ("cell_fall", "fall", 0),
+                               ("rise_transition", "rise", 1), ("fall_transition", "fall", 1)):
+        values = []
+        for slew in slews:
+            row = []
+            for load in loads:
+                result = found[delay.Point(slew * unit, load * load_unit).key]
+                if result is None:
+                    failures.append((name, slew, load))
+                    row.append(math.nan)
+                else:
+                    row.append(result[edge][column] / unit)
+            values.append(row)
+        tables_out[name] = {"kind": "delay", "index_1": slews, "index_2": loads, "values": values}
+    return tables_out, failures, capacitance, arc
+
+
+def contours(setup, bench, build, measured):
+    """Both branches of the contour of each pulse at the study slews, from the far ends already measured."""
+    unit = setup.kit_conditions.time_unit
+    arc = _arc(setup.cell, bench.pin, "setup_rising")
+    load = _delay_arc(setup.cell, bench.related, bench.output).index_2[CONSTRAINT_LOAD_INDEX] * setup.kit_conditions.capacitive_load_unit
+    slew_clock, slew_data = STUDY_SLEWS
+    far = contour.far_skew(setup.conditions, slew_data)
+    found = {}
+    searches = []
+    for edge in ("rise", "fall"):
+        ends = {kind: measured[(kind, edge, slew_clock, slew_data)] for kind in ("setup", "hold")}
+        found[edge] = {"ends": ends}
+        if any(end.status != "ok" for end in ends.values()):
+            continue
+        searches += contour.branch_searches(setup.conditions, edge, slew_clock, slew_data, ends["setup"].value,
+                                            ends["hold"].value, pct=arc.violation_delay_degrade_pct)
+    results = run_searches(setup, bench, searches, build, f"{setup.cell.name}-{bench.pin}-contour", load) if searches else {}
+    for edge, entry in found.items():
+        ends = entry["ends"]
+        branches = {"setup": [(far, ends["setup"])], "hold": [(far, ends["hold"])]}
+        for search in searches:
+            if search.edge == edge:
+                branches[search.kind].append((search.partner, results[search.key]))
+        summary = {}
+        for kind, points in branches.items():
+            points.sort(key=lambda item: -item[0])
+            traced, end_reason = [], "count limit"
+            for partner, result in points:
+                if result.status != "ok":
+                    end_reason = result.status
+                    break
+                traced.append((partner / unit, result.value / unit))
+            settled = len(traced) >= 2 and abs(traced[0][1] - traced[1][1]) * unit <= contour.CONTOUR_SETTLED
+            summary[kind] = {"points": traced, "end": end_reason, "converged": settled}
+        entry["branches"] = summary
+    return found

@@ -1,0 +1,124 @@
+import argparse
+import json
+import math
+import sys
+from pathlib import Path
+
+from . import characterise, contour, liberty, report
+from .contour import PS
+
+LIBRARY = "tiskew__tt_025C_1v80"
+
+
+def _finite_table(table):
+    return all(math.isfinite(value) for row in table["values"] for value in row)
+
+
+def cell_record(setup, delays, delay_failures, capacitance, delay_arc, constraint_arcs):
+    """The Liberty record of one flip-flop, holding measured tables only."""
+    cell = setup.cell
+    width, height = setup.size
+    pins = []
+    for pin in cell.pins:
+        record = {"name": pin.name, "direction": pin.direction}
+        if pin.related_power_pin:
+            record["related_power_pin"] = pin.related_power_pin
+        if pin.related_ground_pin:
+            record["related_ground_pin"] = pin.related_ground_pin
+        if pin.direction == "input":
+            prefix = "clock" if pin.clock else "data"
+            rise, fall = capacitance[f"{prefix}_rise"], capacitance[f"{prefix}_fall"]
+            unit = setup.kit_conditions.capacitive_load_unit
+            record |= {"clock": pin.clock, "capacitance": (rise + fall) / 2 / unit,
+                       "rise_capacitance": rise / unit, "fall_capacitance": fall / unit}
+        if pin.function:
+            record["function"] = pin.function
+        pins.append(record)
+    arcs = []
+    by_type = {}
+    for result in constraint_arcs.values():
+        if result.failures or result.misses:
+            continue
+        by_type.setdefault(result.timing_type, {})[result.table] = {
+            "kind": "constraint", "index_1": result.index_1, "index_2": result.index_2, "values": result.values}
+    data_pin = next(pin.name for pin in cell.pins if pin.direction == "input" and not pin.clock)
+    clock_pin = next(pin.name for pin in cell.pins if pin.clock)
+    for timing_type in ("setup_rising", "hold_rising"):
+        if timing_type in by_type:
+            arcs.append({"pin": data_pin, "related_pin": clock_pin, "timing_type": timing_type,
+                         "violation_delay_degrade_pct": 10.0, "tables": by_type[timing_type]})
+    if not delay_failures and all(_finite_table(table) for table in delays.values()):
+        arcs.append({"pin": delay_arc.pin, "related_pin": delay_arc.related_pin, "timing_type": delay_arc.timing_type,
+                     "timing_sense": delay_arc.timing_sense, "tables": delays})
+    return {"name": cell.name, "area": round(width * height, 6), "pg_pins": list(cell.pg_pins),
+            "storage": list(cell.storage), "pins": pins, "arcs": arcs}
+
+
+def run_characterise(arguments):
+    build = Path(arguments.build)
+    setup = characterise.prepare(arguments.cell)
+    bench = characterise.flip_flop_bench(setup)
+    delays, delay_failures, capacitance, delay_arc = characterise.delay_tables(setup, bench, build)
+    constraint_arcs, measured = characterise.constraint_tables(setup, bench, build)
+    contours = characterise.contours(setup, bench, build, measured)
+    record = cell_record(setup, delays, delay_failures, capacitance, delay_arc, constraint_arcs)
+    library = {"name": LIBRARY, "conditions": setup.kit_conditions, "cells": [record]}
+    path = build / "lib" / "tt" / f"{LIBRARY}.lib"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    liberty.write_library(path, library, f"written by: tiskew characterise {arguments.cell}")
+    results = report.results(setup, delays, delay_failures, capacitance, constraint_arcs, contours)
+    results_path = build / "results" / f"{arguments.cell}.json"
+    results_path.parent.mkdir(parents=True, exist_ok=True)
+    results_path.write_text(json.dumps(results, indent=1))
+    text = report.render(results, f"tiskew characterise {arguments.cell}")
+    (build / "results" / f"{arguments.cell}.md").write_text(text)
+    print(text)
+    print(f"tiskew: wrote {path}")
+    return 0
+
+
+def run_grid(arguments):
+    build = Path(arguments.build)
+    setup = characterise.prepare(arguments.cell)
+    bench = characterise.flip_flop_bench(setup)
+    axis_clock, axis_data, found = characterise.refine_grid(setup, bench, build)
+    misses = sum(len(result.misses) for result in found.values())
+    if misses:
+        print(f"tiskew: the grid still misses at {misses} points after the last round, so it is not written")
+        return 1
+    path = characterise.write_grid(setup, bench, (axis_clock, axis_data), f"tiskew grid {arguments.cell}")
+    print(f"tiskew: {len(axis_clock)} by {len(axis_data)} grid written to {path}")
+    return 0
+
+
+def run_senses(arguments):
+    problems = liberty.check_senses(Path(arguments.library))
+    for problem in problems:
+        print(f"tiskew: {problem}")
+    if problems:
+        print(f"tiskew: {len(problems)} arc senses do not fit the function")
+        return 1
+    print("tiskew: every arc sense fits the function")
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="tiskew")
+    commands = parser.add_subparsers(dest="command", required=True)
+    command = commands.add_parser("characterise", help="measure one cell and write its Liberty")
+    command.add_argument("cell", nargs="?", default="sky130_fd_sc_hd__dfxtp_1")
+    command.add_argument("--build", default="build")
+    command.set_defaults(run=run_characterise)
+    command = commands.add_parser("grid", help="grow a cell's constraint grid until interpolation meets the bound")
+    command.add_argument("cell", nargs="?", default="sky130_fd_sc_hd__dfxtp_1")
+    command.add_argument("--build", default="build")
+    command.set_defaults(run=run_grid)
+    command = commands.add_parser("senses", help="check the arc senses of a written library against its functions")
+    command.add_argument("library")
+    command.set_defaults(run=run_senses)
+    arguments = parser.parse_args(argv)
+    return arguments.run(arguments)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,151 @@
+import math
+from dataclasses import dataclass
+
+from . import deck as decks
+from .contour import PS, NS
+from .deck import DeckError, Waveform, number
+
+SETTLE = 4 * NS
+QUICK_SLEW = 50 * PS
+
+
+@dataclass(frozen=True)
+class Point:
+    """One transient: the clock captures a one, then a zero."""
+    slew: float
+    load: float
+
+    @property
+    def key(self):
+        return f"delay/s{self.slew / PS:.6g}/l{self.load * 1e15:.6g}"
+
+
+def sources_of(bench):
+    clock = Waveform("vclock", bench.related.lower())
+    clock.add("0", "0")
+    for name in ("t_first", "t_second", "t_third"):
+        clock.add(f"{name}-ramp_clock/2", "0").add(f"{name}+ramp_clock/2", "vdd")
+        clock.add(f"{name}+ramp_clock+settle-ramp_clock/2", "vdd").add(f"{name}+ramp_clock+settle+ramp_clock/2", "0")
+    data = Waveform("vdata", bench.pin.lower())
+    data.add("0", "0")
+    data.add("t_first+2*ramp_clock+settle", "0").add("t_first+2*ramp_clock+settle+ramp_data", "vdd")
+    data.add("t_second+2*ramp_clock+settle", "vdd").add("t_second+2*ramp_clock+settle+ramp_data", "0")
+    return [clock, data]
+
+
+def times(conditions, slew):
+    ramp_clock = conditions.ramp(slew)
+    period = 2 * (ramp_clock + SETTLE)
+    t_first = 0.2 * NS + ramp_clock / 2
+    values = dict(vdd=conditions.voltage, ramp_clock=ramp_clock, ramp_data=conditions.ramp(QUICK_SLEW), settle=SETTLE,
+                  t_first=t_first, t_second=t_first + period, t_third=t_first + 2 * period)
+    values["t_stop"] = values["t_third"] + ramp_clock + SETTLE
+    return values
+
+
+def control(bench, conditions, point, max_step):
+    values = times(conditions, point.slew)
+    for waveform in sources_of(bench):
+        waveform.check(values, f" in {point.key}")
+    vdd = conditions.voltage
+    output = f"v({bench.output.lower()})"
+    clock = f"v({bench.related.lower()})"
+    lower, upper = conditions.slew_lower, conditions.slew_upper
+    middle = vdd * conditions.output_threshold
+    key = point.key
+    lines = [f"* {key}", f'echo "tiskew {key} begin=1"']
+    for name in ("ramp_clock", "ramp_data", "t_first", "t_second", "t_third"):
+        lines.append(f"alterparam {name} = {number(values[name])}")
+    lines += [f"alterparam load = {number(point.load)}",
+              'set tiskew_before = "$curplot"', "reset",
+              f"tran 1p {number(values['t_stop'])} 0 {number(max_step)}",
+              'set tiskew_after = "$curplot"', 'strcmp tiskew_same "$tiskew_before" "$tiskew_after"',
+              "if $tiskew_same = 0", f'echo "tiskew {key} void=1"', "else"]
+    fields = []
+    for edge, at in (("rise", "t_second"), ("fall", "t_third")):
+        start = values[at] - conditions.ramp(point.slew) / 2
+        for name, level in (("cross", middle), ("low", vdd * lower), ("high", vdd * upper)):
+            lines += [f"let {edge}_{name} = -1",
+                      f"meas tran {edge}_{name} when {output}={number(level)} {edge}=1 td={number(start)}"]
+        lines += [f"let {edge}_delay = {edge}_cross - {number(values[at])}",
+                  f"let {edge}_slew = abs({edge}_high - {edge}_low) / {number(conditions.derate)}",
+                  f"let {edge}_ok = ({edge}_cross gt 0) * ({edge}_low gt 0) * ({edge}_high gt 0)"]
+        fields += [f"{edge}_delay=$&{edge}_delay", f"{edge}_slew=$&{edge}_slew", f"{edge}_ok=$&{edge}_ok"]
+    lines += [f'echo "tiskew {key} {" ".join(fields)}"', "destroy all", "end"]
+    return lines
+
+
+def capacitance_control(bench, conditions, max_step, load):
+    """Charge over swing of the clock and data pins at a quick edge, from the same transient shape."""
+    values = times(conditions, QUICK_SLEW)
+    vdd = conditions.voltage
+    key = "capacitance"
+    lines = [f"* {key}", f'echo "tiskew {key} begin=1"']
+    for name in ("ramp_clock", "ramp_data", "t_first", "t_second", "t_third"):
+        lines.append(f"alterparam {name} = {number(values[name])}")
+    lines += [f"alterparam load = {number(load)}", 'set tiskew_before = "$curplot"', "reset",
+              f"tran 1p {number(values['t_stop'])} 0 {number(max_step)}",
+              'set tiskew_after = "$curplot"', 'strcmp tiskew_same "$tiskew_before" "$tiskew_after"',
+              "if $tiskew_same = 0", f'echo "tiskew {key} void=1"', "else"]
+    ramp = values["ramp_clock"]
+    windows = {
+        "clock_rise": ("vclock", values["t_second"] - ramp / 2),
+        "clock_fall": ("vclock", values["t_second"] + ramp + SETTLE - ramp / 2),
+        "data_rise": ("vdata", values["t_first"] + 2 * ramp + SETTLE),
+        "data_fall": ("vdata", values["t_second"] + 2 * ramp + SETTLE),
+    }
+    fields = []
+    for name, (source, start) in windows.items():
+        lines += [f"let {name} = 0",
+                  f"meas tran {name} integ i({source}) from={number(start)} to={number(start + SETTLE / 2)}",
+                  f"let {name} = abs({name}) / {number(vdd)}"]
+        fields.append(f"{name}=$&{name}")
+    lines += [f'echo "tiskew {key} {" ".join(fields)}"', "destroy all", "end"]
+    return lines
+
+
+def session_deck(bench, conditions, points, models, section, netlist, max_step, capacitance_load=None):
+    if not points and capacitance_load is None:
+        raise DeckError("a session needs at least one point")
+    first = times(conditions, points[0].slew if points else QUICK_SLEW)
+    measurements = []
+    for point in points:
+        measurements += control(bench, conditions, point, max_step)
+    if capacitance_load is not None:
+        measurements += capacitance_control(bench, conditions, max_step, capacitance_load)
+    sources = [waveform.card() for waveform in sources_of(bench)]
+    supplies = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "vgnd", "VNB": "vgnd"}
+    levels = dict(bench.side)
+    for pin, level in bench.side:
+        sources.append(f"vside_{pin.lower()} {pin.lower()} 0 {number(conditions.voltage * level)}")
+    ports = []
+    for port in bench.ports:
+        if port in supplies:
+            ports.append(supplies[port])
+        elif port in (bench.related, bench.pin, bench.output) or port in levels:
+            ports.append(port.lower())
+        else:
+            raise DeckError(f"{bench.cell}: port {port} is neither driven, observed nor a supply")
+    return decks.render(
+        "delay.sp", cell=bench.cell, models=models, section=section, netlist=netlist, options=decks.OPTIONS,
+        temperature=number(conditions.temperature), voltage=number(conditions.voltage),
+        ramp_clock=number(first["ramp_clock"]), ramp_data=number(first["ramp_data"]), load="1e-15",
+        t_first=number(first["t_first"]), t_second=number(first["t_second"]), t_third=number(first["t_third"]),
+        settle=number(SETTLE), sources="\n".join(sources), ports=" ".join(ports), output=bench.output.lower(),
+        measurements="\n".join(measurements))
+
+
+def read(point, measurement):
+    """{edge: (delay, slew)} in seconds; a void or a failed measure gives none."""
+    if measurement.void:
+        return None
+    fields = measurement.fields
+    found = {}
+    for edge in ("rise", "fall"):
+        if float(fields[f"{edge}_ok"]) != 1:
+            return None
+        found[edge] = (float(fields[f"{edge}_delay"]), float(fields[f"{edge}_slew"]))
+    for delay, slew in found.values():
+        if not (math.isfinite(delay) and math.isfinite(slew) and delay > 0 and slew > 0):
+            return None
+    return found

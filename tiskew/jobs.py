@@ -1,0 +1,66 @@
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import cache, ngspice
+
+# searches per session; fixed so that deck texts and cache keys do not depend on the machine
+CHUNK = 8
+
+
+@dataclass
+class Job:
+    label: str
+    deck: str
+    keys: list
+
+
+def workers() -> int:
+    text = os.environ.get("TISKEW_JOBS", "")
+    if text:
+        count = int(text)
+        if count < 1:
+            raise ValueError(f"TISKEW_JOBS is {text}, and must be at least 1")
+        return count
+    return os.cpu_count() or 1
+
+
+def chunks(items, size=CHUNK):
+    return [items[start:start + size] for start in range(0, len(items), size)]
+
+
+def _from_cache(stored):
+    return {key: ngspice.Measurement(key, value["fields"], value["notes"], value["void"]) for key, value in stored.items()}
+
+
+def _to_cache(found):
+    return {key: {"fields": value.fields, "notes": value.notes, "void": value.void} for key, value in found.items()}
+
+
+def run(jobs: list[Job], build: Path, log=sys.stderr) -> list[dict]:
+    """Every job's parsed results, in order. A failed session stops the stage, and its folder keeps the log."""
+    build = Path(build)
+    store = cache.Cache(build / "cache")
+    executable = ngspice.executable()
+    keyed = []
+    for job in jobs:
+        folder = build / "runs" / job.label
+        folder.mkdir(parents=True, exist_ok=True)
+        keyed.append((job, folder, cache.deck_key(job.deck, folder, executable, ngspice.COMMAND)))
+
+    def one(entry):
+        job, folder, key = entry
+        stored = store.get(key)
+        if stored is not None and set(stored) == set(job.keys):
+            return _from_cache(stored), True
+        found = ngspice.run(job.deck, folder, job.keys)
+        store.put(key, _to_cache(found))
+        return found, False
+
+    with ThreadPoolExecutor(max_workers=workers()) as pool:
+        results = list(pool.map(one, keyed))
+    hits = sum(1 for _, hit in results if hit)
+    print(f"tiskew: {len(jobs)} sessions, {hits} from the cache", file=log)
+    return [found for found, _ in results]

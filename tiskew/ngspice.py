@@ -1,0 +1,135 @@
+import os
+import re
+import shutil
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+
+# -n keeps the user's and the kit's start-up files out, because the kit's sets ng_nomodcheck
+COMMAND = ("-b", "-n", "-D", "ngbehavior=hsa")
+
+
+class SessionError(Exception):
+    pass
+
+
+@dataclass
+class Measurement:
+    key: str
+    fields: dict = field(default_factory=dict)
+    notes: list = field(default_factory=list)
+    void: bool = False
+    lines: list = field(default_factory=list)
+
+
+RESULT = re.compile(r"^tiskew (\S+)((?: [\w.]+=\S*)*)\s*$")
+FIELD = re.compile(r" ([\w.]+)=(\S*)")
+NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
+
+# what ngspice prints on its own in batch mode, and nothing more
+ACCEPTED = [
+    r"",
+    r"Note: Compatibility modes selected: .*",
+    r"option SCALE: Scale is set to \S+ for instance and model parameters",
+    r"Circuit: \* .*",
+    r"Doing analysis at TEMP = .*",
+    r"Using (SPARSE|KLU) .* as Direct Linear Solver",
+    r"(\s*Reference value : +\S+)+\s*",
+    r"No\. of Data Rows : \d+",
+    r"Reset re-loads circuit \* .*",
+    r"Note: Simulation executed from \.control section\s*",
+    r"\w+ += +\S+( +(targ|trig|from|to|at)= *\S+)*\s*",
+    r"Error: measure +\w+ +(trig|targ|when|min|max|avg|integ|find|deriv)\S* *: out of interval",
+    r"\s*meas tran \w+ .* failed!",
+    r"Total analysis time \(seconds\) = .*",
+    r"Total elapsed time \(seconds\) = .*",
+    r"Total DRAM available = .*",
+    r"DRAM currently available = .*",
+    r"Maximum ngspice program size = .*",
+    r"Current ngspice program size = .*",
+    r"Shared ngspice pages = .*",
+    r"Text \(code\) pages = .*",
+    r"Stack = .*",
+    r"Library pages = .*",
+    r"ngspice-\d+ done",
+    r"\s*Trying gmin = .*",
+    r"\s*Note: .*stepping .*",
+    r"\s*Warning: Dynamic gmin stepping failed",
+    r"\s*Note: One successful .*",
+]
+ACCEPTED = re.compile("|".join(f"(?:{pattern})" for pattern in ACCEPTED))
+# BSIM4 parameter checks, kept with the measurement in progress
+NOTE = re.compile(r"^\s*Warning: .*(is negative|may be too small|is too small|too large|is smaller|is greater|is less than).*", re.I)
+FATAL = re.compile(r"^\s*Fatal: .*|.*is not positive.*")
+
+
+def parse(text: str, keys: list[str]) -> dict[str, Measurement]:
+    """Results of one session. Every line is placed or the session fails."""
+    found: dict[str, Measurement] = {}
+    current = None
+    ended = False
+    for number, line in enumerate(text.splitlines(), 1):
+        line = line.rstrip("\r")
+        result = RESULT.match(line)
+        if result:
+            key = result[1]
+            if key == "end":
+                ended = True
+                continue
+            if key not in keys:
+                raise SessionError(f"line {number}: result for unknown measurement {key}")
+            fields = dict(FIELD.findall(result[2]))
+            garbled = [name for name, value in fields.items() if not NUMBER.fullmatch(value)]
+            if garbled:
+                raise SessionError(f"line {number}: {key} has no number for {', '.join(garbled)}")
+            measurement = found.setdefault(key, Measurement(key))
+            if fields.get("void") == "1":
+                measurement.void = True
+            if "begin" in fields:
+                current = measurement
+            measurement.fields.update({name: value for name, value in fields.items() if name not in ("begin", "void")})
+            measurement.lines.append(line)
+            continue
+        if NOTE.match(line):
+            if current is None:
+                raise SessionError(f"line {number}: model warning outside any measurement: {line.strip()}")
+            current.notes.append(line.strip())
+            continue
+        if FATAL.match(line):
+            if current is None:
+                raise SessionError(f"line {number}: {line.strip()}")
+            current.notes.append(line.strip())
+            current.void = True
+            continue
+        if ACCEPTED.fullmatch(line):
+            continue
+        raise SessionError(f"line {number}: cannot place {line.strip()[:200]!r}")
+    if not ended:
+        raise SessionError("the session ended without its closing line")
+    missing = [key for key in keys if key not in found]
+    if missing:
+        raise SessionError(f"no result for {', '.join(missing[:5])}")
+    return found
+
+
+def executable() -> Path:
+    found = shutil.which("ngspice")
+    if not found:
+        raise SessionError("ngspice is not on PATH")
+    return Path(found)
+
+
+def run(deck: str, folder: Path, keys: list[str]) -> dict[str, Measurement]:
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "deck.sp"
+    path.write_text(deck)
+    command = [str(executable()), *COMMAND, path.name]
+    # line buffering keeps stderr lines in their place among the results
+    if shutil.which("stdbuf"):
+        command = ["stdbuf", "-oL", "-eL", *command]
+    done = subprocess.run(command, cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                          env=dict(os.environ, OMP_NUM_THREADS="1"), stdin=subprocess.DEVNULL)
+    (folder / "session.log").write_text(done.stdout)
+    if done.returncode != 0:
+        raise SessionError(f"ngspice exited with {done.returncode}; see {folder / 'session.log'}")
+    return parse(done.stdout, keys)

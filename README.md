@@ -1,0 +1,43 @@
+# tiskew
+
+tiskew measures how fragile the setup and hold constraints of sky130_fd_sc_hd sequential cells are. It traces the interdependent setup-hold contour of each constraint arc with ngspice, writes the far ends of the contour as a Liberty file that OpenSTA and Yosys read, and will go on to measure the chosen points over drawn-length offsets of every NMOS and PMOS and apply the third-order variance equation of Rowlands and Dimitrijević ("Derivation of a Nonlinear Variance Equation and Its Application to SOI Technology", section II).
+
+Every number comes from the project's own ngspice runs on the kit's plain SPICE netlists at the tt corner, through `libs.tech/combined/sky130.lib.spice`. Thresholds, slew thresholds, units, voltage, temperature and the pushout criterion are read from the kit's tt Liberty header.
+
+## Commands
+
+Two commands set everything up on a fresh machine, from the root of a clone:
+
+| command | what it does |
+|---|---|
+| `make run` | creates `build/venv`, installs the package, characterises sky130_fd_sc_hd__dfxtp_1 and writes `build/lib/tt/tiskew__tt_025C_1v80.lib` with a short report under `build/results/` |
+| `make test` | creates `build/venv` if needed and runs the tests with pytest |
+
+`make run CELL=NAME` characterises another cell once it is supported. `TISKEW_JOBS` sets the number of ngspice sessions run at once (default: the core count). Each session runs one thread.
+
+`python -m tiskew grid CELL` grows the cell's constraint grid from the kit's 3 by 3 index until bilinear interpolation lies within 5 % or 2 ps of a direct search at the midpoint of every grid cell, and writes the grid to `tiskew/grids/CELL.json`. That file is generated and committed, and `make run` measures the grid it holds.
+
+## Tools the project needs
+
+| tool | used for |
+|---|---|
+| ngspice 45 | every measurement, run as `ngspice -b -n` |
+| OpenSTA (`sta`) and Yosys | reading the written Liberty, in the tests and in sign-off |
+| `signoff` | the project's sign-off of the written Liberty |
+| `$PDK_ROOT` with sky130A | netlists, models, LEF and the kit's tt Liberty |
+| Python 3.11 with numpy, scipy, scikit-learn, sympy, liberty-parser and pytest | installed into `build/venv` by the make targets |
+
+Sign-off is `signoff run signoff/tiskew.toml`, which `.ci/run` runs after `make run` and `make test`. Only a last line of SIGNOFF PASS is signed off. Open items of the specification stand in `signoff/pending`, which CI prints.
+
+## Layout
+
+| path | holds |
+|---|---|
+| `tiskew/` | the package: kit reading, deck generation, sessions and cache, contour searches, Liberty writer |
+| `tiskew/decks/` | SPICE deck templates |
+| `tiskew/grids/` | committed constraint grids, written by `tiskew grid` |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `liberty/` | the committed library, written by `make run` |
+| `reports/` | short reports, each naming the run that made it |
+| `doc/` | the reference manual and the design review table |
+| `tests/` | pytest, with `cases/` (own inputs), `fixtures/` (files from elsewhere) and `faults/` (planted bugs) |
