@@ -53,3 +53,8 @@ def test_missing_key_fails():
 def test_result_for_unknown_key_fails():
     with pytest.raises(ngspice.SessionError, match="unknown measurement"):
         parse("good.log", (SETUP,))
+
+
+def test_aborted_transient_fails_the_session():
+    with pytest.raises(ngspice.SessionError, match="Timestep too small"):
+        parse("aborted.log")

@@ -1,5 +1,6 @@
 import json
 import math
+import re
 import sys
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
@@ -145,19 +146,34 @@ class Operating:
     def key(self, kind, edge, slew_clock, slew_data):
         return (kind, edge, slew_clock * self.unit, slew_data * self.unit)
 
-    def measure(self, pairs, label):
-        searches = []
+    def measure(self, pairs, label, seeds=None):
+        """Search every arc at the pairs not measured yet, from warm brackets where a seed is known."""
+        wanted = {}
         for slew_clock, slew_data in pairs:
             for kind in ("setup", "hold"):
                 for edge in ("rise", "fall"):
-                    if self.key(kind, edge, slew_clock, slew_data) not in self.measured:
-                        searches.append(contour.cold(self.setup.conditions, kind, edge, slew_clock * self.unit,
-                                                     slew_data * self.unit, pct=self.pct))
-        searches = list({search.key: search for search in searches}.values())
-        if searches:
-            found = run_searches(self.setup, self.bench, searches, self.build, label, self.load)
-            for search in searches:
-                self.measured[(search.kind, search.edge, search.slew_clock, search.slew_data)] = found[search.key]
+                    key = self.key(kind, edge, slew_clock, slew_data)
+                    if key in self.measured or key in wanted:
+                        continue
+                    seed = seeds(kind, edge, slew_clock, slew_data) if seeds else None
+                    if seed is None:
+                        wanted[key] = contour.cold(self.setup.conditions, kind, edge, *key[2:], pct=self.pct)
+                    else:
+                        wanted[key] = contour.warm(self.setup.conditions, kind, edge, *key[2:], seed * self.unit, pct=self.pct)
+        if not wanted:
+            return
+        found = run_searches(self.setup, self.bench, list(wanted.values()), self.build, label, self.load)
+        retry = {}
+        for key, search in wanted.items():
+            result = found[search.key]
+            if search.warm and result.status == "bad bracket":
+                retry[key] = contour.cold(self.setup.conditions, search.kind, search.edge, *key[2:], pct=self.pct)
+            else:
+                self.measured[key] = result
+        if retry:
+            found = run_searches(self.setup, self.bench, list(retry.values()), self.build, f"{label}-cold", self.load)
+            for key, search in retry.items():
+                self.measured[key] = found[search.key]
 
     def table(self, kind, edge, axis_clock, axis_data):
         values, failures = [], []
@@ -215,7 +231,7 @@ def constraint_tables(setup, bench, build, axes=None):
     axis_clock, axis_data = axes or grid_axes(setup, bench)
     checks = sample_checks(axis_clock, axis_data) + [study_pair(operating.unit)]
     grid = [(slew_clock, slew_data) for slew_clock in axis_clock for slew_data in axis_data]
-    operating.measure(grid + checks, f"{setup.cell.name}-{bench.pin}-grid")
+    operating.measure(grid + checks, f"{setup.cell.name}-{bench.pin}-grid", grid_seeds(setup, bench))
     return operating.arcs(axis_clock, axis_data, checks), operating.measured
 
 
@@ -252,13 +268,38 @@ def grid_axes(setup, bench):
     return list(arc.index_1), list(arc.index_2)
 
 
-def write_grid(setup, bench, axes, command):
+def grid_seeds(setup, bench):
+    """Seeds for warm brackets from the committed grid's own measured tables, or None where there are none."""
+    path = GRIDS / f"{setup.cell.name}.json"
+    if not path.exists():
+        return None
+    entry = json.loads(path.read_text())["pins"].get(bench.pin)
+    if not entry or "seeds_ns" not in entry:
+        return None
+    index_1, index_2 = entry["related_pin_transition"], entry["constrained_pin_transition"]
+
+    def seed(kind, edge, slew_clock, slew_data):
+        values = entry["seeds_ns"].get(f"{kind}/{edge}")
+        if values is None or not (index_1[0] <= slew_clock <= index_1[-1] and index_2[0] <= slew_data <= index_2[-1]):
+            return None
+        return tables.lookup(index_1, index_2, values, slew_clock, slew_data)
+
+    return seed
+
+
+def write_grid(setup, bench, axes, found, command):
     path = GRIDS / f"{setup.cell.name}.json"
     record = json.loads(path.read_text()) if path.exists() else {"generated_by": command, "pins": {}}
     record["generated_by"] = command
-    record["pins"][bench.pin] = {"related_pin_transition": axes[0], "constrained_pin_transition": axes[1]}
+    record["note"] = "generated; seeds_ns are the operating points measured on this grid and only centre warm brackets"
+    record["pins"][bench.pin] = {"related_pin_transition": axes[0], "constrained_pin_transition": axes[1],
+                                 "seeds_ns": {f"{kind}/{edge}": [[round(value, 7) for value in row] for row in result.values]
+                                              for (kind, edge), result in found.items()}}
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps(record, indent=1) + "\n")
+    text = json.dumps(record, indent=1)
+    # one line for each list of numbers keeps the file short
+    text = re.sub(r"\[\s*([-0-9.e,\s]+?)\s*\]", lambda match: "[" + ", ".join(match[1].split()).replace(",,", ",") + "]", text)
+    path.write_text(text + "\n")
     return path
 
 

@@ -86,7 +86,7 @@ def run_grid(arguments):
     if misses:
         print(f"tiskew: the grid still misses at {misses} points after the last round, so it is not written")
         return 1
-    path = characterise.write_grid(setup, bench, (axis_clock, axis_data), f"tiskew grid {arguments.cell}")
+    path = characterise.write_grid(setup, bench, (axis_clock, axis_data), found, f"tiskew grid {arguments.cell}")
     print(f"tiskew: {len(axis_clock)} by {len(axis_data)} grid written to {path}")
     return 0
 

@@ -17,6 +17,7 @@ KEPT_BAND = 0.10               # share of the swing a kept level may stray
 MAX_STEP = 50 * PS
 SETTLE = 1 * NS
 COMPLETE_MARGIN = 1 * PS
+WARM_HALF = 10 * PS            # a warm bracket spans this either side of its seed
 
 # partner offsets of a contour branch from the far end of the other arc, halving toward the bend
 BRANCH_OFFSETS = (1000, 500, 250, 125, 64, 32, 16, 8, 4, 2, 1)
@@ -60,6 +61,7 @@ class Search:
     wide: float = math.nan
     steps: int = 0
     pct: float = 10.0
+    warm: bool = False
 
     @property
     def key(self):
@@ -67,6 +69,8 @@ class Search:
                  f"p{self.partner / PS:.9g}"]
         if self.kind == "probe":
             parts.append(f"s{self.narrow / PS:.9g}")
+        if self.warm:
+            parts.append("warm")
         return "/".join(parts)
 
 
@@ -86,6 +90,17 @@ def cold(conditions, kind, edge, slew_clock, slew_data, partner=None, pct=10.0):
     narrow = max(-(NARROW_BASE + conditions.ramp(slew_clock) / 2), ramp_data - partner + COMPLETE_MARGIN)
     wide = far
     return Search(kind, edge, slew_clock, slew_data, partner, narrow, wide, steps_for(wide - narrow), pct)
+
+
+def warm(conditions, kind, edge, slew_clock, slew_data, seed, pct=10.0):
+    """A far-end search in a narrow bracket about a seed, which the bracket check proves or rejects."""
+    far = far_skew(conditions, slew_data)
+    ramp_data = conditions.ramp(slew_data)
+    narrow = max(seed - WARM_HALF, ramp_data - far + COMPLETE_MARGIN)
+    wide = min(seed + WARM_HALF, far)
+    if wide - narrow < WARM_HALF:
+        return cold(conditions, kind, edge, slew_clock, slew_data, pct=pct)
+    return Search(kind, edge, slew_clock, slew_data, far, narrow, wide, steps_for(wide - narrow), pct, True)
 
 
 def probe(conditions, edge, slew_clock, slew_data, setup, hold, pct=10.0):

@@ -1,5 +1,7 @@
 import math
 import statistics
+import subprocess
+from pathlib import Path
 
 from . import kit
 
@@ -70,12 +72,24 @@ def results(setup, delays, delay_failures, capacitance, constraint_arcs, contour
     }
 
 
+def source_revision():
+    """The commit of the sources that ran, marked when the work tree differs from it."""
+    root = Path(__file__).resolve().parent.parent
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], cwd=root, capture_output=True, text=True, check=True).stdout.strip()
+        changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", "tiskew"], cwd=root,
+                                 capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "outside a git work tree"
+    return f"commit {commit}" + (" with uncommitted changes to tiskew/" if changed else "")
+
+
 def _ps(value_ns):
     return "n/a" if value_ns is None or (isinstance(value_ns, float) and math.isnan(value_ns)) else f"{value_ns * 1000:.2f}"
 
 
 def render(found, command):
-    lines = [f"# {found['cell']}", "", f"Made by `{command}`.", ""]
+    lines = [f"# {found['cell']}", "", f"Made by `{command}` at {source_revision()}.", ""]
     lines += ["## Constraints", "",
               "Values are the far ends of the contour in ps, rows by clock slew and columns by data slew (ns).", ""]
     for row in found["constraints"]:
