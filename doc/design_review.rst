@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had only the specification and the plan. Each finding below is a failing case that was shown, the fix taken into the design, and the test or run that covers it. A finding whose part is not built yet names its row in ``signoff/pending``. Cases 2-1 and 2-2 come from a second reading of the plan, and each was checked with the shortest run that shows it.
+Each finding below is a failing case of the plan, shown before any design work by readers who had only the specification and the plan, with the fix taken into the design and the test or run that covers it. A finding whose part is not built yet names its row in ``signoff/pending``. Cases 2-1 and 2-2 come from a second reading of the plan. Case 2-1 was shown by the constraint grid run of dfxtp_1, and case 2-2 concerns a rule whose part is not built yet, so it was not simulated.
 
 .. list-table::
    :header-rows: 1

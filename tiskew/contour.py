@@ -296,18 +296,8 @@ def session_deck(bench, conditions, searches, models, section, netlist, load, ma
     for search in searches:
         measurements += control(bench, conditions, search, max_step)
     sources = [waveform.card() for waveform in sources_of(bench)]
-    supplies = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "vgnd", "VNB": "vgnd"}
-    levels = dict(bench.side)
-    for pin, level in bench.side:
-        sources.append(f"vside_{pin.lower()} {pin.lower()} 0 {number(conditions.voltage * level)}")
-    ports = []
-    for port in bench.ports:
-        if port in supplies:
-            ports.append(supplies[port])
-        elif port in (bench.related, bench.pin, bench.output) or port in levels:
-            ports.append(port.lower())
-        else:
-            raise DeckError(f"{bench.cell}: port {port} is neither driven, observed nor a supply")
+    sides, ports = decks.hookup(bench, conditions.voltage)
+    sources += sides
     return decks.render(
         "constraint.sp",
         cell=bench.cell, title=title or f"{bench.pin} against {bench.related}",

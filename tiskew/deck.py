@@ -96,3 +96,21 @@ def split_ps(seconds: float) -> tuple[str, str]:
     picoseconds = seconds * 1e12
     whole = math.floor(picoseconds)
     return str(whole), repr(picoseconds - whole)
+
+
+SUPPLIES = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "vgnd", "VNB": "vgnd"}
+
+
+def hookup(bench, voltage):
+    """Sources of the side pins and the node of every port of the cell instance."""
+    sides = [f"vside_{pin.lower()} {pin.lower()} 0 {number(voltage * level)}" for pin, level in bench.side]
+    levels = dict(bench.side)
+    ports = []
+    for port in bench.ports:
+        if port in SUPPLIES:
+            ports.append(SUPPLIES[port])
+        elif port in (bench.related, bench.pin, bench.output) or port in levels:
+            ports.append(port.lower())
+        else:
+            raise DeckError(f"{bench.cell}: port {port} is neither driven, observed nor a supply")
+    return sides, ports

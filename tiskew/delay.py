@@ -114,18 +114,8 @@ def session_deck(bench, conditions, points, models, section, netlist, max_step, 
     if capacitance_load is not None:
         measurements += capacitance_control(bench, conditions, max_step, capacitance_load)
     sources = [waveform.card() for waveform in sources_of(bench)]
-    supplies = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "vgnd", "VNB": "vgnd"}
-    levels = dict(bench.side)
-    for pin, level in bench.side:
-        sources.append(f"vside_{pin.lower()} {pin.lower()} 0 {number(conditions.voltage * level)}")
-    ports = []
-    for port in bench.ports:
-        if port in supplies:
-            ports.append(supplies[port])
-        elif port in (bench.related, bench.pin, bench.output) or port in levels:
-            ports.append(port.lower())
-        else:
-            raise DeckError(f"{bench.cell}: port {port} is neither driven, observed nor a supply")
+    sides, ports = decks.hookup(bench, conditions.voltage)
+    sources += sides
     return decks.render(
         "delay.sp", cell=bench.cell, models=models, section=section, netlist=netlist, options=decks.OPTIONS,
         temperature=number(conditions.temperature), voltage=number(conditions.voltage),
