@@ -232,7 +232,7 @@ def constraint_tables(setup, bench, build, axes=None):
     checks = sample_checks(axis_clock, axis_data) + [study_pair(operating.unit)]
     grid = [(slew_clock, slew_data) for slew_clock in axis_clock for slew_data in axis_data]
     operating.measure(grid + checks, f"{setup.cell.name}-{bench.pin}-grid", grid_seeds(setup, bench))
-    return operating.arcs(axis_clock, axis_data, checks), operating.measured
+    return operating.arcs(axis_clock, axis_data, checks), operating
 
 
 def refine_grid(setup, bench, build, log=sys.stderr):
@@ -329,23 +329,24 @@ def delay_tables(setup, bench, build):
     return tables_out, failures, capacitance, arc
 
 
-def contours(setup, bench, build, measured):
+def contours(setup, bench, build, operating):
     """Both branches of the contour of each pulse at the study slews, from the far ends already measured."""
-    unit = setup.kit_conditions.time_unit
-    arc = _arc(setup.cell, bench.pin, "setup_rising")
-    load = _delay_arc(setup.cell, bench.related, bench.output).index_2[CONSTRAINT_LOAD_INDEX] * setup.kit_conditions.capacitive_load_unit
-    slew_clock, slew_data = STUDY_SLEWS
+    unit = operating.unit
+    pair = study_pair(unit)
+    operating.measure([pair], f"{setup.cell.name}-{bench.pin}-study")
+    key = operating.key("setup", "rise", *pair)
+    slew_clock, slew_data = key[2:]
     far = contour.far_skew(setup.conditions, slew_data)
     found = {}
     searches = []
     for edge in ("rise", "fall"):
-        ends = {kind: measured[(kind, edge, slew_clock, slew_data)] for kind in ("setup", "hold")}
+        ends = {kind: operating.measured[operating.key(kind, edge, *pair)] for kind in ("setup", "hold")}
         found[edge] = {"ends": ends}
         if any(end.status != "ok" for end in ends.values()):
             continue
         searches += contour.branch_searches(setup.conditions, edge, slew_clock, slew_data, ends["setup"].value,
-                                            ends["hold"].value, pct=arc.violation_delay_degrade_pct)
-    results = run_searches(setup, bench, searches, build, f"{setup.cell.name}-{bench.pin}-contour", load) if searches else {}
+                                            ends["hold"].value, pct=operating.pct)
+    results = run_searches(setup, bench, searches, build, f"{setup.cell.name}-{bench.pin}-contour", operating.load) if searches else {}
     for edge, entry in found.items():
         ends = entry["ends"]
         branches = {"setup": [(far, ends["setup"])], "hold": [(far, ends["hold"])]}

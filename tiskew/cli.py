@@ -59,8 +59,8 @@ def run_characterise(arguments):
     setup = characterise.prepare(arguments.cell)
     bench = characterise.flip_flop_bench(setup)
     delays, delay_failures, capacitance, delay_arc = characterise.delay_tables(setup, bench, build)
-    constraint_arcs, measured = characterise.constraint_tables(setup, bench, build)
-    contours = characterise.contours(setup, bench, build, measured)
+    constraint_arcs, operating = characterise.constraint_tables(setup, bench, build)
+    contours = characterise.contours(setup, bench, build, operating)
     record = cell_record(setup, delays, delay_failures, capacitance, delay_arc, constraint_arcs)
     library = {"name": LIBRARY, "conditions": setup.kit_conditions, "cells": [record]}
     path = build / "lib" / "tt" / f"{LIBRARY}.lib"

@@ -1,0 +1,90 @@
+Measurement
+===========
+
+tiskew measures the setup and hold constraints of a sky130_fd_sc_hd flip-flop as the far ends of its setup-hold contour, on the kit's plain SPICE netlist at the tt corner. Thresholds, slew thresholds, the slew derate, units, supply and temperature are read from the kit's tt Liberty header, and the pushout criterion is the arc's own ``violation_delay_degrade_pct``.
+
+Testbench
+---------
+
+The cell is instantiated once, with VPWR and VPB at the supply and VGND and VNB at ground. Every input is driven by a straight ramp whose full swing takes the slew divided by the spread of the slew thresholds (0.6 for 20 % to 80 %). The output is loaded with the lightest load of the kit's delay index.
+
+.. list-table::
+   :header-rows: 1
+
+   * - event
+     - time
+   * - storing edge of the clock, which loads the level opposite to the pulse
+     - 0.1 ns plus half the clock ramp
+   * - data pulse starts (50 % point)
+     - setup skew before the measured clock edge
+   * - measured clock edge (50 % point)
+     - after the pulse start, with the storing edge and its fall at least 0.2 ns before the pulse
+   * - data pulse ends (50 % point)
+     - hold skew after the measured clock edge
+   * - end of the transient
+     - 1 ns after the later of the pulse end and the clock edge, plus the clock ramp
+
+A pulse whose setup and hold skews add up to less than its own ramp never reaches the rail, and is never simulated. The deck generator rejects any waveform whose time points do not increase, because ngspice only warns before it clips such a waveform.
+
+Pass criterion
+--------------
+
+A trial passes when the clock-to-output delay is at most (1 + pct/100) times the reference delay, and the output stays within 10 % of the supply from its new rail from the time it first reaches that band to the end of the transient. The reference is measured in the same session at the same slews, with both skews at the far skew of 2 ns plus the data ramp.
+
+Searches
+--------
+
+Each search runs in the ngspice control script. The bracket is checked first: its wide end must pass and its narrow end must fail, or the search reports a bad bracket and no value. The bracket is then halved a fixed number of times, until its width is at most 0.015 ps, and the passing end is the result. A search whose final bracket is wider than 0.05 ps is not converged and gives no value. A cold bracket runs from 1 ns plus half the clock ramp before the edge (or the shortest complete pulse) to the far skew. A warm bracket spans 10 ps either side of a seed taken from the committed grid, and a warm search whose bracket is bad is run again from the cold bracket.
+
+A transient that makes no new plot voids its measurement, which then has no value. A BSIM4 fatal message voids the measurement in progress, and BSIM4 warnings are kept with it as notes. Any other line that the parser cannot place, an ngspice error, a missing result or a session without its closing line fails the whole session.
+
+.. list-table:: Pulses and arcs
+   :header-rows: 1
+
+   * - pulse
+     - searched skew
+     - Liberty group
+   * - rises first
+     - setup
+     - ``setup_rising`` ``rise_constraint``
+   * - rises first
+     - hold
+     - ``hold_rising`` ``fall_constraint``
+   * - falls first
+     - setup
+     - ``setup_rising`` ``fall_constraint``
+   * - falls first
+     - hold
+     - ``hold_rising`` ``rise_constraint``
+
+Contour
+-------
+
+The contour of each pulse is traced at the study slews (50 ps on both pins). The setup branch searches the setup skew at hold skews of 1000, 500, 250, 125, 64, 32, 16, 8, 4, 2 and 1 ps above the far-end hold, and the hold branch does the reverse. A branch ends where a search has a bad bracket, which is where the window reaches the shortest complete pulse, or at the end of the list. A branch is converged when its far end and the next point differ by at most 0.1 ps.
+
+Constraint grid
+---------------
+
+The kit's 3 by 3 constraint index is too coarse for bilinear interpolation to stay within 5 % or 2 ps of a direct search. ``tiskew grid`` adds the midpoints at which interpolation misses, for up to two rounds, and commits the grid that meets the bound at the midpoint of every grid cell. ``make run`` measures that grid and checks every arc at a fixed sample of off-grid pairs: one in every interval of both axes, the two corners and the centre of the last intervals, and the study slews. An arc that misses at any of them is left out of the written library.
+
+Clock to output
+---------------
+
+Delay and transition tables of CLK to Q are measured on the kit's 7 by 7 index of clock slew and load, with the data pin settled long before each clock edge. Pin capacitance is the charge drawn from the pin's source over a 50 ps edge, divided by the swing.
+
+Checks
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - check
+   * - far ends at the study slews
+     - a second simulation with one cell copy per case, analysed in Python, shows a pushout within 0.2 points of the criterion at the written value and a failure 0.5 ps inside it
+   * - kept-level band
+     - an output that strays just past 10 % of the supply fails and one just inside passes, for both edges
+   * - constraint tables between grid points
+     - within 5 % or 2 ps of a direct search at every sample pair
+   * - Liberty as a whole
+     - ``signoff run signoff/tiskew.toml``
