@@ -20,17 +20,17 @@ def measurement(**fields):
 
 
 def test_wide_end_failing_is_bad_bracket():
-    found = contour.read(search(), measurement(bracket="bad", wide=0, narrow=0, reference_pass=1))
+    found = contour.read(search(), measurement(bad_bracket=1, wide=0, narrow=0, reference_pass=1))
     assert found.status == "bad bracket" and math.isnan(found.value)
 
 
 def test_narrow_end_passing_is_bad_bracket():
-    found = contour.read(search(), measurement(bracket="bad", wide=1, narrow=1, reference_pass=1))
+    found = contour.read(search(), measurement(bad_bracket=1, wide=1, narrow=1, reference_pass=1))
     assert found.status == "bad bracket" and math.isnan(found.value)
 
 
 def test_failed_reference_gives_no_value():
-    found = contour.read(search(), measurement(bracket="bad", wide=0, narrow=0, reference_pass=0))
+    found = contour.read(search(), measurement(bad_bracket=1, wide=0, narrow=0, reference_pass=0))
     assert found.status == "reference failed" and math.isnan(found.value)
 
 

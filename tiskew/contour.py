@@ -281,7 +281,7 @@ def control(bench, conditions, search, max_step=MAX_STEP):
               f'echo "tiskew {key} pass_whole=$hi_whole pass_part=$hi_part fail_whole=$lo_whole fail_part=$lo_part '
               f'reference=$tiskew_reference"',
               "else",
-              f'echo "tiskew {key} bracket=bad wide=$tiskew_wide narrow=$tiskew_narrow reference_pass=$tiskew_reference_pass"',
+              f'echo "tiskew {key} bad_bracket=1 wide=$tiskew_wide narrow=$tiskew_narrow reference_pass=$tiskew_reference_pass"',
               "end", "end"]
     return lines
 
@@ -340,7 +340,7 @@ def read(search, measurement):
         reference = float(fields["reference"])
         return Found(search, reference=reference, status="ok" if fields["reference_pass"] == "1" else "reference failed",
                      passed=fields["pass"] == "1", delay=float(fields["delay"]), notes=notes)
-    if fields.get("bracket") == "bad":
+    if fields.get("bad_bracket") == "1":
         status = "reference failed" if fields.get("reference_pass") != "1" else "bad bracket"
         return Found(search, status=status, notes=notes)
     value = (float(fields["pass_whole"]) + float(fields["pass_part"])) * PS
