@@ -83,3 +83,13 @@ def kept_level_deck(edge, stray):
 def test_kept_level_band(tmp_path, edge, stray, passes):
     found = ngspice.run(kept_level_deck(edge, stray), tmp_path, ["kept"])
     assert found["kept"].fields["pass"] == ("1" if passes else "0")
+
+
+def test_bad_bracket_at_shortest_pulse_is_named():
+    short = contour.cold(CONDITIONS, "setup", "rise", 50 * PS, 50 * PS, partner=20 * PS)
+    assert short.shortest
+    found = contour.read(short, measurement(bad_bracket=1, wide=1, narrow=1, reference_pass=1))
+    assert found.status == "shortest complete pulse passes"
+    assert not search().shortest
+    found = contour.read(search(), measurement(bad_bracket=1, wide=1, narrow=1, reference_pass=1))
+    assert found.status == "bad bracket"

@@ -10,11 +10,11 @@ HOLD = "hold/rise/c50/d50/p2083.33333"
 
 
 def parse(name, keys=(SETUP,)):
-    return ngspice.parse((CASES / name).read_text(), list(keys))
+    return ngspice.parse((CASES / f"{name}.out").read_text(), list(keys))
 
 
 def test_result_warning_and_void():
-    found = parse("good.log", (SETUP, HOLD))
+    found = parse("good", (SETUP, HOLD))
     assert found[SETUP].fields["pass_whole"] == "38"
     assert found[SETUP].notes == ["Warning: Eta0 = -0.00131 is negative."]
     assert not found[SETUP].void
@@ -23,7 +23,7 @@ def test_result_warning_and_void():
 
 
 def test_void_gives_no_value():
-    found = parse("good.log", (SETUP, HOLD))
+    found = parse("good", (SETUP, HOLD))
     search = contour.Search("hold", "rise", 50e-12, 50e-12, 2083.33333e-12, -1e-9, 2e-9, 18)
     result = contour.read(search, found[HOLD])
     assert result.status == "void"
@@ -32,29 +32,29 @@ def test_void_gives_no_value():
 
 def test_missing_closing_line_fails():
     with pytest.raises(ngspice.SessionError, match="closing line"):
-        parse("missing_end.log")
+        parse("missing_end")
 
 
 def test_unknown_error_fails():
     with pytest.raises(ngspice.SessionError, match="cannot place"):
-        parse("unknown_error.log")
+        parse("unknown_error")
 
 
 def test_garbled_result_fails():
     with pytest.raises(ngspice.SessionError, match="no number"):
-        parse("garbled.log")
+        parse("garbled")
 
 
 def test_missing_key_fails():
     with pytest.raises(ngspice.SessionError, match="no result"):
-        parse("good.log", (SETUP, HOLD, "setup/fall/c50/d50/p2083.33333"))
+        parse("good", (SETUP, HOLD, "setup/fall/c50/d50/p2083.33333"))
 
 
 def test_result_for_unknown_key_fails():
     with pytest.raises(ngspice.SessionError, match="unknown measurement"):
-        parse("good.log", (SETUP,))
+        parse("good", (SETUP,))
 
 
 def test_aborted_transient_fails_the_session():
     with pytest.raises(ngspice.SessionError, match="Timestep too small"):
-        parse("aborted.log")
+        parse("aborted")

@@ -7,6 +7,7 @@ from tiskew import characterise, contour, direct
 PS = 1e-12
 INSIDE = 0.5 * PS
 CRITERION_POINTS = 0.2
+BRANCH_OFFSET = 64 * PS
 
 
 @pytest.fixture(scope="module")
@@ -20,13 +21,17 @@ def study(tmp_path_factory):
     found = {(kind, edge): operating.measured[operating.key(kind, edge, *pair)]
              for kind in ("setup", "hold") for edge in ("rise", "fall")}
     far = contour.far_skew(setup.conditions, slew_data)
+    # one point of the bent part of a contour branch, with its partner skew well inside the far skew
+    partner = found[("hold", "fall")].value + BRANCH_OFFSET
+    branch = contour.cold(setup.conditions, "setup", "fall", slew_clock, slew_data, partner=partner, pct=operating.pct)
+    found[("branch", "fall")] = characterise.run_searches(setup, bench, [branch], operating.build, "branch", operating.load)[branch.key]
     cases = []
     for edge in ("rise", "fall"):
         cases.append(direct.Case(f"reference/{edge}", edge, far, far))
     for (kind, edge), result in found.items():
         assert result.status == "ok", f"{kind} {edge}: {result.status}"
         for name, value in (("value", result.value), ("inside", result.value - INSIDE)):
-            skews = (value, far) if kind == "setup" else (far, value)
+            skews = {"setup": (value, far), "hold": (far, value), "branch": (value, partner)}[kind]
             cases.append(direct.Case(f"{kind}/{edge}/{name}", edge, *skews))
     outcomes = direct.run(bench, setup.conditions, cases, slew_clock, slew_data, setup.paths.models, setup.paths.section,
                           setup.paths.spice, operating.load, tmp_path_factory.mktemp("direct"))
@@ -37,8 +42,10 @@ def pushout(outcomes, edge, name):
     return 100 * (outcomes[name].delay / outcomes[f"reference/{edge}"].delay - 1)
 
 
-@pytest.mark.parametrize("kind", ["setup", "hold"])
-@pytest.mark.parametrize("edge", ["rise", "fall"])
+KINDS = [("setup", "rise"), ("setup", "fall"), ("hold", "rise"), ("hold", "fall"), ("branch", "fall")]
+
+
+@pytest.mark.parametrize("kind, edge", KINDS)
 def test_written_value_sits_on_the_criterion(study, kind, edge):
     _, outcomes, pct = study
     outcome = outcomes[f"{kind}/{edge}/value"]
@@ -46,8 +53,7 @@ def test_written_value_sits_on_the_criterion(study, kind, edge):
     assert abs(pushout(outcomes, edge, f"{kind}/{edge}/value") - pct) <= CRITERION_POINTS
 
 
-@pytest.mark.parametrize("kind", ["setup", "hold"])
-@pytest.mark.parametrize("edge", ["rise", "fall"])
+@pytest.mark.parametrize("kind, edge", KINDS)
 def test_half_picosecond_inside_fails(study, kind, edge):
     _, outcomes, pct = study
     name = f"{kind}/{edge}/inside"

@@ -62,6 +62,7 @@ class Search:
     steps: int = 0
     pct: float = 10.0
     warm: bool = False
+    shortest: bool = False     # the narrow end is the shortest complete pulse
 
     @property
     def key(self):
@@ -87,9 +88,12 @@ def cold(conditions, kind, edge, slew_clock, slew_data, partner=None, pct=10.0):
     far = far_skew(conditions, slew_data)
     partner = far if partner is None else partner
     ramp_data = conditions.ramp(slew_data)
-    narrow = max(-(NARROW_BASE + conditions.ramp(slew_clock) / 2), ramp_data - partner + COMPLETE_MARGIN)
+    limit = -(NARROW_BASE + conditions.ramp(slew_clock) / 2)
+    shortest = ramp_data - partner + COMPLETE_MARGIN
+    narrow = max(limit, shortest)
     wide = far
-    return Search(kind, edge, slew_clock, slew_data, partner, narrow, wide, steps_for(wide - narrow), pct)
+    return Search(kind, edge, slew_clock, slew_data, partner, narrow, wide, steps_for(wide - narrow), pct,
+                  shortest=shortest >= limit)
 
 
 def warm(conditions, kind, edge, slew_clock, slew_data, seed, pct=10.0):
@@ -342,6 +346,8 @@ def read(search, measurement):
                      passed=fields["pass"] == "1", delay=float(fields["delay"]), notes=notes)
     if fields.get("bad_bracket") == "1":
         status = "reference failed" if fields.get("reference_pass") != "1" else "bad bracket"
+        if status == "bad bracket" and fields.get("narrow") == "1" and search.shortest:
+            status = "shortest complete pulse passes"
         return Found(search, status=status, notes=notes)
     value = (float(fields["pass_whole"]) + float(fields["pass_part"])) * PS
     failing = (float(fields["fail_whole"]) + float(fields["fail_part"])) * PS

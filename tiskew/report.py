@@ -121,6 +121,14 @@ def render(found, command):
         lines.append(f"| {edge} first | {_ps(row['setup_end_ns'])} | {_ps(row['hold_end_ns'])} | "
                      f"{len(setup_branch.get('points', []))} | {setup_branch.get('end', 'n/a')} | {setup_branch.get('converged', False)} | "
                      f"{len(hold_branch.get('points', []))} | {hold_branch.get('end', 'n/a')} | {hold_branch.get('converged', False)} |")
+    for edge, row in found["contours"].items():
+        for kind, other in (("setup", "hold"), ("hold", "setup")):
+            points = row["branches"].get(kind, {}).get("points", [])
+            if not points:
+                continue
+            lines += ["", f"{edge.capitalize()}-first pulse, {kind} branch (ps):", "",
+                      f"| {other} skew | {kind} skew | window |", "|---|---|---|"]
+            lines += [f"| {partner * 1000:.2f} | {value * 1000:.3f} | {(partner + value) * 1000:.2f} |" for partner, value in points]
     lines += ["", "## Clock to output", ""]
     if found["delay_failures"]:
         lines.append(f"{len(found['delay_failures'])} delay entries have no value, so the delay tables are not written.")
