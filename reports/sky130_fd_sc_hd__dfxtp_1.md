@@ -1,6 +1,6 @@
 # sky130_fd_sc_hd__dfxtp_1
 
-Made by `tiskew characterise sky130_fd_sc_hd__dfxtp_1` at commit 668a8b477924.
+Made by `tiskew characterise sky130_fd_sc_hd__dfxtp_1` at commit af4623d3578e.
 
 ## Constraints
 
@@ -86,8 +86,62 @@ Interpolation lies within 5 % or 2 ps of the direct search at all 13 off-grid po
 
 | pulse | setup far end (ps) | hold far end (ps) | setup branch points | ends by | converged | hold branch points | ends by | converged |
 |---|---|---|---|---|---|---|---|---|
-| rise first | 38.27 | -43.07 | 5 | bad bracket | True | 5 | bad bracket | False |
+| rise first | 38.27 | -43.07 | 5 | shortest complete pulse passes | True | 5 | shortest complete pulse passes | False |
 | fall first | 85.46 | -25.90 | 12 | count limit | True | 12 | count limit | True |
+
+Rise-first pulse, setup branch (ps):
+
+| hold skew | setup skew | window |
+|---|---|---|
+| 2083.33 | 38.274 | 2121.61 |
+| 956.93 | 38.280 | 995.21 |
+| 456.93 | 38.278 | 495.20 |
+| 206.93 | 38.276 | 245.20 |
+| 81.93 | 38.296 | 120.22 |
+
+Rise-first pulse, hold branch (ps):
+
+| setup skew | hold skew | window |
+|---|---|---|
+| 2083.33 | -43.074 | 2040.26 |
+| 1038.27 | -42.819 | 995.46 |
+| 538.27 | -42.586 | 495.69 |
+| 288.27 | -42.340 | 245.93 |
+| 163.27 | -39.588 | 123.69 |
+
+Fall-first pulse, setup branch (ps):
+
+| hold skew | setup skew | window |
+|---|---|---|
+| 2083.33 | 85.457 | 2168.79 |
+| 974.10 | 85.462 | 1059.57 |
+| 474.10 | 85.456 | 559.56 |
+| 224.10 | 85.462 | 309.57 |
+| 99.10 | 85.235 | 184.34 |
+| 38.10 | 98.287 | 136.39 |
+| 6.10 | 124.215 | 130.32 |
+| -9.90 | 174.334 | 164.44 |
+| -17.90 | 224.900 | 207.00 |
+| -21.90 | 268.112 | 246.22 |
+| -23.90 | 308.841 | 284.94 |
+| -24.90 | 349.735 | 324.84 |
+
+Fall-first pulse, hold branch (ps):
+
+| setup skew | hold skew | window |
+|---|---|---|
+| 2083.33 | -25.896 | 2057.44 |
+| 1085.46 | -25.841 | 1059.62 |
+| 585.46 | -25.796 | 559.66 |
+| 335.46 | -24.628 | 310.83 |
+| 210.46 | -15.990 | 194.47 |
+| 149.46 | -4.312 | 145.15 |
+| 117.46 | 10.894 | 128.35 |
+| 101.46 | 32.891 | 134.35 |
+| 93.46 | 46.990 | 140.45 |
+| 89.46 | 56.181 | 145.64 |
+| 87.46 | 62.261 | 149.72 |
+| 86.46 | 65.950 | 152.41 |
 
 ## Clock to output
 
