@@ -24,6 +24,9 @@ def workers() -> int:
         if count < 1:
             raise ValueError(f"TISKEW_JOBS is {text}, and must be at least 1")
         return count
+    # the cores this process may use, which a container or taskset can hold below the machine's count
+    if hasattr(os, "sched_getaffinity"):
+        return len(os.sched_getaffinity(0))
     return os.cpu_count() or 1
 
 

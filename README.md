@@ -13,7 +13,7 @@ Two commands set everything up on a fresh machine, from the root of a clone:
 | `make run` | creates `build/venv`, installs the package, characterises sky130_fd_sc_hd__dfxtp_1 and writes `build/lib/tt/tiskew__tt_025C_1v80.lib` with a short report under `build/results/` |
 | `make test` | creates `build/venv` if needed and runs the tests with pytest |
 
-`make run CELL=NAME` characterises another cell once it is supported. `TISKEW_JOBS` sets the number of ngspice sessions run at once (default: the core count). Each session runs one thread.
+`make run CELL=NAME` characterises another cell once it is supported. `TISKEW_JOBS` sets the number of ngspice sessions run at once (default: the cores this process may use). Each session runs one thread.
 
 `python -m tiskew grid CELL` grows the cell's constraint grid from the kit's 3 by 3 index until bilinear interpolation lies within 5 % or 2 ps of a direct search at the midpoint of every grid cell, and writes the grid to `tiskew/grids/CELL.json`. That file is generated and committed, and `make run` measures the grid it holds.
 
