@@ -65,12 +65,12 @@ The contour of each pulse is traced at the study slews (50 ps on both pins). The
 Constraint grid
 ---------------
 
-The kit's 3 by 3 constraint index is too coarse for bilinear interpolation to stay within 5 % or 2 ps of a direct search. ``tiskew grid`` adds the midpoints at which interpolation misses, for up to two rounds, and commits the grid that meets the bound at the midpoint of every grid cell. ``make run`` measures that grid and checks every arc at a fixed sample of off-grid pairs: one in every interval of both axes, the two corners and the centre of the last intervals, and the study slews. An arc that misses at any of them is left out of the written library.
+The kit's 3 by 3 constraint index is too coarse for bilinear interpolation to stay within 5 % or 2 ps of a direct search. ``tiskew grid`` adds the midpoints at which interpolation misses, for up to two rounds, and commits the grid that meets the bound at the midpoint of every grid cell. ``make run`` measures that grid and checks every arc at a fixed sample of off-grid pairs: one in every interval of both axes, the two corners and the centre of the last intervals, and the study slews. An arc that misses at any of them is left out of the written library, and ``make run`` fails unless the arc stands on ``signoff/pending`` by name with its measured error.
 
 Clock to output
 ---------------
 
-Delay and transition tables of CLK to Q are measured on the kit's 7 by 7 index of clock slew and load, with the data pin settled long before each clock edge. Pin capacitance is the charge drawn from the pin's source over a 50 ps edge, divided by the swing.
+Delay and transition tables of CLK to Q are measured on the kit's 7 by 7 index of clock slew and load, with the data pin settled long before each clock edge. Pin capacitance is the charge drawn from the pin's source over a 50 ps edge, divided by the swing. The median error of the cell's own delay and slew entries against the kit's tt tables must be at most 25 %, or the cell's delay tables are left out on the same terms.
 
 Checks
 ------

@@ -14,7 +14,32 @@ def _finite_table(table):
     return all(math.isfinite(value) for row in table["values"] for value in row)
 
 
-def cell_record(setup, delays, delay_failures, capacitance, delay_arc, constraint_arcs):
+PENDING = Path("signoff") / "pending"
+
+
+def left_out(setup, bench, delay_failures, median_met, constraint_arcs):
+    """{pending key: reason} of every table that the written library leaves out."""
+    found = {}
+    for result in constraint_arcs.values():
+        key = f"spec:left-out:{setup.cell.name}/{bench.pin}/{result.timing_type}/{result.table}"
+        if result.failures:
+            found[key] = f"{len(result.failures)} searches gave no value"
+        elif result.misses:
+            worst = max(result.misses, key=lambda miss: abs(miss[3] - miss[2]))
+            found[key] = (f"interpolation misses at {len(result.misses)} off-grid pairs, worst by "
+                          f"{abs(worst[3] - worst[2]) * 1000:.2f} ps at ({worst[0]:g}, {worst[1]:g}) ns")
+    if delay_failures or not median_met:
+        found[f"spec:left-out:{setup.cell.name}/delay-tables"] = "delay entries without a value, or the cell's own kit median misses"
+    return found
+
+
+def listed(path=PENDING):
+    if not path.exists():
+        return set()
+    return {line.split()[0] for line in path.read_text().splitlines() if line.strip() and not line.lstrip().startswith("#")}
+
+
+def cell_record(setup, delays, delay_failures, capacitance, delay_arc, constraint_arcs, median_met=True):
     """The Liberty record of one flip-flop, holding measured tables only."""
     cell = setup.cell
     width, height = setup.size
@@ -47,7 +72,7 @@ def cell_record(setup, delays, delay_failures, capacitance, delay_arc, constrain
         if timing_type in by_type:
             arcs.append({"pin": data_pin, "related_pin": clock_pin, "timing_type": timing_type,
                          "violation_delay_degrade_pct": 10.0, "tables": by_type[timing_type]})
-    if not delay_failures and all(_finite_table(table) for table in delays.values()):
+    if median_met and not delay_failures and all(_finite_table(table) for table in delays.values()):
         arcs.append({"pin": delay_arc.pin, "related_pin": delay_arc.related_pin, "timing_type": delay_arc.timing_type,
                      "timing_sense": delay_arc.timing_sense, "tables": delays})
     return {"name": cell.name, "area": round(width * height, 6), "pg_pins": list(cell.pg_pins),
@@ -61,12 +86,12 @@ def run_characterise(arguments):
     delays, delay_failures, capacitance, delay_arc = characterise.delay_tables(setup, bench, build)
     constraint_arcs, operating = characterise.constraint_tables(setup, bench, build)
     contours = characterise.contours(setup, bench, build, operating)
-    record = cell_record(setup, delays, delay_failures, capacitance, delay_arc, constraint_arcs)
+    results = report.results(setup, delays, delay_failures, capacitance, constraint_arcs, contours)
+    record = cell_record(setup, delays, delay_failures, capacitance, delay_arc, constraint_arcs, results["kit_median_met"])
     library = {"name": LIBRARY, "conditions": setup.kit_conditions, "cells": [record]}
     path = build / "lib" / "tt" / f"{LIBRARY}.lib"
     path.parent.mkdir(parents=True, exist_ok=True)
     liberty.write_library(path, library, f"written by: tiskew characterise {arguments.cell}")
-    results = report.results(setup, delays, delay_failures, capacitance, constraint_arcs, contours)
     results_path = build / "results" / f"{arguments.cell}.json"
     results_path.parent.mkdir(parents=True, exist_ok=True)
     results_path.write_text(json.dumps(results, indent=1))
@@ -74,7 +99,11 @@ def run_characterise(arguments):
     (build / "results" / f"{arguments.cell}.md").write_text(text)
     print(text)
     print(f"tiskew: wrote {path}")
-    return 0
+    unlisted = {key: reason for key, reason in left_out(setup, bench, delay_failures, results["kit_median_met"],
+                                                         constraint_arcs).items() if key not in listed()}
+    for key, reason in unlisted.items():
+        print(f"tiskew: left out and not on signoff/pending: {key} ({reason})")
+    return 1 if unlisted else 0
 
 
 def run_grid(arguments):

@@ -21,6 +21,11 @@ def kit_errors(ours, theirs):
     return errors
 
 
+def median_met(median_pct):
+    """Whether a cell's own median error against the kit meets the bar; a missing median never does."""
+    return math.isfinite(median_pct) and median_pct <= KIT_MEDIAN_PCT
+
+
 def worst_cell(medians):
     """The cell whose own median error is largest."""
     if not medians:
@@ -64,7 +69,7 @@ def results(setup, delays, delay_failures, capacitance, constraint_arcs, contour
         "cell": cell,
         "kit_median_pct": median,
         "kit_median_entries": len(errors),
-        "kit_median_met": bool(errors) and median <= KIT_MEDIAN_PCT,
+        "kit_median_met": median_met(median),
         "delay_failures": [list(failure) for failure in delay_failures],
         "capacitance_pf": {name: value / setup.kit_conditions.capacitive_load_unit for name, value in capacitance.items()},
         "constraints": constraint_rows,
