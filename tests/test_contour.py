@@ -1,5 +1,4 @@
 import math
-import subprocess
 
 import pytest
 

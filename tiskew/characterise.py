@@ -2,11 +2,11 @@ import json
 import math
 import re
 import sys
-from dataclasses import asdict, dataclass, field
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import contour, delay, jobs, kit, tables
-from .contour import NS, PS
+from .contour import PS
 
 STUDY_SLEWS = (50 * PS, 50 * PS)
 CONSTRAINT_LOAD_INDEX = 0          # constraints are measured at the lightest load of the delay grid

@@ -4,8 +4,7 @@ import math
 import sys
 from pathlib import Path
 
-from . import characterise, contour, liberty, report
-from .contour import PS
+from . import characterise, liberty, report
 
 LIBRARY = "tiskew__tt_025C_1v80"
 
@@ -39,7 +38,7 @@ def listed(path=PENDING):
     return {line.split()[0] for line in path.read_text().splitlines() if line.strip() and not line.lstrip().startswith("#")}
 
 
-def cell_record(setup, delays, delay_failures, capacitance, delay_arc, constraint_arcs, median_met=True):
+def cell_record(setup, bench, pct, delays, delay_failures, capacitance, delay_arc, constraint_arcs, median_met=True):
     """The Liberty record of one flip-flop, holding measured tables only."""
     cell = setup.cell
     width, height = setup.size
@@ -66,12 +65,10 @@ def cell_record(setup, delays, delay_failures, capacitance, delay_arc, constrain
             continue
         by_type.setdefault(result.timing_type, {})[result.table] = {
             "kind": "constraint", "index_1": result.index_1, "index_2": result.index_2, "values": result.values}
-    data_pin = next(pin.name for pin in cell.pins if pin.direction == "input" and not pin.clock)
-    clock_pin = next(pin.name for pin in cell.pins if pin.clock)
     for timing_type in ("setup_rising", "hold_rising"):
         if timing_type in by_type:
-            arcs.append({"pin": data_pin, "related_pin": clock_pin, "timing_type": timing_type,
-                         "violation_delay_degrade_pct": 10.0, "tables": by_type[timing_type]})
+            arcs.append({"pin": bench.pin, "related_pin": bench.related, "timing_type": timing_type,
+                         "violation_delay_degrade_pct": pct, "tables": by_type[timing_type]})
     if median_met and not delay_failures and all(_finite_table(table) for table in delays.values()):
         arcs.append({"pin": delay_arc.pin, "related_pin": delay_arc.related_pin, "timing_type": delay_arc.timing_type,
                      "timing_sense": delay_arc.timing_sense, "tables": delays})
@@ -86,8 +83,9 @@ def run_characterise(arguments):
     delays, delay_failures, capacitance, delay_arc = characterise.delay_tables(setup, bench, build)
     constraint_arcs, operating = characterise.constraint_tables(setup, bench, build)
     contours = characterise.contours(setup, bench, build, operating)
-    results = report.results(setup, delays, delay_failures, capacitance, constraint_arcs, contours)
-    record = cell_record(setup, delays, delay_failures, capacitance, delay_arc, constraint_arcs, results["kit_median_met"])
+    results = report.results(setup, bench, delays, delay_failures, capacitance, constraint_arcs, contours)
+    record = cell_record(setup, bench, operating.pct, delays, delay_failures, capacitance, delay_arc, constraint_arcs,
+                         results["kit_median_met"])
     library = {"name": LIBRARY, "conditions": setup.kit_conditions, "cells": [record]}
     path = build / "lib" / "tt" / f"{LIBRARY}.lib"
     path.parent.mkdir(parents=True, exist_ok=True)

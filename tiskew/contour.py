@@ -1,5 +1,5 @@
 import math
-from dataclasses import dataclass, field, replace
+from dataclasses import dataclass, field
 
 from . import deck as decks
 from .deck import DeckError, Waveform, number, split_ps
@@ -356,17 +356,6 @@ def read(search, measurement):
     if not found.converged:
         found.status = "not converged"
     return found
-
-
-def operating_searches(conditions, edge_pairs, slews_clock, slews_data, pct=10.0):
-    """The far-end searches of every arc at every slew pair."""
-    searches = []
-    for slew_clock in slews_clock:
-        for slew_data in slews_data:
-            for kind in ("setup", "hold"):
-                for edge in edge_pairs:
-                    searches.append(cold(conditions, kind, edge, slew_clock, slew_data, pct=pct))
-    return searches
 
 
 def branch_searches(conditions, edge, slew_clock, slew_data, far_setup, far_hold, pct=10.0):

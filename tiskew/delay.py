@@ -49,7 +49,6 @@ def control(bench, conditions, point, max_step):
         waveform.check(values, f" in {point.key}")
     vdd = conditions.voltage
     output = f"v({bench.output.lower()})"
-    clock = f"v({bench.related.lower()})"
     lower, upper = conditions.slew_lower, conditions.slew_upper
     middle = vdd * conditions.output_threshold
     key = point.key

@@ -33,7 +33,7 @@ def worst_cell(medians):
     return max(medians, key=lambda name: medians[name])
 
 
-def results(setup, delays, delay_failures, capacitance, constraint_arcs, contours):
+def results(setup, bench, delays, delay_failures, capacitance, constraint_arcs, contours):
     cell = setup.cell.name
     shipped = kit.read_kit_tables(setup.paths.liberty, cell)
     delay_arc = next(arc for arc in setup.cell.arcs if arc.timing_type in ("rising_edge", "falling_edge"))
@@ -45,7 +45,7 @@ def results(setup, delays, delay_failures, capacitance, constraint_arcs, contour
     median = 100 * statistics.median(errors) if errors else math.nan
     constraint_rows = []
     for (kind, edge), result in constraint_arcs.items():
-        theirs = shipped.get(("D", "CLK", result.timing_type, result.table))
+        theirs = shipped.get((bench.pin, bench.related, result.timing_type, result.table))
         kit_value = None
         if theirs and result.values:
             index_1, index_2, values = theirs
