@@ -14,6 +14,9 @@ $(VENV)/.installed: pyproject.toml
 
 run: setup
 	$(BIN)/python -m tiskew characterise $(CELL)
+	$(BIN)/python -m tiskew read
+	$(BIN)/python -m tiskew map
+	$(BIN)/python -m tiskew paths
 
 test: setup
 	$(BIN)/python -m pytest -q

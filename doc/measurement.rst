@@ -72,6 +72,40 @@ Clock to output
 
 Delay and transition tables of CLK to Q are measured on the kit's 7 by 7 index of clock slew and load, with the data pin settled long before each clock edge. Pin capacitance is the charge drawn from the pin's source over a 50 ps edge, divided by the swing. The median error of the cell's own delay and slew entries against the kit's tt tables must be at most 25 %, or the cell's delay tables are left out on the same terms.
 
+Timed paths
+-----------
+
+Three gate-level register designs in ``tests/cases/paths/`` are made of written cells only: a launch flop driving one capture flop (``one``), a launch flop driving four (``four``), and a launch flop driving one through 20 fF of wire (``loaded``, with the load in ``loaded.sdc``). ``tiskew paths`` times each of them with OpenSTA (``tcl/paths.tcl``) and runs the same netlist at transistor level in ngspice, at clock slews of 50 ps and 400 ps. Every output port carries the lightest load of the kit's delay index on both sides.
+
+OpenSTA has an ideal clock of 1 ns, and its slew is given with ``set_clock_transition``. OpenSTA looks up an ideal clock's arcs at the clock's own transition and ignores ``set_input_transition`` on the clock port, which alone missed by up to 34 % at a 400 ps clock slew. For each capture D and data edge the script reports the max and the min check as JSON.
+
+In ngspice the launch flop and every capture flop have clock sources of their own. The launch flop's D stores a level at the first and second launch edges, and the third edge launches the edge that is timed. The arrival run clocks every flop at the launch edges, as the design does, and measures each capture D from the clock 50 % point to the D 50 % point. The setup and hold searches then move each capture clock edge against the launch flop's own D waveform, with the search, the pass criterion and the kit arc's pushout of the constraint measurement. The searches of all capture flops of a design for one check, data edge and clock slew share every transient, and each halves its own bracket. Setup is the capture edge less the D arrival, and hold is the D arrival less the capture edge. For a hold search the capture flop first stores the new level, so that its Q must fall back to the old level at the capture edge. A warm bracket spans 10 ps either side of OpenSTA's own setup or hold, and a bracket that the check rejects is searched again from the cold bracket.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - OpenSTA
+     - ngspice
+   * - arrival (max and min)
+     - ``data_arrival_time``
+     - clock 50 % to D 50 % in the arrival run
+   * - setup required time
+     - ``required_time`` of the max check
+     - the period less the searched setup
+   * - hold required time
+     - ``required_time`` of the min check
+     - the searched hold
+
+Every figure at every capture D, data edge and clock slew must lie within 10 % of the ngspice path delay (clock edge to D arrival). A figure that misses, or that has no ngspice value, fails ``make run``. It is an accuracy gate, so it never stands on ``signoff/pending``.
+
+Mapping and reading
+-------------------
+
+``tiskew map`` runs ``yosys/map.ys`` on the 4-bit accumulator of ``tests/cases/mapping/``. Its flops are mapped by ``dfflibmap`` with the written library alone, and its logic by ``abc`` with the kit's tt library. Every flop of the synthesised design must become a cell of the written library, no yosys cell may be left, and no warning may arise while the written library is read or used, or name it.
+
+``tiskew read`` has OpenSTA (``tcl/read.tcl``) and yosys (``yosys/read.ys``) read the kit's tt library and then the written one, as when one cell's model is replaced. OpenSTA must print nothing, and yosys must print no warning about the written library. A reading that fails stands on ``signoff/pending`` by name with the text printed, and ``make run`` fails on one that is not listed, or on a listed one that now reads cleanly.
+
 Checks
 ------
 
@@ -86,5 +120,9 @@ Checks
      - an output that strays just past 10 % of the supply fails and one just inside passes, for both edges
    * - constraint tables between grid points
      - within 5 % or 2 ps of a direct search at every sample pair
+   * - OpenSTA's arrival, D slew, setup and hold
+     - bilinear interpolation of the written tables at the loaded design's own slew and load, within 0.1 ps
+   * - register paths
+     - within 10 % of the ngspice path delay, at every capture D, edge and clock slew
    * - Liberty as a whole
      - ``signoff run signoff/tiskew.toml``

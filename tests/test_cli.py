@@ -63,3 +63,16 @@ def test_listed_reads_keys(tmp_path):
     pending = tmp_path / "pending"
     pending.write_text("# comment\nspec:left-out:cell/D/setup_rising/fall_constraint  reason\n\n")
     assert cli.listed(pending) == {"spec:left-out:cell/D/setup_rising/fall_constraint"}
+
+
+def test_reading_after_the_kit_must_be_clean_or_listed():
+    warning = ["Warning 1111: width not found"]
+    key = cli.READ_KEYS["opensta"]
+    assert cli.read_verdicts({"opensta": warning, "yosys": []}, {key})[1] == 0
+    assert cli.read_verdicts({"opensta": warning, "yosys": []}, set())[1] == 1
+    messages, status = cli.read_verdicts({"opensta": [], "yosys": []}, {key})
+    assert status == 1 and "must leave signoff/pending" in messages[0]
+    assert cli.read_verdicts({"opensta": [], "yosys": []}, set()) == (
+        ["opensta reads the written library after the kit's with no warning",
+         "yosys reads the written library after the kit's with no warning"], 0)
+    assert cli.read_verdicts({"opensta": [], "yosys": warning}, {key})[1] == 1

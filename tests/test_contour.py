@@ -72,8 +72,13 @@ def kept_level_deck(edge, stray):
     lines = ["* kept level", "vclock clk 0 pwl(0 0 0.958e-9 0 1.042e-9 1.8)",
              "vq q 0 pwl(" + " ".join(f"{time!r} {level!r}" for time, level in zip(times, levels)) + ")",
              "r1 q 0 1k", ".option noinit", ".control", "set tiskew_void = 0"]
-    lines += contour._trial(BENCH, CONDITIONS, probe, 2e-9, t_clock, "1", 5 * PS)
-    lines += ['echo "tiskew kept pass=$tiskew_pass"', 'echo "tiskew end"', "quit", ".endc", ".end"]
+    watch = t_clock - CONDITIONS.ramp(probe.slew_clock) / 2
+
+    def judge(limit):
+        return contour.judge_lines(CONDITIONS, 0, f"v({BENCH.output.lower()})", edge, 2e-9, limit, repr(t_clock), repr(watch))
+
+    lines += contour.trial_lines(2e-9, 5 * PS, [judge], ["1"])
+    lines += ['echo "tiskew kept pass=$tiskew_pass_0"', 'echo "tiskew end"', "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 

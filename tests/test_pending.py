@@ -7,7 +7,7 @@ from tiskew import jobs
 
 PENDING = Path(__file__).parent.parent / "signoff" / "pending"
 # accuracy gates fail CI when missed and are never parked on the list
-GATES = re.compile(r"(^|:)(reference|arcs|kit-median|unseen-points|timed-paths|constraint-interpolation)(:|$)")
+GATES = re.compile(r"(^|:)(reference|arcs|kit-median|unseen-points|timed-paths|opensta-paths|paths|constraint-interpolation)(:|$)")
 
 
 def rows():
@@ -32,6 +32,8 @@ def test_no_accuracy_gate_is_listed():
 def test_gate_pattern_catches_a_listed_gate():
     assert GATES.search("tiskew:reference:tt/plain")
     assert GATES.search("spec:unseen-points")
+    assert GATES.search("spec:stage:opensta-paths")
+    assert GATES.search("spec:paths:loaded/capture/D")
     assert not GATES.search("spec:stage:fit")
 
 

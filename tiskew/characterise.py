@@ -125,7 +125,7 @@ class ArcResult:
     misses: list = field(default_factory=list)
 
 
-def _constraint_setup(setup, bench):
+def constraint_setup(setup, bench):
     arc = _arc(setup.cell, bench.pin, "setup_rising")
     if arc.violation_delay_degrade_pct is None:
         raise CharacteriseError(f"{setup.cell.name} {bench.pin}: the kit states no violation_delay_degrade_pct")
@@ -140,7 +140,7 @@ class Operating:
     def __init__(self, setup, bench, build):
         self.setup, self.bench, self.build = setup, bench, build
         self.unit = setup.kit_conditions.time_unit
-        self.arc, self.pct, self.load = _constraint_setup(setup, bench)
+        self.arc, self.pct, self.load = constraint_setup(setup, bench)
         self.measured = {}
 
     def key(self, kind, edge, slew_clock, slew_data):

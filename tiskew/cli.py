@@ -4,9 +4,10 @@ import math
 import sys
 from pathlib import Path
 
-from . import characterise, liberty, report
+from . import characterise, kit, liberty, mapping, paths, report
 
 LIBRARY = "tiskew__tt_025C_1v80"
+BUILT = Path("build") / "lib" / "tt" / f"{LIBRARY}.lib"
 
 
 def _finite_table(table):
@@ -129,6 +130,67 @@ def run_senses(arguments):
     return 0
 
 
+def _json_number(value):
+    return None if isinstance(value, float) and not math.isfinite(value) else value
+
+
+def run_paths(arguments):
+    build = Path(arguments.build)
+    found = paths.run(Path(arguments.library), build)
+    folder = build / "results"
+    folder.mkdir(parents=True, exist_ok=True)
+    rows = [{key: _json_number(value) for key, value in row.items()} for row in found["rows"]]
+    (folder / "paths.json").write_text(json.dumps(found | {"rows": rows}, indent=1))
+    text = paths.render(found, "tiskew paths", report.source_revision())
+    (folder / "paths.md").write_text(text)
+    print(text)
+    missed = [row for row in found["rows"] if not row["met"]]
+    for row in missed:
+        print(f"tiskew: timed path misses: {row['figure']} at {row['endpoint']} of {row['design']}, D {row['edge']}, "
+              f"clock slew {row['clock_slew'] * 1e12:g} ps")
+    return 1 if missed else 0
+
+
+def run_map(arguments):
+    found = mapping.map_design(Path(arguments.library), kit.kit_paths().liberty, Path(arguments.build) / "runs" / "mapping")
+    print(f"tiskew: yosys mapped {found['flops']} flops onto {found['mapped']} cells of {arguments.library}")
+    for problem in found["problems"]:
+        print(f"tiskew: mapping: {problem}")
+    return 1 if found["problems"] else 0
+
+
+READ_KEYS = {"opensta": "spec:read:opensta-after-kit", "yosys": "spec:read:yosys-after-kit"}
+
+
+def read_verdicts(said, pending):
+    """Messages and exit status of reading after the kit: a miss must be listed, and a listed reading must miss."""
+    messages, status = [], 0
+    for tool, lines in said.items():
+        key = READ_KEYS[tool]
+        if lines and key in pending:
+            messages.append(f"{tool} warns reading the written library after the kit's, listed as {key}: {lines[0]}")
+        elif lines:
+            messages.append(f"{tool} warns reading the written library after the kit's: {lines[0]}")
+            status = 1
+        elif key in pending:
+            messages.append(f"{tool} reads the written library after the kit's cleanly, so {key} must leave signoff/pending")
+            status = 1
+        else:
+            messages.append(f"{tool} reads the written library after the kit's with no warning")
+    return messages, status
+
+
+def run_read(arguments):
+    library, kit_library = Path(arguments.library), kit.kit_paths().liberty
+    folder = Path(arguments.build) / "runs" / "read"
+    said = {"opensta": mapping.sta_after_kit(library, kit_library, folder / "opensta"),
+            "yosys": mapping.yosys_after_kit(library, kit_library, folder / "yosys")}
+    messages, status = read_verdicts(said, listed())
+    for message in messages:
+        print(f"tiskew: {message}")
+    return status
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="tiskew")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -143,6 +205,13 @@ def main(argv=None):
     command = commands.add_parser("senses", help="check the arc senses of a written library against its functions")
     command.add_argument("library")
     command.set_defaults(run=run_senses)
+    for name, run, text in (("paths", run_paths, "time register paths with OpenSTA against ngspice"),
+                            ("map", run_map, "map a register design onto the written library with yosys"),
+                            ("read", run_read, "read the written library after the kit's with OpenSTA and yosys")):
+        command = commands.add_parser(name, help=text)
+        command.add_argument("--library", default=str(BUILT))
+        command.add_argument("--build", default="build")
+        command.set_defaults(run=run)
     arguments = parser.parse_args(argv)
     return arguments.run(arguments)
 

@@ -168,51 +168,50 @@ def _output_edge(bench, search):
     return "rise" if rises != bench.inverted else "fall"
 
 
-def _trial(bench, conditions, search, t_stop, t_clock, limit, max_step):
-    """Control lines of one transient and its pass test, leaving tiskew_pass and tiskew_delay set."""
+def judge_lines(conditions, member, output, edge, t_stop, limit, clock, watch, before=()):
+    """Whether one output passes in the transient just run, left in tiskew_pass_N with its delay in tiskew_delay_N.
+    The delay runs from `clock` and the output is watched from `watch`, both numbers or control-language
+    values that the `before` lines measure."""
     vdd = conditions.voltage
-    edge = _output_edge(bench, search)
-    output = f"v({bench.output.lower()})"
     middle = vdd * conditions.output_threshold
     if edge == "rise":
         band, worst, compare, extreme = vdd * (1 - KEPT_BAND), -vdd, ">=", "min"
     else:
         band, worst, compare, extreme = vdd * KEPT_BAND, 2 * vdd, "<=", "max"
-    watch = t_clock - conditions.ramp(search.slew_clock) / 2
     return [
-        "if $tiskew_void = 0",
-        'set tiskew_before = "$curplot"',
-        "reset",
-        f"tran 1p {number(t_stop)} 0 {number(max_step)}",
-        'set tiskew_after = "$curplot"',
-        'strcmp tiskew_same "$tiskew_before" "$tiskew_after"',
-        "set tiskew_pass = 0",
-        "set tiskew_delay = -1",
-        "if $tiskew_same = 0",
-        "set tiskew_void = 1",
-        "else",
+        *before,
         "let crossing = -1",
-        f"meas tran crossing when {output}={number(middle)} {edge}=1 td={number(watch)}",
+        f"meas tran crossing when {output}={number(middle)} {edge}=1 td={watch}",
         "let settled = -1",
-        f"meas tran settled when {output}={number(band)} {edge}=1 td={number(watch)}",
+        f"meas tran settled when {output}={number(band)} {edge}=1 td={watch}",
         f"let extreme = {number(worst)}",
         "if settled > 0",
         "let after = settled + 1e-12",
         f"meas tran extreme {extreme} {output} from=$&after to={number(t_stop)}",
         "end",
-        f"let delay = crossing - {number(t_clock)}",
+        f"let delay = crossing - {clock}",
         "if crossing > 0",
-        'set tiskew_delay = "$&delay"',
+        f'set tiskew_delay_{member} = "$&delay"',
         f"if delay <= {limit}",
         f"if extreme {compare} {number(band)}",
-        "set tiskew_pass = 1",
+        f"set tiskew_pass_{member} = 1",
         "end",
-        "end",
-        "end",
-        "destroy all",
         "end",
         "end",
     ]
+
+
+def trial_lines(t_stop, max_step, judges, limits):
+    """One transient judged for every member of a search group; judges[n](limit) gives member n's lines."""
+    lines = ["if $tiskew_void = 0", 'set tiskew_before = "$curplot"', "reset",
+             f"tran 1p {number(t_stop)} 0 {number(max_step)}",
+             'set tiskew_after = "$curplot"', 'strcmp tiskew_same "$tiskew_before" "$tiskew_after"']
+    for member in range(len(judges)):
+        lines += [f"set tiskew_pass_{member} = 0", f"set tiskew_delay_{member} = -1"]
+    lines += ["if $tiskew_same = 0", "set tiskew_void = 1", "else"]
+    for judge, limit in zip(judges, limits):
+        lines += judge(limit)
+    return lines + ["destroy all", "end", "end"]
 
 
 def _set_skews(setup, hold):
@@ -234,60 +233,102 @@ def control(bench, conditions, search, max_step=MAX_STEP):
     for name in ("ramp_clock", "ramp_data", "t_store", "t_fall", "t_clock"):
         lines.append(f"alterparam {name} = {number(values[name])}")
     lines += [f"alterparam level_before = {number(level_before)}", f"alterparam level_pulse = {number(level_pulse)}"]
-    trial = lambda limit: _trial(bench, conditions, search, found.t_stop, values["t_clock"], limit, max_step)
+    t_clock = values["t_clock"]
+    watch = t_clock - conditions.ramp(search.slew_clock) / 2
+    output = f"v({bench.output.lower()})"
 
-    # reference at the far skews
-    lines += _set_skews(far, far)
-    lines += trial("1")
-    lines += ['set tiskew_reference = "$tiskew_delay"', "set tiskew_reference_pass = $tiskew_pass",
-              f"let limit = $tiskew_reference * {number(1 + search.pct / 100)}", 'set tiskew_limit = "$&limit"']
+    def judge(limit):
+        return judge_lines(conditions, 0, output, _output_edge(bench, search), found.t_stop, limit, number(t_clock),
+                           number(watch))
 
+    def trial(limits):
+        return trial_lines(found.t_stop, max_step, [judge], limits)
+
+    reference = _set_skews(far, far)
     if search.kind == "probe":
+        lines += reference + trial(["1"]) + reference_lines([search.pct])
         lines += _set_skews(search.narrow, search.partner)
-        lines += trial("$tiskew_limit")
+        lines += trial(["$tiskew_limit_0"])
         lines += ["if $tiskew_void = 1", f'echo "tiskew {key} void=1"', "else",
-                  f'echo "tiskew {key} reference=$tiskew_reference reference_pass=$tiskew_reference_pass '
-                  f'pass=$tiskew_pass delay=$tiskew_delay"', "end"]
+                  f'echo "tiskew {key} reference=$tiskew_reference_0 reference_pass=$tiskew_reference_pass_0 '
+                  f'pass=$tiskew_pass_0 delay=$tiskew_delay_0"', "end"]
         return lines
 
     searched = search.kind
 
-    def skews(value):
+    def ends(values):
+        value, = values
         return _set_skews(value, search.partner) if searched == "setup" else _set_skews(search.partner, value)
 
-    lines += skews(search.wide) + trial("$tiskew_limit") + ["set tiskew_wide = $tiskew_pass"]
-    lines += skews(search.narrow) + trial("$tiskew_limit") + ["set tiskew_narrow = $tiskew_pass"]
-    wide_whole, wide_part = split_ps(search.wide)
-    narrow_whole, narrow_part = split_ps(search.narrow)
-    lines += [f"set hi_whole = {wide_whole}", f"set hi_part = {wide_part}",
-              f"set lo_whole = {narrow_whole}", f"set lo_part = {narrow_part}",
-              "set tiskew_good = 0",
-              "if $tiskew_wide = 1", "if $tiskew_narrow = 0", "if $tiskew_reference_pass = 1", "set tiskew_good = 1",
-              "end", "end", "end",
-              "if $tiskew_good = 1",
-              f"repeat {search.steps}",
-              "if $tiskew_void = 0",
-              "let middle = (($lo_whole) + ($lo_part) + ($hi_whole) + ($hi_part)) / 2",
-              "let middle_whole = floor(middle)",
-              "let middle_part = middle - middle_whole",
-              'set middle_whole = "$&middle_whole"',
-              'set middle_part = "$&middle_part"',
-              f"alterparam {searched}_whole = $middle_whole",
-              f"alterparam {searched}_part = $middle_part"]
-    lines += trial("$tiskew_limit")
-    lines += ["if $tiskew_pass = 1",
-              "set hi_whole = $middle_whole", "set hi_part = $middle_part", 'set hi_delay = "$tiskew_delay"',
-              "else",
-              "set lo_whole = $middle_whole", "set lo_part = $middle_part",
-              "end", "end", "end", "end",
-              "if $tiskew_void = 1", f'echo "tiskew {key} void=1"', "else",
-              "if $tiskew_good = 1",
-              f'echo "tiskew {key} pass_whole=$hi_whole pass_part=$hi_part fail_whole=$lo_whole fail_part=$lo_part '
-              f'reference=$tiskew_reference"',
-              "else",
-              f'echo "tiskew {key} bad_bracket=1 wide=$tiskew_wide narrow=$tiskew_narrow reference_pass=$tiskew_reference_pass"',
-              "end", "end"]
+    def assign(member, whole, part):
+        return [f"alterparam {searched}_whole = {whole}", f"alterparam {searched}_part = {part}"]
+
+    return lines + lockstep([key], [search.wide], [search.narrow], [search.pct], search.steps, reference, ends, assign,
+                            trial)
+
+
+def reference_lines(pcts):
+    """After the reference trial: each member's delay, whether it passed, and the delay limit of its later trials."""
+    lines = []
+    for member, pct in enumerate(pcts):
+        lines += [f'set tiskew_reference_{member} = "$tiskew_delay_{member}"',
+                  f"set tiskew_reference_pass_{member} = $tiskew_pass_{member}",
+                  f"let limit = $tiskew_reference_{member} * {number(1 + pct / 100)}",
+                  f'set tiskew_limit_{member} = "$&limit"']
     return lines
+
+
+def lockstep(keys, wides, narrows, pcts, steps, reference, ends, assign, trial):
+    """Control lines of one or more searches that share every transient, each checking and halving its own bracket.
+    reference sets the skews of the reference trial, ends(values) sets every member's skew in seconds,
+    assign(member, whole, part) one member's skew in picoseconds, and trial(limits) runs one transient."""
+    members = range(len(keys))
+    limits = [f"$tiskew_limit_{member}" for member in members]
+    lines = reference + trial(["1"] * len(keys)) + reference_lines(pcts)
+    lines += ends(wides) + trial(limits) + [f"set tiskew_wide_{member} = $tiskew_pass_{member}" for member in members]
+    lines += ends(narrows) + trial(limits) + [f"set tiskew_narrow_{member} = $tiskew_pass_{member}" for member in members]
+    lines.append("set tiskew_any = 0")
+    for member, wide, narrow in zip(members, wides, narrows):
+        wide_whole, wide_part = split_ps(wide)
+        narrow_whole, narrow_part = split_ps(narrow)
+        lines += [f"set hi_whole_{member} = {wide_whole}", f"set hi_part_{member} = {wide_part}",
+                  f"set lo_whole_{member} = {narrow_whole}", f"set lo_part_{member} = {narrow_part}",
+                  f"set tiskew_good_{member} = 0",
+                  f"if $tiskew_wide_{member} = 1", f"if $tiskew_narrow_{member} = 0",
+                  f"if $tiskew_reference_pass_{member} = 1",
+                  f"set tiskew_good_{member} = 1", "set tiskew_any = 1",
+                  "end", "end", "end"]
+
+    # halve every good bracket in each shared transient
+    lines += ["if $tiskew_any = 1", f"repeat {steps}", "if $tiskew_void = 0"]
+    for member in members:
+        lines += [f"if $tiskew_good_{member} = 1",
+                  f"let middle = (($lo_whole_{member}) + ($lo_part_{member}) + ($hi_whole_{member}) + ($hi_part_{member})) / 2",
+                  "let middle_whole = floor(middle)",
+                  "let middle_part = middle - middle_whole",
+                  f'set middle_whole_{member} = "$&middle_whole"',
+                  f'set middle_part_{member} = "$&middle_part"',
+                  *assign(member, f"$middle_whole_{member}", f"$middle_part_{member}"),
+                  "end"]
+    lines += trial(limits)
+    for member in members:
+        lines += [f"if $tiskew_good_{member} = 1", f"if $tiskew_pass_{member} = 1",
+                  f"set hi_whole_{member} = $middle_whole_{member}", f"set hi_part_{member} = $middle_part_{member}",
+                  "else",
+                  f"set lo_whole_{member} = $middle_whole_{member}", f"set lo_part_{member} = $middle_part_{member}",
+                  "end", "end"]
+    lines += ["end", "end", "end"]
+
+    lines += ["if $tiskew_void = 1", *[f'echo "tiskew {key} void=1"' for key in keys], "else"]
+    for member, key in zip(members, keys):
+        lines += [f"if $tiskew_good_{member} = 1",
+                  f'echo "tiskew {key} pass_whole=$hi_whole_{member} pass_part=$hi_part_{member} '
+                  f'fail_whole=$lo_whole_{member} fail_part=$lo_part_{member} reference=$tiskew_reference_{member}"',
+                  "else",
+                  f'echo "tiskew {key} bad_bracket=1 wide=$tiskew_wide_{member} narrow=$tiskew_narrow_{member} '
+                  f'reference_pass=$tiskew_reference_pass_{member}"',
+                  "end"]
+    return lines + ["end"]
 
 
 def session_deck(bench, conditions, searches, models, section, netlist, load, max_step=MAX_STEP, title=None):

@@ -49,7 +49,6 @@ def control(bench, conditions, point, max_step):
         waveform.check(values, f" in {point.key}")
     vdd = conditions.voltage
     output = f"v({bench.output.lower()})"
-    lower, upper = conditions.slew_lower, conditions.slew_upper
     middle = vdd * conditions.output_threshold
     key = point.key
     lines = [f"* {key}", f'echo "tiskew {key} begin=1"']
@@ -63,15 +62,25 @@ def control(bench, conditions, point, max_step):
     fields = []
     for edge, at in (("rise", "t_second"), ("fall", "t_third")):
         start = values[at] - conditions.ramp(point.slew) / 2
-        for name, level in (("cross", middle), ("low", vdd * lower), ("high", vdd * upper)):
-            lines += [f"let {edge}_{name} = -1",
-                      f"meas tran {edge}_{name} when {output}={number(level)} {edge}=1 td={number(start)}"]
-        lines += [f"let {edge}_delay = {edge}_cross - {number(values[at])}",
-                  f"let {edge}_slew = abs({edge}_high - {edge}_low) / {number(conditions.derate)}",
-                  f"let {edge}_ok = ({edge}_cross gt 0) * ({edge}_low gt 0) * ({edge}_high gt 0)"]
-        fields += [f"{edge}_delay=$&{edge}_delay", f"{edge}_slew=$&{edge}_slew", f"{edge}_ok=$&{edge}_ok"]
+        measured, named = edge_lines(conditions, edge, output, edge, middle, start, values[at])
+        lines += measured
+        fields += named
     lines += [f'echo "tiskew {key} {" ".join(fields)}"', "destroy all", "end"]
     return lines
+
+
+def edge_lines(conditions, name, wave, edge, middle, start, at):
+    """The wave's first edge after `start`: name_delay from `at` to its crossing of `middle`, name_slew between
+    the slew thresholds, and name_ok where all three crossings were found. Gives the lines and the echo fields."""
+    vdd = conditions.voltage
+    lines = []
+    for label, level in (("cross", middle), ("low", vdd * conditions.slew_lower), ("high", vdd * conditions.slew_upper)):
+        lines += [f"let {name}_{label} = -1",
+                  f"meas tran {name}_{label} when {wave}={number(level)} {edge}=1 td={number(start)}"]
+    lines += [f"let {name}_delay = {name}_cross - {number(at)}",
+              f"let {name}_slew = abs({name}_high - {name}_low) / {number(conditions.derate)}",
+              f"let {name}_ok = ({name}_cross gt 0) * ({name}_low gt 0) * ({name}_high gt 0)"]
+    return lines, [f"{name}_delay=$&{name}_delay", f"{name}_slew=$&{name}_slew", f"{name}_ok=$&{name}_ok"]
 
 
 def capacitance_control(bench, conditions, max_step, load):

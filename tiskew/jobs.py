@@ -1,6 +1,7 @@
 import os
 import sys
-from concurrent.futures import ThreadPoolExecutor
+import time
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -62,8 +63,13 @@ def run(jobs: list[Job], build: Path, log=sys.stderr) -> list[dict]:
         store.put(key, _to_cache(found))
         return found, False
 
+    started = time.monotonic()
+    results = [None] * len(keyed)
     with ThreadPoolExecutor(max_workers=workers()) as pool:
-        results = list(pool.map(one, keyed))
-    hits = sum(1 for _, hit in results if hit)
-    print(f"tiskew: {len(jobs)} sessions, {hits} from the cache", file=log)
+        waiting = {pool.submit(one, entry): number for number, entry in enumerate(keyed)}
+        for done, future in enumerate(as_completed(waiting), 1):
+            results[waiting[future]] = future.result()
+            hits = sum(1 for result in results if result is not None and result[1])
+            print(f"tiskew: {done} of {len(jobs)} sessions done, {hits} from the cache, "
+                  f"{time.monotonic() - started:.0f} s", file=log, flush=True)
     return [found for found, _ in results]

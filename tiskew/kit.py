@@ -556,6 +556,22 @@ def read_kit_tables(liberty_path: Path, name: str) -> dict:
     return result
 
 
+def pin_capacitance(liberty_path: Path, name: str, pin: str) -> dict:
+    """The capacitance attributes that one pin states, in the library's unit."""
+    path = liberty_path
+    _, cell = _cell_group(path, name)
+    for group in cell.get_groups("pin"):
+        if pin not in [_text(argument, "pin", path) for argument in group.args]:
+            continue
+        found = {}
+        for key in ("capacitance", "rise_capacitance", "fall_capacitance"):
+            value = _optional(group, key, path, f"pin {pin} of cell {name}")
+            if value is not None:
+                found[key] = _number(value, key, path)
+        return found
+    raise KitError(f"{path}: cell {name} has no pin {pin}")
+
+
 # layout and netlist
 
 def cell_size(lef_path: Path, name: str) -> tuple[float, float]:

@@ -1,0 +1,2 @@
+# a clock is not a wire load
+create_clock -period 1 [get_ports clk]

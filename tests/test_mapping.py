@@ -1,0 +1,63 @@
+import shutil
+from pathlib import Path
+
+import pytest
+
+from tiskew import kit, mapping
+
+CASES = Path(__file__).parent / "cases"
+LIBRARY = Path(__file__).parent.parent / "liberty" / "tiskew__tt_025C_1v80.lib"
+NAME = "tiskew__tt_025C_1v80"
+WRITTEN = {"sky130_fd_sc_hd__dfxtp_1"}
+
+
+def test_kit_warnings_are_not_the_written_library():
+    log = (CASES / "mapping" / "kit_warnings.out").read_text()
+    assert "ABC: Warning" in log
+    assert mapping.written_warnings(log, NAME) == []
+
+
+def test_warning_while_mapping_flops_fails():
+    found = mapping.written_warnings((CASES / "mapping" / "dfflibmap_warning.out").read_text(), NAME)
+    assert len(found) == 1 and "unsupported expression" in found[0]
+
+
+def test_warning_that_names_the_written_library_fails():
+    log = "4. Executing ABC pass.\nWarning: cell missing in written.lib\nWarning: library tiskew__tt_025C_1v80 is odd\n"
+    assert len(mapping.written_warnings(log, NAME)) == 2
+
+
+def test_every_flop_becomes_a_written_cell():
+    before = {"$_DFF_P_": 4, "$_XOR_": 5}
+    assert mapping.flop_problems(before, {"sky130_fd_sc_hd__dfxtp_1": 4, "sky130_fd_sc_hd__xor2_1": 5}, WRITTEN)[0] == []
+    problems, flops, mapped = mapping.flop_problems(before, {"sky130_fd_sc_hd__dfxtp_1": 3, "$_DFF_P_": 1}, WRITTEN)
+    assert (flops, mapped) == (4, 3) and any("unmapped: $_DFF_P_" in problem for problem in problems)
+    problems, _, _ = mapping.flop_problems(before, {"sky130_fd_sc_hd__dfxtp_2": 4}, WRITTEN)
+    assert problems == ["4 flops, but 0 cells of the written library"]
+    assert mapping.flop_problems({"$_XOR_": 5}, {"sky130_fd_sc_hd__xor2_1": 5}, WRITTEN)[0] != []
+
+
+def test_garbled_stat_report_fails(tmp_path):
+    (tmp_path / "stat.json").write_text('{"modules": {"\\\\top": {"num_cells": 3}}}')
+    with pytest.raises(mapping.MappingError, match="not a yosys stat report"):
+        mapping._cell_counts(tmp_path / "stat.json")
+    with pytest.raises(mapping.MappingError, match="wrote no"):
+        mapping._cell_counts(tmp_path / "missing.json")
+
+
+def test_missing_tools_fail(monkeypatch, tmp_path):
+    monkeypatch.setattr(shutil, "which", lambda name: None)
+    with pytest.raises(mapping.MappingError, match="yosys is not on PATH"):
+        mapping.map_design(LIBRARY, kit.kit_paths().liberty, tmp_path)
+    with pytest.raises(mapping.MappingError, match="sta"):
+        mapping.sta_after_kit(LIBRARY, kit.kit_paths().liberty, tmp_path)
+
+
+def test_missing_library_fails(tmp_path):
+    with pytest.raises(mapping.MappingError, match="cannot read"):
+        mapping.map_design(tmp_path / "none.lib", kit.kit_paths().liberty, tmp_path / "run")
+
+
+def test_committed_library_maps_the_accumulator(tmp_path):
+    found = mapping.map_design(LIBRARY, kit.kit_paths().liberty, tmp_path)
+    assert found["problems"] == [] and found["flops"] == found["mapped"] == 4

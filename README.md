@@ -10,7 +10,7 @@ Two commands set everything up on a fresh machine, from the root of a clone:
 
 | command | what it does |
 |---|---|
-| `make run` | creates `build/venv`, installs the package, characterises sky130_fd_sc_hd__dfxtp_1 and writes `build/lib/tt/tiskew__tt_025C_1v80.lib` with a short report under `build/results/` |
+| `make run` | creates `build/venv`, installs the package, characterises sky130_fd_sc_hd__dfxtp_1 and writes `build/lib/tt/tiskew__tt_025C_1v80.lib` with a short report under `build/results/`, then reads that library after the kit's, maps a register design onto it with Yosys, and times register paths with OpenSTA against ngspice (`tiskew read`, `tiskew map`, `tiskew paths`) |
 | `make test` | creates `build/venv` if needed and runs the tests with pytest |
 
 `make run CELL=NAME` characterises another cell once it is supported. `TISKEW_JOBS` sets the number of ngspice sessions run at once (default: the cores this process may use). Each session runs one thread.
@@ -22,7 +22,7 @@ Two commands set everything up on a fresh machine, from the root of a clone:
 | tool | used for |
 |---|---|
 | ngspice 45 | every measurement, run as `ngspice -b -n` |
-| OpenSTA (`sta`) and Yosys | reading the written Liberty, in the tests and in sign-off |
+| OpenSTA (`sta`) and Yosys | reading the written Liberty after the kit's, timing register paths and mapping a register design, in `make run`, the tests and sign-off |
 | `signoff` | the project's sign-off of the written Liberty |
 | `$PDK_ROOT` with sky130A | netlists, models, LEF and the kit's tt Liberty |
 | Python 3.11 with numpy, scipy, scikit-learn, sympy, liberty-parser and pytest | installed into `build/venv` by the make targets |
@@ -35,9 +35,11 @@ Sign-off is `signoff run signoff/tiskew.toml`, which `.ci/run` runs after `make 
 |---|---|
 | `tiskew/` | the package: kit reading, deck generation, sessions and cache, contour searches, Liberty writer |
 | `tiskew/decks/` | SPICE deck templates |
+| `tcl/` | OpenSTA scripts of the timed paths and of reading after the kit |
+| `yosys/` | Yosys scripts of the mapping and of reading after the kit |
 | `tiskew/grids/` | committed constraint grids, written by `tiskew grid` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `liberty/` | the committed library, written by `make run` |
-| `reports/` | short reports, each naming the run that made it |
+| `reports/` | short reports, each naming the run that made it (`paths.md` is written by `tiskew paths`) |
 | `doc/` | the reference manual and the design review table |
 | `tests/` | pytest, with `cases/` (own inputs), `fixtures/` (files from elsewhere) and `faults/` (planted bugs) |
