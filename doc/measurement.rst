@@ -97,7 +97,7 @@ In ngspice the launch flop and every capture flop have clock sources of their ow
      - ``required_time`` of the min check
      - the searched hold
 
-Every figure at every capture D, data edge and clock slew must lie within 10 % of the ngspice path delay (clock edge to D arrival). A figure that misses, or that has no ngspice value, fails ``make run``. It is an accuracy gate, so it never stands on ``signoff/pending``.
+Every figure at every capture D, data edge and clock slew must lie within 10 % of the ngspice path delay (clock edge to D arrival). ``tiskew paths`` writes the figures to ``build/results/paths.md``, and ``reports/paths.md`` holds those of the run that it names. A figure that misses, or that has no ngspice value, fails ``make run``. It is an accuracy gate, so it never stands on ``signoff/pending``.
 
 Mapping and reading
 -------------------

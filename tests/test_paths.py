@@ -177,3 +177,31 @@ def test_hand_calculation_of_one_loaded_path(tmp_path):
         assert found["min"]["margin"] == pytest.approx(hold * 1e-9, abs=0.05 * PS)
         assert found["max"]["required"] == pytest.approx(paths.PERIOD - setup * 1e-9, abs=0.1 * PS)
         assert found["min"]["required"] == pytest.approx(hold * 1e-9, abs=0.1 * PS)
+
+
+@pytest.fixture(scope="module")
+def one_at_50(tmp_path_factory):
+    return paths.run(LIBRARY, tmp_path_factory.mktemp("build"), designs=("one",), slews=(50 * PS,))
+
+
+def test_ngspice_figures_of_one_path_against_the_written_tables(one_at_50):
+    """A second simulation at one point: the path's own ngspice arrival, setup and hold against the delay and
+    constraint runs of the written library, looked up at the path's load and ngspice D slew. The tables of the
+    other edge lie further off than the bound, so a swapped edge or sense misses."""
+    written = kit.read_kit_tables(LIBRARY, CELL)
+    capacitance = kit.pin_capacitance(LIBRARY, CELL, "D")
+    rows = {(row["edge"], row["figure"]): row for row in one_at_50["rows"]}
+    bound = 5 * PS
+    for edge, other in (("rise", "fall"), ("fall", "rise")):
+        arrival = rows[(edge, "arrival max")]["spice"]
+        # the launch flop drives the capture flop's D alone
+        tables_of = {name: tables.lookup(*written[("Q", "CLK", "rising_edge", f"cell_{name}")], 0.05,
+                                         capacitance[f"{name}_capacitance"]) * 1e-9 for name in (edge, other)}
+        assert abs(arrival - tables_of[edge]) <= bound < abs(arrival - tables_of[other])
+        slew = rows[(edge, "arrival max")]["data_slew"] / 1e-9
+        for figure, timing_type, sign, offset in (("setup required", "setup_rising", -1, paths.PERIOD),
+                                                  ("hold required", "hold_rising", 1, 0.0)):
+            searched = rows[(edge, figure)]["spice"]
+            own, swapped = (offset + sign * tables.lookup(*written[("D", "CLK", timing_type, f"{name}_constraint")],
+                                                         0.05, slew) * 1e-9 for name in (edge, other))
+            assert abs(searched - own) <= bound < abs(searched - swapped), figure

@@ -141,7 +141,7 @@ def run_paths(arguments):
     folder.mkdir(parents=True, exist_ok=True)
     rows = [{key: _json_number(value) for key, value in row.items()} for row in found["rows"]]
     (folder / "paths.json").write_text(json.dumps(found | {"rows": rows}, indent=1))
-    text = paths.render(found, "tiskew paths", report.source_revision())
+    text = paths.render(found, f"tiskew paths --library {arguments.library}", report.source_revision())
     (folder / "paths.md").write_text(text)
     print(text)
     missed = [row for row in found["rows"] if not row["met"]]

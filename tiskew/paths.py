@@ -549,8 +549,8 @@ def figure_rows(design, endpoint, edge, slew_clock, sta, arrival, setup, hold):
     for figure in FIGURES:
         error, bound, met = compare(given[figure], spice[figure], path_delay)
         rows.append({"design": design, "endpoint": endpoint, "edge": edge, "clock_slew": slew_clock, "figure": figure,
-                     "sta": given[figure], "spice": spice[figure], "path_delay": path_delay, "error": error,
-                     "bound": bound, "met": met})
+                     "sta": given[figure], "spice": spice[figure], "path_delay": path_delay,
+                     "data_slew": arrival[1] if arrival else None, "error": error, "bound": bound, "met": met})
     return rows
 
 
