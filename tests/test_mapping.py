@@ -53,6 +53,12 @@ def test_missing_tools_fail(monkeypatch, tmp_path):
         mapping.sta_after_kit(LIBRARY, kit.kit_paths().liberty, tmp_path)
 
 
+def test_tcl_word_refuses_braces():
+    assert mapping.tcl_word("/a b/c.lib") == "{/a b/c.lib}"
+    with pytest.raises(mapping.MappingError, match="braces"):
+        mapping.tcl_word("a}b")
+
+
 def test_missing_library_fails(tmp_path):
     with pytest.raises(mapping.MappingError, match="cannot read"):
         mapping.map_design(tmp_path / "none.lib", kit.kit_paths().liberty, tmp_path / "run")

@@ -136,7 +136,7 @@ def test_deck_of_a_group_with_both_brackets(setup, slew, kind):
     cold, warm = group[2], group[0]
     assert not cold.warm and warm.warm and warm.wide - warm.narrow == pytest.approx(2 * paths.WARM_HALF)
     assert cold.narrow == pytest.approx(-(contour.NARROW_BASE + conditions.ramp(slew) / 2))
-    cards = paths.circuit(design, bench, {CELL: setup.ports}, design.loads, 0.5e-15)
+    cards = paths.circuit(design, bench, {CELL: setup.ports}, 0.5e-15)
     lines = paths.group_control(design, bench, conditions, group, contour.MAX_STEP)
     text = paths.session_deck(design, bench, conditions, lines, setup.paths, cards, paths.times(conditions, slew, cold.far))
     assert text.count("\nxcapture") == 4 and "alterparam sign = " + ("1" if kind == "setup" else "-1") in text

@@ -128,26 +128,38 @@ def map_design(written, kit_library, folder, design=DESIGN, script=MAP_SCRIPT):
     return {"problems": problems, "flops": flops, "mapped": mapped, "cells": cells}
 
 
-def sta_after_kit(written, kit_library, folder, script=READ_TCL):
-    """Every line that OpenSTA prints while it reads the kit's library and then the written one."""
+def tcl_word(text):
+    text = str(text)
+    if any(character in text for character in "{}\\\n"):
+        raise MappingError(f"{text!r} cannot be given to Tcl in braces")
+    return "{" + text + "}"
+
+
+def run_sta(folder, settings, script):
+    """OpenSTA sources the script after setting its variables; gives the exit status and every line printed."""
     executable = shutil.which("sta")
     if executable is None:
         raise MappingError("sta (OpenSTA) is not on PATH")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    for name, value in (("kit", kit_library), ("written", written), ("script", script)):
-        if not Path(value).is_file():
-            raise MappingError(f"{value} does not exist")
-    lines = [f"set kit {{{Path(kit_library).resolve()}}}", f"set written {{{Path(written).resolve()}}}",
-             f"source {{{Path(script).resolve()}}}"]
-    (folder / "read.tcl").write_text("\n".join(lines) + "\n")
-    done = subprocess.run([executable, "-no_init", "-no_splash", "-exit", "read.tcl"], cwd=folder, capture_output=True,
+    lines = [f"set {name} {tcl_word(value)}" for name, value in settings.items()]
+    lines.append(f"source {tcl_word(Path(script).resolve())}")
+    (folder / "run.tcl").write_text("\n".join(lines) + "\n")
+    done = subprocess.run([executable, "-no_init", "-no_splash", "-exit", "run.tcl"], cwd=folder, capture_output=True,
                           text=True, stdin=subprocess.DEVNULL)
     output = done.stdout + done.stderr
     (folder / "sta.out").write_text(output)
-    said = [line.strip() for line in output.splitlines() if line.strip()]
-    if done.returncode != 0 and not said:
-        said = [f"sta exited with {done.returncode}"]
+    return done.returncode, [line.strip() for line in output.splitlines() if line.strip()]
+
+
+def sta_after_kit(written, kit_library, folder, script=READ_TCL):
+    """Every line that OpenSTA prints while it reads the kit's library and then the written one."""
+    for value in (kit_library, written, script):
+        if not Path(value).is_file():
+            raise MappingError(f"{value} does not exist")
+    status, said = run_sta(folder, {"kit": Path(kit_library).resolve(), "written": Path(written).resolve()}, script)
+    if status != 0 and not said:
+        said = [f"sta exited with {status}"]
     return list(dict.fromkeys(said))
 
 

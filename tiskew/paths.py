@@ -1,13 +1,11 @@
 import json
 import math
 import re
-import shutil
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import characterise, contour, delay, jobs, kit
+from . import characterise, contour, delay, jobs, mapping
 from . import deck as decks
 from .contour import NS, PS
 from .deck import Waveform, number, split_ps
@@ -177,22 +175,12 @@ def read_design(folder, name, bench, load_unit):
 
 # OpenSTA
 
-def _tcl_word(text):
-    text = str(text)
-    if any(character in text for character in "{}\\\n"):
-        raise PathError(f"{text!r} cannot be given to Tcl in braces")
-    return "{" + text + "}"
-
-
 def endpoints(design, bench):
     return [f"{capture.name}/{bench.pin}" for capture in design.captures]
 
 
 def run_sta(design, bench, liberty, clock_slew, output_load, folder, time_unit, load_unit, script=SCRIPT):
     """OpenSTA's max and min check of each capture D and data edge, in seconds."""
-    executable = shutil.which("sta")
-    if executable is None:
-        raise PathError("sta (OpenSTA) is not on PATH")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     for stale in folder.glob("*.json"):
@@ -202,17 +190,12 @@ def run_sta(design, bench, liberty, clock_slew, output_load, folder, time_unit, 
                 "clock_slew": repr(clock_slew / time_unit), "period": repr(PERIOD / time_unit),
                 "output_load": repr(output_load / load_unit), "endpoints": " ".join(endpoints(design, bench)),
                 "out": folder.resolve()}
-    lines = [f"set {name} {_tcl_word(value)}" for name, value in settings.items()]
-    lines.append(f"source {_tcl_word(Path(script).resolve())}")
-    (folder / "run.tcl").write_text("\n".join(lines) + "\n")
-    done = subprocess.run([executable, "-no_init", "-no_splash", "-exit", "run.tcl"], cwd=folder, capture_output=True,
-                          text=True, stdin=subprocess.DEVNULL)
-    output = done.stdout + done.stderr
-    (folder / "sta.out").write_text(output)
-    said = [line for line in output.splitlines() if line.strip()]
-    if done.returncode != 0 or said:
-        raise PathError(f"OpenSTA on {design.name} exited with {done.returncode} and printed: "
-                        + ("; ".join(said[:3]) or "nothing"))
+    try:
+        status, said = mapping.run_sta(folder, settings, script)
+    except mapping.MappingError as error:
+        raise PathError(str(error)) from None
+    if status != 0 or said:
+        raise PathError(f"OpenSTA on {design.name} exited with {status} and printed: " + ("; ".join(said[:3]) or "nothing"))
     figures = {}
     for endpoint in endpoints(design, bench):
         for edge in ("rise", "fall"):
@@ -268,7 +251,7 @@ def clock_node(capture):
     return f"clock_{capture.name.lower()}"
 
 
-def circuit(design, bench, ports_of, wire_loads, output_load):
+def circuit(design, bench, ports_of, output_load):
     """Instance and load cards. The launch flop and each capture flop have clocks of their own."""
     cards = []
     for instance in design.netlist.instances:
@@ -289,7 +272,7 @@ def circuit(design, bench, ports_of, wire_loads, output_load):
             else:
                 raise PathError(f"{design.name}: pin {port} of {instance.name} is not connected")
         cards.append(f"x{instance.name.lower()} {' '.join(nodes)} {instance.cell}")
-    loads = [f"cwire_{net.lower()} {node(net)} 0 {number(farads)}" for net, farads in wire_loads]
+    loads = [f"cwire_{net.lower()} {node(net)} 0 {number(farads)}" for net, farads in design.loads]
     loads += [f"cout_{port.lower()} {node(port)} 0 {number(output_load)}" for port in design.netlist.outputs]
     return cards, loads
 
@@ -561,7 +544,6 @@ def run(liberty, build, folder=CASES, designs=DESIGNS, slews=CLOCK_SLEWS, max_st
     cells = _cells(folder, designs)
     if len(cells) != 1:
         raise PathError("the paths are built of one flip-flop cell")
-    kit.read_cell(Path(liberty), cells[0])
     setup = characterise.prepare(cells[0])
     bench = characterise.flip_flop_bench(setup)
     _, pct, output_load = characterise.constraint_setup(setup, bench)
@@ -579,7 +561,7 @@ def run(liberty, build, folder=CASES, designs=DESIGNS, slews=CLOCK_SLEWS, max_st
                                                time_unit, load_unit)
     print(f"tiskew: OpenSTA timed {len(sta)} designs and clock slews", file=log)
 
-    cards = {name: circuit(design, bench, ports_of, design.loads, output_load) for name, design in found.items()}
+    cards = {name: circuit(design, bench, ports_of, output_load) for name, design in found.items()}
     arrival_jobs, order = [], []
     for design in found.values():
         for slew in slews:
