@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each finding below is a failing case of the plan, shown before any design work by readers who had only the specification and the plan, with the fix taken into the design and the test or run that covers it. A finding whose part is not built yet names its row in ``signoff/pending``. Cases 2-1 and 2-2 come from a second reading of the plan. Case 2-1 was shown by the constraint grid run of dfxtp_1, and case 2-2 concerns a rule whose part is not built yet, so it was not simulated.
+Each finding below is a failing case of the plan, shown before any design work by readers who had only the specification and the plan, with the fix taken into the design and the test or run that covers it. A finding whose part is not built yet names its row in ``signoff/pending``. Of the findings DR-16 to DR-21, which came from a later reading of the plan, the table holds those whose part is built. Cases 2-1 and 2-2 come from a second reading of the plan. Case 2-1 was shown by the constraint grid run of dfxtp_1, and case 2-2 concerns a rule whose part is not built yet, so it was not simulated.
 
 .. list-table::
    :header-rows: 1
@@ -87,6 +87,11 @@ Each finding below is a failing case of the plan, shown before any design work b
      - medium
      - Each arc's surface is its own far-end search.
      - ``spec:stage:process-surface``
+   * - DR-18
+     - At a clock slew of 0.5 ns the full ramp is 0.833 ns and the cell works well inside it, so a search over complete pulses has a bad bracket, and writing the ramp (as the kit does) leaves signoff's trial 30 % short of the written width far above the cell's real limit.
+     - high
+     - Widths are taken between 50 % points, and a pulse narrower than its ramp is a triangle that stops short of the rail.
+     - ``tests/test_pulse_width.py``; signoff's pulse-width items
    * - 2-1
      - Constraints were written on the kit's 3 by 3 grid and never checked between grid points. Measured on dfxtp_1, bilinear interpolation of that grid missed direct searches by up to 11.0 ps (setup rise at a clock slew of 0.255 ns and a data slew of 1 ns, against a bound of 4.8 ps).
      - high

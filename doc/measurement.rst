@@ -72,6 +72,22 @@ Clock to output
 
 Delay and transition tables of CLK to Q are measured on the kit's 7 by 7 index of clock slew and load, with the data pin settled long before each clock edge. Pin capacitance is the charge drawn from the pin's source over a 50 ps edge, divided by the swing. The median error of the cell's own delay and slew entries against the kit's tt tables must be at most 25 %, or the cell's delay tables are left out on the same terms.
 
+Clock pulse width
+-----------------
+
+The high and the low pulse of the clock are each searched at every slew of the pulse-width axis. The width is measured between the 50 % points of the pulse, and both edges of the pulse have the clock's own ramp. A pulse at least as wide as its ramp is a trapezoid that reaches the rail. A narrower pulse is a triangle whose edges keep the same slope and meet short of the rail, so that its 50 % points still lie the width apart. The cell works well below its full ramp at every clock slew above about 0.12 ns, so a search over complete pulses alone would have a bad bracket there.
+
+For a high pulse the flop first stores the old level, D then takes the new level 2 ns plus its ramp before the pulse, and the pulse's rising edge captures it. For a low pulse the clock is high when D changes, and the rising edge that ends the pulse captures it. In both cases Q must reach the new level within the pushout criterion of the kit's ``min_pulse_width`` arc, measured from the capturing edge, and keep it within 10 % of the supply up to the next rising edge. D returns to the old level 2 ns plus its ramp after the capture, and the next rising edge must bring Q back to the old level and keep it there. D changes with a 50 ps slew. The reference is a trapezoid 1 ns wider than the ramp.
+
+A search first tries trapezoids, with its bracket running from the ramp plus 1 ps to the reference width. Where the shortest trapezoid still passes, the search runs again over triangles from 1 ps to the ramp, with the reference delay that the trapezoid search measured. The search is the constraint search, with its bracket check and its convergence bound. Each width is searched for a pulse that stores a 1 and one that stores a 0, and the wider of the two is written. The high pulse is written as the ``rise_constraint`` and the low pulse as the ``fall_constraint`` of the ``min_pulse_width`` group on CLK.
+
+The axis starts from the kit's three clock slews. ``tiskew grid --arcs pulse`` adds the midpoints at which linear interpolation misses a direct search by more than 5 % or 2 ps, and ``make run`` checks the committed axis at the midpoint of every interval. A table that misses, or that lacks a value, is left out on the same terms as a constraint table.
+
+Output limits
+-------------
+
+``max_transition`` of Q is the last slew index of its delay tables, and ``max_capacitance`` is the least load at which its rise or fall transition table reaches that slew, interpolated along the load, or the last load index where no row reaches it. The transition is linear in the input slew between rows, so the rows alone decide the least load. Every input pin carries the kit header's ``default_max_transition``, which the written header repeats.
+
 Timed paths
 -----------
 
@@ -106,6 +122,8 @@ Mapping and reading
 
 ``tiskew read`` has OpenSTA (``tcl/read.tcl``) and yosys (``yosys/read.ys``) read the kit's tt library and then the written one, as when one cell's model is replaced. OpenSTA must print nothing, and yosys must print no warning about the written library. A reading that fails stands on ``signoff/pending`` by name with the text printed, and ``make run`` fails on one that is not listed, or on a listed one that now reads cleanly.
 
+``tiskew read`` then links a one-flop design (``tests/cases/read/one_flop.v``) after both libraries with ``tcl/capacitance.tcl`` and loads Q with 1.5 times and with half its written ``max_capacitance``. ``report_check_types -max_capacitance -violators`` must name the flop's Q, at the written limit, for the first load and nothing for the second, or ``make run`` fails.
+
 Checks
 ------
 
@@ -120,6 +138,12 @@ Checks
      - an output that strays just past 10 % of the supply fails and one just inside passes, for both edges
    * - constraint tables between grid points
      - within 5 % or 2 ps of a direct search at every sample pair
+   * - pulse widths
+     - a direct run at the written width works at clock slews of 0.01 ns and 0.5 ns, for a pulse storing either level, and one 0.5 ps narrower fails for the level that sets the width
+   * - pulse shapes
+     - a trapezoid narrower than its ramp, a triangle wider than its ramp and one whose 50 % points or time points do not increase are rejected, and the limits themselves are accepted
+   * - ``max_capacitance``
+     - a hand interpolation of a made-up transition table whose entries all differ, off the grid in both axes and in the last interval; a table that never reaches the limit gives the last load index
    * - OpenSTA's arrival, D slew, setup and hold
      - bilinear interpolation of the written tables at the loaded design's own slew and load, within 0.1 ps
    * - register paths

@@ -1,4 +1,6 @@
 import math
+import re
+from pathlib import Path
 from types import SimpleNamespace
 
 from tiskew import cli, kit, report
@@ -8,7 +10,8 @@ PIN = kit.Pin("D", "input", False, None, "VPWR", "VGND")
 CLOCK = kit.Pin("CLK", "input", True, None, "VPWR", "VGND")
 OUTPUT = kit.Pin("Q", "output", False, "IQ", "VPWR", "VGND")
 CELL = kit.Cell("cell", (CLOCK, PIN, OUTPUT), (), (("ff", ("IQ", "IQ_N"), {"clocked_on": "CLK", "next_state": "D"}),), ())
-SETUP = SimpleNamespace(cell=CELL, size=(2.0, 3.0), kit_conditions=SimpleNamespace(capacitive_load_unit=1e-12))
+SETUP = SimpleNamespace(cell=CELL, size=(2.0, 3.0),
+                        kit_conditions=SimpleNamespace(capacitive_load_unit=1e-12, default_max_transition=1.5))
 BENCH = SimpleNamespace(pin="D", related="CLK")
 DELAY_ARC = kit.Arc("Q", "CLK", "rising_edge", "non_unate", ("cell_rise",), None, "del", (0.01,), (0.001,))
 TABLE = {"kind": "delay", "index_1": [0.01, 0.5], "index_2": [0.001, 0.01], "values": [[0.1, 0.2], [0.3, 0.4]]}
@@ -76,3 +79,84 @@ def test_reading_after_the_kit_must_be_clean_or_listed():
         ["opensta reads the written library after the kit's with no warning",
          "yosys reads the written library after the kit's with no warning"], 0)
     assert cli.read_verdicts({"opensta": [], "yosys": warning}, {key})[1] == 1
+
+
+def test_load_past_max_capacitance_must_violate_at_q_alone():
+    violator = [("flop/Q", 0.16, 0.24, -0.08)]
+    messages, status = cli.capacitance_verdicts(0.16, {1.5: violator, 0.5: []})
+    assert status == 0 and "flop/Q" in messages[0]
+
+    messages, status = cli.capacitance_verdicts(0.16, {1.5: [], 0.5: []})
+    assert status == 1 and "no violator" in messages[0]
+    messages, status = cli.capacitance_verdicts(0.16, {1.5: violator, 0.5: [("flop/Q", 0.16, 0.08, -0.01)]})
+    assert status == 1 and "half" in messages[0]
+    assert cli.capacitance_verdicts(0.16, {1.5: violator + [("other/Q", 0.1, 0.24, -0.14)], 0.5: []})[1] == 1
+    assert cli.capacitance_verdicts(0.16, {1.5: violator})[1] == 1
+
+
+def test_load_check_against_another_limit_fails():
+    messages, status = cli.capacitance_verdicts(0.162058, {1.5: [("flop/Q", 0.16, 0.243087, -0.083087)], 0.5: []})
+    assert status == 1 and "0.162058" in messages[0]
+
+
+def test_missing_max_capacitance_fails():
+    messages, status = cli.capacitance_verdicts(None, {})
+    assert status == 1 and "no max_capacitance" in messages[0]
+
+
+def read_quietly(monkeypatch):
+    monkeypatch.setattr(cli.mapping, "sta_after_kit", lambda *arguments: [])
+    monkeypatch.setattr(cli.mapping, "yosys_after_kit", lambda *arguments: [])
+    monkeypatch.setattr(cli, "listed", lambda: set())
+
+
+COMMITTED = Path(__file__).parent.parent / "liberty" / "tiskew__tt_025C_1v80.lib"
+
+
+def test_read_fails_without_max_capacitance(monkeypatch, tmp_path, capsys):
+    read_quietly(monkeypatch)
+    library = tmp_path / "written.lib"
+    text = COMMITTED.read_text()
+    library.write_text(re.sub(r"\n *max_capacitance : [0-9.]+;", "", text))
+    assert "max_capacitance" in text and "max_capacitance" not in library.read_text()
+    status = cli.run_read(SimpleNamespace(library=str(library), build=str(tmp_path)))
+    printed = capsys.readouterr().out
+    assert status == 1
+    assert "opensta reads the written library after the kit's with no warning" in printed
+    assert "no max_capacitance" in printed
+
+
+def test_read_checks_the_load_with_opensta(monkeypatch, tmp_path, capsys):
+    read_quietly(monkeypatch)
+    status = cli.run_read(SimpleNamespace(library=str(COMMITTED), build=str(tmp_path)))
+    printed = capsys.readouterr().out
+    assert status == 0, printed
+    limit = cli.mapping.output_limit(COMMITTED) / 1e-12
+    assert f"flop/Q past its max_capacitance {limit:g} at 1.5 times" in printed
+
+
+def widths(misses=()):
+    high = ArcResult("min_pulse_width", "rise_constraint", [0.01, 0.5], [], [0.096, 0.186])
+    low = ArcResult("min_pulse_width", "fall_constraint", [0.01, 0.5], [], [0.128, 0.348], misses=list(misses))
+    return {"high": high, "low": low}
+
+
+def test_pulse_width_that_misses_is_left_out_and_named():
+    record = cli.cell_record(SETUP, BENCH, 10.0, {}, [], CAPACITANCE, DELAY_ARC, arcs(), True, widths([(0.255, None, 0.24, 0.25)]), 10.0)
+    pulse_arc = next(arc for arc in record["arcs"] if arc["timing_type"] == "min_pulse_width")
+    assert list(pulse_arc["tables"]) == ["rise_constraint"] and pulse_arc["pin"] == pulse_arc["related_pin"] == "CLK"
+    found = cli.left_out(SETUP, BENCH, [], True, arcs(), widths([(0.255, None, 0.24, 0.25)]))
+    assert found == {"spec:left-out:cell/CLK/min_pulse_width/fall_constraint":
+                     "interpolation misses at 1 off-grid points, worst by 10.00 ps at 0.255 ns"}
+
+
+def test_limits_go_on_the_output_and_inputs_only():
+    transition = {"kind": "delay", "index_1": [0.01, 1.5], "index_2": [0.001, 0.1], "values": [[0.05, 1.2], [0.1, 1.6]]}
+    delays = {"cell_rise": TABLE | {"index_2": [0.001, 0.1]}, "rise_transition": transition, "fall_transition": transition}
+    record = cli.cell_record(SETUP, BENCH, 10.0, delays, [], CAPACITANCE, DELAY_ARC, arcs())
+    pins = {pin["name"]: pin for pin in record["pins"]}
+    assert pins["CLK"]["max_transition"] == pins["D"]["max_transition"] == 1.5
+    # the 1.5 ns row reaches 1.5 ns at 0.001 + (1.5 - 0.1) / (1.6 - 0.1) * 0.099 = 0.0934 pF
+    assert abs(pins["Q"]["max_capacitance"] - 0.0934) < 1e-12 and pins["Q"]["max_transition"] == 1.5
+    dropped = cli.cell_record(SETUP, BENCH, 10.0, delays, [], CAPACITANCE, DELAY_ARC, arcs(), False)
+    assert "max_capacitance" not in next(pin for pin in dropped["pins"] if pin["name"] == "Q")

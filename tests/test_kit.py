@@ -26,6 +26,7 @@ def test_tt_header(paths):
         assert getattr(conditions, f"slew_lower_{edge}") == 0.2
         assert getattr(conditions, f"slew_upper_{edge}") == 0.8
     assert conditions.slew_derate == 1.0
+    assert conditions.default_max_transition == 1.5
     assert conditions.voltage == 1.8
     assert conditions.temperature == 25.0
     assert conditions.time_unit == 1e-9
@@ -104,6 +105,7 @@ def test_small_header():
     assert conditions.time_unit == pytest.approx(1e-12)
     assert conditions.capacitive_load_unit == pytest.approx(1e-15)
     assert conditions.voltage_map == (("VDD", 1.2), ("VSS", 0.0))
+    assert conditions.default_max_transition == 1500.0
     assert conditions.full_ramp(0.1, "rise") == pytest.approx(0.1 * 0.5 / 0.8)
     assert conditions.full_ramp(0.1, "fall") == pytest.approx(0.1 * 0.5 / 0.4)
     with pytest.raises(KitError):
@@ -122,6 +124,12 @@ def test_missing_threshold():
     with pytest.raises(KitError, match="slew_upper_threshold_pct_rise") as error:
         read_conditions(CASES / "no_upper_rise.lib")
     assert "no_upper_rise.lib" in str(error.value)
+
+
+def test_missing_default_max_transition():
+    with pytest.raises(KitError, match="default_max_transition is missing") as error:
+        read_conditions(CASES / "no_default_max_transition.lib")
+    assert "no_default_max_transition.lib" in str(error.value)
 
 
 @pytest.mark.parametrize("name", ["garbled.lib", "bad_syntax.lib", "absent.lib"])

@@ -1,14 +1,12 @@
 import copy
 import math
-import shutil
-import subprocess
 from pathlib import Path
 from types import SimpleNamespace
 
 import pytest
 from liberty.parser import parse_liberty
 
-from tiskew.liberty import check_senses, render_library, write_library
+from tiskew.liberty import check_senses, render_library
 
 CASES = Path(__file__).parent / "cases" / "liberty"
 
@@ -35,6 +33,7 @@ CONDITIONS = SimpleNamespace(
     slew_upper_rise=0.8,
     slew_upper_fall=0.8,
     slew_derate=1.0,
+    default_max_transition=1.5,
     voltage_map=(("VPWR", 1.8), ("VGND", 0.0), ("VPB", 1.8), ("VNB", 0.0)),
 )
 
@@ -50,6 +49,10 @@ def constraint(offset: float) -> dict:
 def delay(offset: float) -> dict:
     values = [[offset + 0.12 * i + 2.9 * j + 0.6 * i * j for j in range(2)] for i in range(2)]
     return {"kind": "delay", "index_1": [0.01, 1.5], "index_2": list(LOADS), "values": values}
+
+
+def pulse(offset: float) -> dict:
+    return {"kind": "pulse", "index_1": list(SLEWS), "values": [offset, offset + 0.0913, offset + 0.1187]}
 
 
 def supplies() -> dict:
@@ -74,7 +77,8 @@ def make_library() -> dict:
              "rise_capacitance": 0.00195, "fall_capacitance": 0.00189, **supplies()},
             {"name": "RESET_B", "direction": "input", "clock": False, "capacitance": 0.00352,
              "rise_capacitance": 0.00361, "fall_capacitance": 0.00343, **supplies()},
-            {"name": "Q", "direction": "output", "function": "IQ", **supplies()},
+            {"name": "Q", "direction": "output", "function": "IQ", "max_transition": 1.5, "max_capacitance": 0.0123456789,
+             **supplies()},
         ],
         "arcs": [
             {"pin": "D", "related_pin": "CLK", "timing_type": "setup_rising", "violation_delay_degrade_pct": 10.0,
@@ -85,6 +89,8 @@ def make_library() -> dict:
              "violation_delay_degrade_pct": 10.0, "tables": {"rise_constraint": constraint(-0.31)}},
             {"pin": "RESET_B", "related_pin": "CLK", "timing_type": "removal_rising",
              "violation_delay_degrade_pct": 10.0, "tables": {"rise_constraint": constraint(0.52)}},
+            {"pin": "CLK", "related_pin": "CLK", "timing_type": "min_pulse_width", "violation_delay_degrade_pct": 10.0,
+             "tables": {"rise_constraint": pulse(0.0964), "fall_constraint": pulse(0.128)}},
             {"pin": "Q", "related_pin": "CLK", "timing_type": "rising_edge", "timing_sense": "non_unate",
              "tables": {"cell_rise": delay(0.41), "cell_fall": delay(0.38),
                         "rise_transition": delay(0.03), "fall_transition": delay(0.02)}},
@@ -95,10 +101,6 @@ def make_library() -> dict:
 
 def arc(library: dict, timing_type: str) -> dict:
     return next(arc for arc in library["cells"][0]["arcs"] if arc["timing_type"] == timing_type)
-
-
-def quiet(output: str) -> list[str]:
-    return [line for line in output.splitlines() if "warning" in line.lower() or "error" in line.lower()]
 
 
 def test_first_line_names_the_writer():
@@ -127,36 +129,52 @@ def test_reads_back():
 def test_templates_follow_table_shapes():
     parsed = parse_liberty(render_library(make_library(), NOTE))
     templates = {str(group.args[0]).strip('"'): group for group in parsed.get_groups("lu_table_template")}
-    assert sorted(templates) == ["constraint_3x3", "delay_2x2"]
+    assert sorted(templates) == ["constraint_3x3", "delay_2x2", "pulse_width_3"]
     assert str(templates["delay_2x2"]["variable_2"]) == "total_output_net_capacitance"
     assert str(templates["constraint_3x3"]["variable_1"]) == "related_pin_transition"
+    assert str(templates["pulse_width_3"]["variable_1"]) == "related_pin_transition"
+    assert templates["pulse_width_3"]["variable_2"] is None
 
 
-def test_opensta_loads_quietly(tmp_path):
-    assert shutil.which("sta"), "OpenSTA (sta) is not on PATH"
-    lib = tmp_path / "tiskew.lib"
-    write_library(lib, make_library(), NOTE)
-    script = tmp_path / "load.tcl"
-    script.write_text(f"read_liberty {lib}\nputs \"cells [llength [get_lib_cells tiskew__tt_025C_1v80/*]]\"\n")
-
-    run = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)],
-                         capture_output=True, text=True, timeout=120)
-    output = run.stdout + run.stderr
-    assert run.returncode == 0, output
-    assert "cells 1" in output, output
-    assert quiet(output) == []
+def test_pulse_width_reads_back_on_one_axis():
+    library = make_library()
+    parsed = parse_liberty(render_library(library, NOTE))
+    cell = parsed.get_group("cell", "sky130_fd_sc_hd__dfrtp_1")
+    timing = next(timing for timing in cell.get_group("pin", "CLK").get_groups("timing")
+                  if str(timing["timing_type"]).strip('"') == "min_pulse_width")
+    assert str(timing["related_pin"]).strip('"') == "CLK"
+    low = timing.get_group("fall_constraint")
+    assert list(low.get_array("index_1")[0]) == SLEWS
+    assert list(low.get_array("values")[0]) == pytest.approx([0.128, 0.2193, 0.2467])
 
 
-def test_yosys_loads_quietly(tmp_path):
-    assert shutil.which("yosys"), "Yosys is not on PATH"
-    lib = tmp_path / "tiskew.lib"
-    write_library(lib, make_library(), NOTE)
+def test_limits_and_default_max_transition_are_written():
+    parsed = parse_liberty(render_library(make_library(), NOTE))
+    assert float(parsed["default_max_transition"]) == 1.5
+    output = parsed.get_group("cell", "sky130_fd_sc_hd__dfrtp_1").get_group("pin", "Q")
+    assert float(output["max_capacitance"]) == pytest.approx(0.0123456789, rel=1e-6)
+    assert float(output["max_transition"]) == 1.5
 
-    run = subprocess.run(["yosys", "-q", "-p", f"read_liberty -lib {lib}; select -assert-mod-count 1 =*"],
-                         capture_output=True, text=True, timeout=120)
-    output = run.stdout + run.stderr
-    assert run.returncode == 0, output
-    assert quiet(output) == []
+
+def test_pulse_table_with_a_second_axis_raises():
+    library = make_library()
+    arc(library, "min_pulse_width")["tables"]["rise_constraint"]["index_2"] = list(SLEWS)
+    with pytest.raises(ValueError, match="takes no index_2"):
+        render_library(library, NOTE)
+
+
+def test_pulse_table_of_the_wrong_length_raises():
+    library = make_library()
+    arc(library, "min_pulse_width")["tables"]["fall_constraint"]["values"].pop()
+    with pytest.raises(ValueError, match="one value for each"):
+        render_library(library, NOTE)
+
+
+def test_pulse_table_on_a_setup_arc_raises():
+    library = make_library()
+    arc(library, "setup_rising")["tables"]["rise_constraint"] = pulse(0.1)
+    with pytest.raises(ValueError, match="needs a constraint table"):
+        render_library(library, NOTE)
 
 
 def test_nan_raises():

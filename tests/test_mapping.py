@@ -1,3 +1,4 @@
+import re
 import shutil
 from pathlib import Path
 
@@ -67,3 +68,60 @@ def test_missing_library_fails(tmp_path):
 def test_committed_library_maps_the_accumulator(tmp_path):
     found = mapping.map_design(LIBRARY, kit.kit_paths().liberty, tmp_path)
     assert found["problems"] == [] and found["flops"] == found["mapped"] == 4
+
+
+# max_capacitance check
+
+def with_limit(tmp_path, line="max_capacitance : 0.16;"):
+    """The committed library with Q's own max_capacitance replaced by the given line, or by none."""
+    written = tmp_path / "written.lib"
+    text = re.sub(r"\n *max_capacitance : [0-9.]+;", "", LIBRARY.read_text())
+    written.write_text(text.replace('pin ("Q") {\n', f'pin ("Q") {{\n            {line}\n', 1) if line else text)
+    return written
+
+
+def test_violator_report_names_the_pin():
+    said = (CASES / "sta" / "max_capacitance_violator.out").read_text().splitlines()
+    assert mapping.capacitance_violators(said) == [("flop/Q", 0.16, 0.24, -0.08)]
+
+
+def test_clean_report_has_no_violator():
+    said = (CASES / "sta" / "max_capacitance_clean.out").read_text().splitlines()
+    assert mapping.capacitance_violators(said) == []
+
+
+@pytest.mark.parametrize("edit", [
+    lambda lines: [],
+    lambda lines: [line for line in lines if "report ends" not in line],
+    lambda lines: [line for line in lines if "libraries read" not in line],
+    lambda lines: [line.replace("VIOLATED", "violated") for line in lines],
+    lambda lines: [line.replace("-0.080000", "0.080000") for line in lines],
+    lambda lines: [line for line in lines if not line.startswith("Pin")],
+    lambda lines: [line for line in lines if not line.startswith("flop/Q")],
+    lambda lines: lines[:-1] + ["Error: 1398 none is not a verilog module.", lines[-1]],
+    lambda lines: lines + ["flop/Q 0.16 0.24 -0.08 (VIOLATED)"],
+])
+def test_garbled_report_raises(edit):
+    said = (CASES / "sta" / "max_capacitance_violator.out").read_text().splitlines()
+    with pytest.raises(mapping.MappingError):
+        mapping.capacitance_violators(edit(said))
+
+
+def test_link_message_in_clean_report_raises():
+    said = (CASES / "sta" / "max_capacitance_clean.out").read_text().splitlines()
+    said.insert(said.index("tiskew: report begins"), "Warning: module one_flop not found")
+    with pytest.raises(mapping.MappingError, match="outside the report"):
+        mapping.capacitance_violators(said)
+
+
+def test_output_limit_in_farads(tmp_path):
+    assert mapping.output_limit(with_limit(tmp_path)) == pytest.approx(0.16e-12, rel=1e-12)
+    assert mapping.output_limit(with_limit(tmp_path, None)) is None
+    with pytest.raises(mapping.MappingError, match="sky130_fd_sc_hd__dfxtp_2"):
+        mapping.output_limit(LIBRARY, cell="sky130_fd_sc_hd__dfxtp_2")
+
+
+def test_opensta_reports_the_written_limit(tmp_path):
+    written, kit_library = with_limit(tmp_path), kit.kit_paths().liberty
+    assert mapping.sta_capacitance(written, kit_library, tmp_path / "over", 0.24) == [("flop/Q", 0.16, 0.24, -0.08)]
+    assert mapping.sta_capacitance(written, kit_library, tmp_path / "under", 0.08) == []

@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from tiskew.tables import lookup, lookup_1d
+from tiskew.tables import load_at, lookup, lookup_1d, max_capacitance
 
 # unequal steps on both axes, and values[i][j] = 1 + 2*i + 10*j + 7*i*j is not a plane
 INDEX_1 = [0.0, 1.0, 3.0]
@@ -92,3 +92,79 @@ def test_non_finite_value_raises():
         lookup(INDEX_1, INDEX_2, values, 1.0, 1.0)
     with pytest.raises(ValueError):
         lookup(INDEX_1, [0.0, 2.0, math.inf], VALUES, 1.0, 1.0)
+
+
+# output limits
+
+# a slower second table, all nine entries differ from each other and from VALUES
+FALL = [
+    [4.0, 9.0, 16.0],
+    [7.0, 13.0, 22.0],
+    [10.0, 17.0, 27.0],
+]
+
+
+def test_load_at_in_last_interval_of_both_axes():
+    # slew 2.5 is three quarters into [1, 3]
+    # row at 2.5: 3 + 0.75 * (5 - 3) = 4.5, 20 + 0.75 * (29 - 20) = 26.75, 37 + 0.75 * (53 - 37) = 49
+    # limit 40 lies in [26.75, 49]: 2 + 5 * (40 - 26.75) / (49 - 26.75) = 2 + 66.25 / 22.25
+    load = load_at(INDEX_1, INDEX_2, VALUES, 2.5, 40.0)
+    assert load == pytest.approx(2.0 + 66.25 / 22.25, rel=1e-12)
+    assert lookup(INDEX_1, INDEX_2, VALUES, 2.5, load) == pytest.approx(40.0, rel=1e-12)
+
+
+def test_load_at_grid_row():
+    # row 1 from 3 to 20 over [0, 2]: 2 * (10 - 3) / (20 - 3)
+    assert load_at(INDEX_1, INDEX_2, VALUES, 1.0, 10.0) == pytest.approx(14.0 / 17.0, rel=1e-12)
+
+
+def test_limit_never_reached():
+    assert load_at(INDEX_1, INDEX_2, VALUES, 0.0, 60.0) is None
+    assert load_at(INDEX_1, INDEX_2, VALUES, 3.0, 60.0) is None
+    assert max_capacitance(INDEX_1, INDEX_2, [VALUES, FALL], 60.0) == 7.0
+
+
+def test_limit_reached_at_first_load():
+    assert load_at(INDEX_1, INDEX_2, VALUES, 2.0, 0.5) == 0.0
+    assert max_capacitance(INDEX_1, INDEX_2, [VALUES], 0.5) == 0.0
+    assert max_capacitance(INDEX_1, INDEX_2, [VALUES, FALL], 8.0) == 0.0
+
+
+def test_least_of_two_tables():
+    # limit 25: rise row 2 reaches at 2 * (25 - 5) / (29 - 5) = 5/3,
+    # fall row 2 only at 2 + 5 * (25 - 17) / (27 - 17) = 6
+    # limit 12: rise row 2 reaches at 2 * (12 - 5) / (29 - 5) = 7/12,
+    # fall row 2 already at 2 * (12 - 10) / (17 - 10) = 4/7
+    for tables in ([VALUES, FALL], [FALL, VALUES]):
+        assert max_capacitance(INDEX_1, INDEX_2, tables, 25.0) == pytest.approx(5.0 / 3.0, rel=1e-12)
+        assert max_capacitance(INDEX_1, INDEX_2, tables, 12.0) == pytest.approx(4.0 / 7.0, rel=1e-12)
+    assert max_capacitance(INDEX_1, INDEX_2, [FALL], 25.0) == pytest.approx(6.0, rel=1e-12)
+    assert max_capacitance(INDEX_1, INDEX_2, [VALUES], 12.0) == pytest.approx(7.0 / 12.0, rel=1e-12)
+
+
+def test_rows_bound_every_slew():
+    slews = [INDEX_1[0] + step * (INDEX_1[-1] - INDEX_1[0]) / 60 for step in range(61)]
+    for limit in (6.0, 12.0, 25.0, 40.0):
+        least = max_capacitance(INDEX_1, INDEX_2, [VALUES, FALL], limit)
+        for slew in slews:
+            for values in (VALUES, FALL):
+                load = load_at(INDEX_1, INDEX_2, values, slew, limit)
+                assert load is None or load >= least - 1e-12
+
+
+def test_garbled_limit_tables_raise():
+    short = [row[:] for row in VALUES]
+    short[2] = short[2][:2]
+    broken = [row[:] for row in VALUES]
+    broken[1][0] = math.nan
+    for values in (short, broken, VALUES[:2], None):
+        with pytest.raises(ValueError):
+            load_at(INDEX_1, INDEX_2, values, 1.0, 10.0)
+        with pytest.raises(ValueError):
+            max_capacitance(INDEX_1, INDEX_2, [VALUES, values], 10.0)
+    with pytest.raises(ValueError):
+        load_at(INDEX_1, INDEX_2, VALUES, 1.0, math.nan)
+    with pytest.raises(ValueError):
+        max_capacitance(INDEX_1, INDEX_2, [], 10.0)
+    with pytest.raises(ValueError):
+        max_capacitance([0.0, 0.0, 1.0], INDEX_2, [VALUES], 10.0)

@@ -5,7 +5,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import contour, delay, jobs, kit, tables
+from . import contour, delay, jobs, kit, pulse, tables
 from .contour import PS
 
 STUDY_SLEWS = (50 * PS, 50 * PS)
@@ -255,6 +255,8 @@ def refine_grid(setup, bench, build, log=sys.stderr):
 
 
 GRIDS = Path(__file__).parent / "grids"
+NOTE = ("generated; seeds_ns are the operating points measured on this grid and only centre warm brackets, "
+        "and widths_ns are the pulse widths measured on their axis, kept for the record")
 
 
 def grid_axes(setup, bench):
@@ -291,16 +293,182 @@ def write_grid(setup, bench, axes, found, command):
     path = GRIDS / f"{setup.cell.name}.json"
     record = json.loads(path.read_text()) if path.exists() else {"generated_by": command, "pins": {}}
     record["generated_by"] = command
-    record["note"] = "generated; seeds_ns are the operating points measured on this grid and only centre warm brackets"
+    record["note"] = NOTE
     record["pins"][bench.pin] = {"related_pin_transition": axes[0], "constrained_pin_transition": axes[1],
                                  "seeds_ns": {f"{kind}/{edge}": [[round(value, 7) for value in row] for row in result.values]
                                               for (kind, edge), result in found.items()}}
+    _write_record(path, record)
+    return path
+
+
+def _pulse_arc(cell, pin):
+    for arc in cell.arcs:
+        if arc.pin == pin and arc.related_pin == pin and arc.timing_type == "min_pulse_width":
+            return arc
+    raise CharacteriseError(f"{cell.name} has no min_pulse_width arc on {pin} in the kit's Liberty")
+
+
+def run_pulses(setup, bench, searches, build, label, load):
+    groups = {}
+    for search in searches:
+        groups.setdefault((search.kind, search.shape), []).append(search)
+    deck_jobs, order = [], []
+    for (kind, shape), members in groups.items():
+        for number, chunk in enumerate(jobs.chunks(members)):
+            text = pulse.session_deck(bench, setup.conditions, chunk, str(setup.paths.models), setup.paths.section,
+                                      str(setup.paths.spice), load)
+            deck_jobs.append(jobs.Job(f"{label}-{kind}-{shape}-{number:03d}", text, [search.key for search in chunk]))
+            order.append(chunk)
+    found = {}
+    for chunk, result in zip(order, jobs.run(deck_jobs, build)):
+        for search in chunk:
+            found[search.key] = pulse.read(search, result[search.key])
+    return found
+
+
+def worst_width(found):
+    """The widest of the pulses that store either level, or None where one of them gave no value."""
+    if not found or any(result.status != "ok" for result in found):
+        return None
+    return max(result.value for result in found)
+
+
+class Pulses:
+    """Clock pulse widths, high and low, each the worst of the pulses that store a 1 and a 0."""
+
+    def __init__(self, setup, bench, build):
+        self.setup, self.bench, self.build = setup, bench, build
+        self.unit = setup.kit_conditions.time_unit
+        self.arc = _pulse_arc(setup.cell, bench.related)
+        if self.arc.violation_delay_degrade_pct is None:
+            raise CharacteriseError(f"{setup.cell.name} {bench.related}: the kit states no violation_delay_degrade_pct "
+                                    "for its pulse width")
+        self.pct = self.arc.violation_delay_degrade_pct
+        _, _, self.load = constraint_setup(setup, bench)
+        self.slew_data = STUDY_SLEWS[1]
+        self.measured = {}
+
+    def key(self, kind, edge, slew):
+        return (kind, edge, slew * self.unit)
+
+    def measure(self, slews, label):
+        """Trapezoids first, and triangles below the ramp where the shortest trapezoid still passes."""
+        conditions = self.setup.conditions
+        wanted = {}
+        for slew in slews:
+            for kind in pulse.TABLES:
+                for edge in ("rise", "fall"):
+                    key = self.key(kind, edge, slew)
+                    if key not in self.measured and key not in wanted:
+                        wanted[key] = pulse.trapezoid(conditions, kind, edge, key[2], self.slew_data, self.pct)
+        if not wanted:
+            return
+        found = run_pulses(self.setup, self.bench, list(wanted.values()), self.build, label, self.load)
+        below = {}
+        for key, search in wanted.items():
+            result = found[search.key]
+            if result.status == "shortest complete pulse passes":
+                below[key] = pulse.triangle(conditions, search.kind, search.edge, search.slew_clock, self.slew_data,
+                                            result.reference, self.pct)
+            else:
+                self.measured[key] = result
+        if below:
+            found = run_pulses(self.setup, self.bench, list(below.values()), self.build, f"{label}-below", self.load)
+            for key, search in below.items():
+                self.measured[key] = found[search.key]
+
+    def width(self, kind, slew):
+        return worst_width([self.measured[self.key(kind, edge, slew)] for edge in ("rise", "fall")])
+
+    def tables(self, axis, checks):
+        """ArcResult of the high and low pulse, with the interpolation checked at the given off-grid slews."""
+        found = {}
+        for kind, name in pulse.TABLES.items():
+            values, failures = [], []
+            for slew in axis:
+                width = self.width(kind, slew)
+                if width is None:
+                    failures.append((slew, None, "no value"))
+                values.append(math.nan if width is None else width / self.unit)
+            result = ArcResult("min_pulse_width", name, list(axis), [], values, failures)
+            if not failures:
+                direct = []
+                for slew in checks:
+                    width = self.width(kind, slew)
+                    if width is None:
+                        result.failures.append((slew, None, "no value"))
+                    else:
+                        direct.append((slew, width / self.unit))
+                result.checks = direct
+                result.misses = width_misses(axis, values, direct)
+            found[kind] = result
+        return found
+
+
+def width_misses(axis, values, checks):
+    """Check slews (slew, direct) whose interpolated width misses by more than 5 % or 2 ps; ns throughout."""
+    misses = []
+    for slew, direct in checks:
+        estimate = tables.lookup_1d(axis, values, slew)
+        if abs(estimate - direct) > max(ACCURACY_PCT / 100 * abs(direct), ACCURACY_PS * 1e-3):
+            misses.append((slew, None, direct, estimate))
+    return misses
+
+
+def pulse_axis(setup, bench):
+    """The committed clock slew axis of the pulse widths, or the kit's own where none is committed."""
+    path = GRIDS / f"{setup.cell.name}.json"
+    if path.exists():
+        entry = json.loads(path.read_text()).get("pulse_widths", {}).get(bench.related)
+        if entry:
+            return list(entry["related_pin_transition"])
+    return list(_pulse_arc(setup.cell, bench.related).index_1)
+
+
+def pulse_tables(setup, bench, build, axis=None):
+    """Pulse widths on the committed axis, checked at the midpoint of every interval."""
+    pulses = Pulses(setup, bench, build)
+    axis = axis or pulse_axis(setup, bench)
+    checks = midpoints(axis)
+    pulses.measure(axis + checks, f"{setup.cell.name}-{bench.related}-pulse")
+    return pulses.tables(axis, checks), pulses
+
+
+def refine_pulse_axis(setup, bench, build, log=sys.stderr):
+    """Grow the kit's pulse-width axis until interpolation meets the bound at every midpoint."""
+    pulses = Pulses(setup, bench, build)
+    axis = list(pulses.arc.index_1)
+    for round_number in range(REFINE_ROUNDS + 1):
+        checks = midpoints(axis)
+        pulses.measure(axis + checks, f"{setup.cell.name}-{bench.related}-pulse-refine{round_number}")
+        found = pulses.tables(axis, checks)
+        misses = sorted({miss[0] for result in found.values() for miss in result.misses})
+        failures = sum(len(result.failures) for result in found.values())
+        print(f"tiskew: round {round_number}, {len(axis)} pulse-width slews, {len(misses)} misses, "
+              f"{failures} without a value", file=log)
+        if not misses or failures or round_number == REFINE_ROUNDS:
+            return axis, found
+        axis = sorted(set(axis) | set(misses))
+
+
+def write_pulse_axis(setup, bench, axis, found, command):
+    path = GRIDS / f"{setup.cell.name}.json"
+    record = json.loads(path.read_text()) if path.exists() else {"generated_by": command, "pins": {}}
+    record.setdefault("pulse_widths", {})[bench.related] = {
+        "related_pin_transition": axis,
+        "widths_ns": {kind: [round(value, 7) for value in found[kind].values] for kind in pulse.TABLES}}
+    record["pulse_widths_by"] = command
+    record["note"] = NOTE
+    _write_record(path, record)
+    return path
+
+
+def _write_record(path, record):
     path.parent.mkdir(parents=True, exist_ok=True)
     text = json.dumps(record, indent=1)
     # one line for each list of numbers keeps the file short
     text = re.sub(r"\[\s*([-0-9.e,\s]+?)\s*\]", lambda match: "[" + ", ".join(match[1].split()).replace(",,", ",") + "]", text)
     path.write_text(text + "\n")
-    return path
 
 
 def delay_tables(setup, bench, build):

@@ -4,7 +4,7 @@ import math
 import sys
 from pathlib import Path
 
-from . import characterise, kit, liberty, mapping, paths, report
+from . import characterise, kit, liberty, mapping, paths, report, tables
 
 LIBRARY = "tiskew__tt_025C_1v80"
 BUILT = Path("build") / "lib" / "tt" / f"{LIBRARY}.lib"
@@ -17,17 +17,19 @@ def _finite_table(table):
 PENDING = Path("signoff") / "pending"
 
 
-def left_out(setup, bench, delay_failures, median_met, constraint_arcs):
+def left_out(setup, bench, delay_failures, median_met, constraint_arcs, pulse_arcs=None):
     """{pending key: reason} of every table that the written library leaves out."""
     found = {}
-    for result in constraint_arcs.values():
-        key = f"spec:left-out:{setup.cell.name}/{bench.pin}/{result.timing_type}/{result.table}"
+    for pin, result in [(bench.pin, result) for result in constraint_arcs.values()] + \
+            [(bench.related, result) for result in (pulse_arcs or {}).values()]:
+        key = f"spec:left-out:{setup.cell.name}/{pin}/{result.timing_type}/{result.table}"
         if result.failures:
             found[key] = f"{len(result.failures)} searches gave no value"
         elif result.misses:
             worst = max(result.misses, key=lambda miss: abs(miss[3] - miss[2]))
-            found[key] = (f"interpolation misses at {len(result.misses)} off-grid pairs, worst by "
-                          f"{abs(worst[3] - worst[2]) * 1000:.2f} ps at ({worst[0]:g}, {worst[1]:g}) ns")
+            at = f"({worst[0]:g}, {worst[1]:g}) ns" if worst[1] is not None else f"{worst[0]:g} ns"
+            found[key] = (f"interpolation misses at {len(result.misses)} off-grid points, worst by "
+                          f"{abs(worst[3] - worst[2]) * 1000:.2f} ps at {at}")
     if delay_failures or not median_met:
         found[f"spec:left-out:{setup.cell.name}/delay-tables"] = "delay entries without a value, or the cell's own kit median misses"
     return found
@@ -39,10 +41,24 @@ def listed(path=PENDING):
     return {line.split()[0] for line in path.read_text().splitlines() if line.strip() and not line.lstrip().startswith("#")}
 
 
-def cell_record(setup, bench, pct, delays, delay_failures, capacitance, delay_arc, constraint_arcs, median_met=True):
+def output_limits(delays):
+    """max_transition at the last slew index of the delay tables, and max_capacitance where the output's own
+    transition reaches it, capped at the last load index."""
+    transitions = [delays[name] for name in ("rise_transition", "fall_transition")]
+    index_1, index_2 = transitions[0]["index_1"], transitions[0]["index_2"]
+    if any(table["index_1"] != index_1 or table["index_2"] != index_2 for table in transitions):
+        raise ValueError("the transition tables of one output do not share their index")
+    limit = index_1[-1]
+    return {"max_transition": limit,
+            "max_capacitance": tables.max_capacitance(index_1, index_2, [table["values"] for table in transitions], limit)}
+
+
+def cell_record(setup, bench, pct, delays, delay_failures, capacitance, delay_arc, constraint_arcs, median_met=True,
+                pulse_arcs=None, pulse_pct=None):
     """The Liberty record of one flip-flop, holding measured tables only."""
     cell = setup.cell
     width, height = setup.size
+    delays_written = median_met and not delay_failures and all(_finite_table(table) for table in delays.values())
     pins = []
     for pin in cell.pins:
         record = {"name": pin.name, "direction": pin.direction}
@@ -55,9 +71,12 @@ def cell_record(setup, bench, pct, delays, delay_failures, capacitance, delay_ar
             rise, fall = capacitance[f"{prefix}_rise"], capacitance[f"{prefix}_fall"]
             unit = setup.kit_conditions.capacitive_load_unit
             record |= {"clock": pin.clock, "capacitance": (rise + fall) / 2 / unit,
-                       "rise_capacitance": rise / unit, "fall_capacitance": fall / unit}
+                       "rise_capacitance": rise / unit, "fall_capacitance": fall / unit,
+                       "max_transition": setup.kit_conditions.default_max_transition}
         if pin.function:
             record["function"] = pin.function
+        if pin.name == delay_arc.pin and delays_written and {"rise_transition", "fall_transition"} <= set(delays):
+            record |= output_limits(delays)
         pins.append(record)
     arcs = []
     by_type = {}
@@ -70,7 +89,12 @@ def cell_record(setup, bench, pct, delays, delay_failures, capacitance, delay_ar
         if timing_type in by_type:
             arcs.append({"pin": bench.pin, "related_pin": bench.related, "timing_type": timing_type,
                          "violation_delay_degrade_pct": pct, "tables": by_type[timing_type]})
-    if median_met and not delay_failures and all(_finite_table(table) for table in delays.values()):
+    widths = {result.table: {"kind": "pulse", "index_1": result.index_1, "values": result.values}
+              for result in (pulse_arcs or {}).values() if not (result.failures or result.misses)}
+    if widths:
+        arcs.append({"pin": bench.related, "related_pin": bench.related, "timing_type": "min_pulse_width",
+                     "violation_delay_degrade_pct": pulse_pct, "tables": widths})
+    if delays_written:
         arcs.append({"pin": delay_arc.pin, "related_pin": delay_arc.related_pin, "timing_type": delay_arc.timing_type,
                      "timing_sense": delay_arc.timing_sense, "tables": delays})
     return {"name": cell.name, "area": round(width * height, 6), "pg_pins": list(cell.pg_pins),
@@ -83,10 +107,11 @@ def run_characterise(arguments):
     bench = characterise.flip_flop_bench(setup)
     delays, delay_failures, capacitance, delay_arc = characterise.delay_tables(setup, bench, build)
     constraint_arcs, operating = characterise.constraint_tables(setup, bench, build)
+    pulse_arcs, pulses = characterise.pulse_tables(setup, bench, build)
     contours = characterise.contours(setup, bench, build, operating)
-    results = report.results(setup, bench, delays, delay_failures, capacitance, constraint_arcs, contours)
+    results = report.results(setup, bench, delays, delay_failures, capacitance, constraint_arcs, contours, pulse_arcs)
     record = cell_record(setup, bench, operating.pct, delays, delay_failures, capacitance, delay_arc, constraint_arcs,
-                         results["kit_median_met"])
+                         results["kit_median_met"], pulse_arcs, pulses.pct)
     library = {"name": LIBRARY, "conditions": setup.kit_conditions, "cells": [record]}
     path = build / "lib" / "tt" / f"{LIBRARY}.lib"
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -99,7 +124,7 @@ def run_characterise(arguments):
     print(text)
     print(f"tiskew: wrote {path}")
     unlisted = {key: reason for key, reason in left_out(setup, bench, delay_failures, results["kit_median_met"],
-                                                         constraint_arcs).items() if key not in listed()}
+                                                         constraint_arcs, pulse_arcs).items() if key not in listed()}
     for key, reason in unlisted.items():
         print(f"tiskew: left out and not on signoff/pending: {key} ({reason})")
     return 1 if unlisted else 0
@@ -109,14 +134,27 @@ def run_grid(arguments):
     build = Path(arguments.build)
     setup = characterise.prepare(arguments.cell)
     bench = characterise.flip_flop_bench(setup)
-    axis_clock, axis_data, found = characterise.refine_grid(setup, bench, build)
-    misses = sum(len(result.misses) for result in found.values())
-    if misses:
-        print(f"tiskew: the grid still misses at {misses} points after the last round, so it is not written")
-        return 1
-    path = characterise.write_grid(setup, bench, (axis_clock, axis_data), found, f"tiskew grid {arguments.cell}")
-    print(f"tiskew: {len(axis_clock)} by {len(axis_data)} grid written to {path}")
-    return 0
+    command = f"tiskew grid {arguments.cell} --arcs {arguments.arcs}"
+    status = 0
+    if arguments.arcs in ("constraint", "both"):
+        axis_clock, axis_data, found = characterise.refine_grid(setup, bench, build)
+        misses = sum(len(result.misses) for result in found.values())
+        if misses:
+            print(f"tiskew: the grid still misses at {misses} points after the last round, so it is not written")
+            status = 1
+        else:
+            path = characterise.write_grid(setup, bench, (axis_clock, axis_data), found, command)
+            print(f"tiskew: {len(axis_clock)} by {len(axis_data)} grid written to {path}")
+    if arguments.arcs in ("pulse", "both"):
+        axis, found = characterise.refine_pulse_axis(setup, bench, build)
+        misses = sum(len(result.misses) + len(result.failures) for result in found.values())
+        if misses:
+            print(f"tiskew: the pulse-width axis still misses or lacks a value at {misses} slews, so it is not written")
+            status = 1
+        else:
+            path = characterise.write_pulse_axis(setup, bench, axis, found, command)
+            print(f"tiskew: {len(axis)} pulse-width slews written to {path}")
+    return status
 
 
 def run_senses(arguments):
@@ -180,15 +218,60 @@ def read_verdicts(said, pending):
     return messages, status
 
 
+LOAD_FACTORS = (1.5, 0.5)
+
+
+def capacitance_verdicts(limit, found):
+    """Messages and exit status of the load check: past Q's max_capacitance OpenSTA must name Q, below it nothing."""
+    if limit is None:
+        return [f"the written library gives {mapping.FLOP_CELL} Q no max_capacitance"], 1
+    over, under = (found.get(factor) for factor in LOAD_FACTORS)
+    if over is None or under is None:
+        return ["the max_capacitance check did not run at both loads"], 1
+
+    messages = []
+    pins = [row[0] for row in over]
+    if pins != [mapping.FLOP_OUTPUT]:
+        messages.append(f"opensta reports {', '.join(pins) or 'no violator'} at a load of {1.5 * limit:g}, "
+                        f"1.5 times Q's max_capacitance, where {mapping.FLOP_OUTPUT} alone must violate")
+    # the report gives six decimals
+    elif not math.isclose(over[0][1], limit, rel_tol=1e-6, abs_tol=5.1e-7):
+        messages.append(f"opensta checks {mapping.FLOP_OUTPUT} against {over[0][1]:g}, "
+                        f"not the written max_capacitance {limit:g}")
+    if under:
+        messages.append(f"opensta reports {', '.join(row[0] for row in under)} past max_capacitance at a load of "
+                        f"{0.5 * limit:g}, half of Q's max_capacitance")
+    if messages:
+        return messages, 1
+    return [f"opensta reports {mapping.FLOP_OUTPUT} past its max_capacitance {limit:g} at 1.5 times that load "
+            f"and no violator at half"], 0
+
+
+def load_check(library, kit_library, folder):
+    """Q's max_capacitance in the kit's unit, which OpenSTA reports in, and the violators at each load factor."""
+    limit = mapping.output_limit(library)
+    if limit is None:
+        return None, {}
+    limit /= kit.read_conditions(kit_library).capacitive_load_unit
+    return limit, {factor: mapping.sta_capacitance(library, kit_library, folder / f"load_{factor:g}", factor * limit)
+                   for factor in LOAD_FACTORS}
+
+
 def run_read(arguments):
     library, kit_library = Path(arguments.library), kit.kit_paths().liberty
     folder = Path(arguments.build) / "runs" / "read"
     said = {"opensta": mapping.sta_after_kit(library, kit_library, folder / "opensta"),
             "yosys": mapping.yosys_after_kit(library, kit_library, folder / "yosys")}
     messages, status = read_verdicts(said, listed())
-    for message in messages:
+
+    try:
+        load_messages, load_status = capacitance_verdicts(*load_check(library, kit_library, folder / "capacitance"))
+    except (mapping.MappingError, kit.KitError) as error:
+        load_messages, load_status = [f"the max_capacitance check cannot run: {error}"], 1
+
+    for message in messages + load_messages:
         print(f"tiskew: {message}")
-    return status
+    return max(status, load_status)
 
 
 def main(argv=None):
@@ -200,6 +283,7 @@ def main(argv=None):
     command.set_defaults(run=run_characterise)
     command = commands.add_parser("grid", help="grow a cell's constraint grid until interpolation meets the bound")
     command.add_argument("cell", nargs="?", default="sky130_fd_sc_hd__dfxtp_1")
+    command.add_argument("--arcs", choices=("constraint", "pulse", "both"), default="both")
     command.add_argument("--build", default="build")
     command.set_defaults(run=run_grid)
     command = commands.add_parser("senses", help="check the arc senses of a written library against its functions")

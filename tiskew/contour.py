@@ -168,10 +168,10 @@ def _output_edge(bench, search):
     return "rise" if rises != bench.inverted else "fall"
 
 
-def judge_lines(conditions, member, output, edge, t_stop, limit, clock, watch, before=()):
+def judge_lines(conditions, member, output, edge, t_stop, limit, clock, watch, before=(), until=None):
     """Whether one output passes in the transient just run, left in tiskew_pass_N with its delay in tiskew_delay_N.
     The delay runs from `clock` and the output is watched from `watch`, both numbers or control-language
-    values that the `before` lines measure."""
+    values that the `before` lines measure. The output must keep its level up to `until`, or to the end."""
     vdd = conditions.voltage
     middle = vdd * conditions.output_threshold
     if edge == "rise":
@@ -187,7 +187,7 @@ def judge_lines(conditions, member, output, edge, t_stop, limit, clock, watch, b
         f"let extreme = {number(worst)}",
         "if settled > 0",
         "let after = settled + 1e-12",
-        f"meas tran extreme {extreme} {output} from=$&after to={number(t_stop)}",
+        f"meas tran extreme {extreme} {output} from=$&after to={number(t_stop if until is None else until)}",
         "end",
         f"let delay = crossing - {clock}",
         "if crossing > 0",
@@ -278,13 +278,26 @@ def reference_lines(pcts):
     return lines
 
 
-def lockstep(keys, wides, narrows, pcts, steps, reference, ends, assign, trial):
+def known_lines(references, pcts):
+    """In place of the reference trial: reference delays in seconds that an earlier search measured."""
+    lines = []
+    for member, (reference, pct) in enumerate(zip(references, pcts)):
+        lines += [f'set tiskew_reference_{member} = "{number(reference)}"', f"set tiskew_reference_pass_{member} = 1",
+                  f"let limit = {number(reference)} * {number(1 + pct / 100)}", f'set tiskew_limit_{member} = "$&limit"']
+    return lines
+
+
+def lockstep(keys, wides, narrows, pcts, steps, reference, ends, assign, trial, known=None):
     """Control lines of one or more searches that share every transient, each checking and halving its own bracket.
     reference sets the skews of the reference trial, ends(values) sets every member's skew in seconds,
-    assign(member, whole, part) one member's skew in picoseconds, and trial(limits) runs one transient."""
+    assign(member, whole, part) one member's skew in picoseconds, and trial(limits) runs one transient.
+    Given known reference delays, the reference trial is left out."""
     members = range(len(keys))
     limits = [f"$tiskew_limit_{member}" for member in members]
-    lines = reference + trial(["1"] * len(keys)) + reference_lines(pcts)
+    if known is None:
+        lines = reference + trial(["1"] * len(keys)) + reference_lines(pcts)
+    else:
+        lines = known_lines(known, pcts)
     lines += ends(wides) + trial(limits) + [f"set tiskew_wide_{member} = $tiskew_pass_{member}" for member in members]
     lines += ends(narrows) + trial(limits) + [f"set tiskew_narrow_{member} = $tiskew_pass_{member}" for member in members]
     lines.append("set tiskew_any = 0")
@@ -326,7 +339,7 @@ def lockstep(keys, wides, narrows, pcts, steps, reference, ends, assign, trial):
                   f'fail_whole=$lo_whole_{member} fail_part=$lo_part_{member} reference=$tiskew_reference_{member}"',
                   "else",
                   f'echo "tiskew {key} bad_bracket=1 wide=$tiskew_wide_{member} narrow=$tiskew_narrow_{member} '
-                  f'reference_pass=$tiskew_reference_pass_{member}"',
+                  f'reference_pass=$tiskew_reference_pass_{member} reference=$tiskew_reference_{member}"',
                   "end"]
     return lines + ["end"]
 

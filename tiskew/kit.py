@@ -309,6 +309,7 @@ class Conditions:
     slew_upper_rise: float
     slew_upper_fall: float
     slew_derate: float
+    default_max_transition: float
     voltage_map: tuple[tuple[str, float], ...]
 
     def full_ramp(self, slew: float, edge: str) -> float:
@@ -385,6 +386,7 @@ def read_conditions(liberty_path: Path) -> Conditions:
         slew_upper_rise=fraction("slew_upper_threshold_pct_rise"),
         slew_upper_fall=fraction("slew_upper_threshold_pct_fall"),
         slew_derate=number("slew_derate_from_library"),
+        default_max_transition=number("default_max_transition"),
         voltage_map=tuple(voltage_map),
     )
 

@@ -25,15 +25,16 @@ THRESHOLDS = (
 TEMPLATE_VARIABLES = {
     "constraint": ("related_pin_transition", "constrained_pin_transition"),
     "delay": ("input_net_transition", "total_output_net_capacitance"),
+    "pulse": ("related_pin_transition",),
 }
 
 TABLE_KINDS = {
-    "rise_constraint": "constraint",
-    "fall_constraint": "constraint",
-    "cell_rise": "delay",
-    "cell_fall": "delay",
-    "rise_transition": "delay",
-    "fall_transition": "delay",
+    "rise_constraint": ("constraint", "pulse"),
+    "fall_constraint": ("constraint", "pulse"),
+    "cell_rise": ("delay",),
+    "cell_fall": ("delay",),
+    "rise_transition": ("delay",),
+    "fall_transition": ("delay",),
 }
 
 CONSTRAINT_TYPES = ("setup_", "hold_", "recovery_", "removal_", "skew_", "non_seq_setup_", "non_seq_hold_",
@@ -160,21 +161,37 @@ def _header(text: _Text, conditions):
             raise ValueError(f"conditions {name} of {fraction!r} is not a fraction")
         text.simple(attribute, _number(100 * fraction, f"conditions {name}"))
     text.simple("slew_derate_from_library", _number(_condition(conditions, "slew_derate"), "conditions slew_derate"))
+    text.simple("default_max_transition", _number(_condition(conditions, "default_max_transition"),
+                                                  "conditions default_max_transition"))
 
     for rail, volts in _condition(conditions, "voltage_map"):
         text.complex("voltage_map", _quote(rail, "voltage_map name"), _number(volts, f"voltage_map {rail}"))
 
 
-def _table(text: _Text, group: str, table, where: str, templates: dict):
+def _table(text: _Text, group: str, table, where: str, templates: dict, wanted: str):
     kind = _required(table, "kind", where)
-    if kind != TABLE_KINDS[group]:
-        raise ValueError(f"{where} is a {kind!r} table where {group} needs a {TABLE_KINDS[group]} table")
+    if kind != wanted:
+        raise ValueError(f"{where} is a {kind!r} table where {group} needs a {wanted} table")
     index_1 = _required(table, "index_1", where)
-    index_2 = _required(table, "index_2", where)
     check_index(index_1, f"{where} index_1")
-    check_index(index_2, f"{where} index_2")
-
     values = _required(table, "values", where)
+
+    # one axis: the clock slew of a pulse width
+    if kind == "pulse":
+        if table.get("index_2") is not None:
+            raise ValueError(f"{where} is a pulse-width table and takes no index_2")
+        if isinstance(values, (str, bytes)) or len(values) != len(index_1):
+            raise ValueError(f"{where} needs one value for each of its {len(index_1)} index_1 points")
+        row = ", ".join(_number(value, f"{where} value [{column}]") for column, value in enumerate(values))
+        template = templates.setdefault((kind, len(index_1), 0), f"pulse_width_{len(index_1)}")
+        text.open(group, f'"{template}"')
+        text.complex("index_1", '"%s"' % ", ".join(_exact(value, f"{where} index_1") for value in index_1))
+        text.complex("values", f'"{row}"')
+        text.close()
+        return
+
+    index_2 = _required(table, "index_2", where)
+    check_index(index_2, f"{where} index_2")
     if len(values) != len(index_1):
         raise ValueError(f"{where} has {len(values)} rows of values where index_1 has {len(index_1)}")
     rows = []
@@ -201,7 +218,10 @@ def _timing(text: _Text, arc: dict, where: str, templates: dict):
     tables = _required(arc, "tables", where)
     if not isinstance(tables, dict) or not tables:
         raise ValueError(f"{where} has no tables")
-    wanted = "constraint" if timing_type.startswith(CONSTRAINT_TYPES) else "delay"
+    if timing_type == "min_pulse_width":
+        wanted = "pulse"
+    else:
+        wanted = "constraint" if timing_type.startswith(CONSTRAINT_TYPES) else "delay"
 
     text.open("timing")
     text.simple("related_pin", _quote(related_pin, f"{where} related_pin"))
@@ -210,9 +230,9 @@ def _timing(text: _Text, arc: dict, where: str, templates: dict):
         if key not in ("pin", "related_pin", "timing_type", "tables"):
             text.simple(key, _value(value, f"{where} {key}"))
     for group, table in tables.items():
-        if TABLE_KINDS.get(group) != wanted:
+        if wanted not in TABLE_KINDS.get(group, ()):
             raise ValueError(f"{where} cannot hold a {group} table")
-        _table(text, group, table, f"{where} {group}", templates)
+        _table(text, group, table, f"{where} {group}", templates, wanted)
     text.close()
 
 
@@ -317,13 +337,13 @@ def render_library(library: dict, note: str) -> str:
     _header(text, conditions)
 
     for (kind, size_1, size_2), template in sorted(templates.items()):
-        variable_1, variable_2 = TEMPLATE_VARIABLES[kind]
+        variables = TEMPLATE_VARIABLES[kind]
         text.add("")
         text.open("lu_table_template", f'"{template}"')
-        text.simple("variable_1", variable_1)
-        text.simple("variable_2", variable_2)
-        text.complex("index_1", '"%s"' % ", ".join(str(point) for point in range(1, size_1 + 1)))
-        text.complex("index_2", '"%s"' % ", ".join(str(point) for point in range(1, size_2 + 1)))
+        for number, variable in enumerate(variables, 1):
+            text.simple(f"variable_{number}", variable)
+        for number, size in enumerate((size_1, size_2)[:len(variables)], 1):
+            text.complex(f"index_{number}", '"%s"' % ", ".join(str(point) for point in range(1, size + 1)))
         text.close()
 
     text.lines += body.lines

@@ -10,7 +10,11 @@ ROOT = Path(__file__).resolve().parent.parent
 MAP_SCRIPT = ROOT / "yosys" / "map.ys"
 READ_SCRIPT = ROOT / "yosys" / "read.ys"
 READ_TCL = ROOT / "tcl" / "read.tcl"
+CAPACITANCE_TCL = ROOT / "tcl" / "capacitance.tcl"
 DESIGN = ROOT / "tests" / "cases" / "mapping" / "accumulator.v"
+ONE_FLOP = ROOT / "tests" / "cases" / "read" / "one_flop.v"
+FLOP_CELL = "sky130_fd_sc_hd__dfxtp_1"
+FLOP_OUTPUT = "flop/Q"
 
 WRITTEN = "written.lib"
 KIT = "kit.lib"
@@ -25,14 +29,18 @@ class MappingError(Exception):
     pass
 
 
-def library_cells(path):
-    """Library name and cell names of a Liberty file."""
+def _library(path):
     try:
-        library = parse_liberty(Path(path).read_text())
+        return parse_liberty(Path(path).read_text())
     except OSError as error:
         raise MappingError(f"cannot read {path}: {error.strerror}") from None
     except LibertyParserError as error:
         raise MappingError(f"{path} is not Liberty: {error}") from None
+
+
+def library_cells(path):
+    """Library name and cell names of a Liberty file."""
+    library = _library(path)
     cells = [str(group.args[0]).strip('"') for group in library.get_groups("cell")]
     if not cells:
         raise MappingError(f"{path} holds no cell")
@@ -167,3 +175,92 @@ def yosys_after_kit(written, kit_library, folder, script=READ_SCRIPT):
     library_name, _ = library_cells(written)
     folder = _stage(folder, {WRITTEN: written, KIT: kit_library})
     return list(dict.fromkeys(written_warnings(run_yosys(script, folder), library_name)))
+
+
+# output load limit
+
+FARADS = {"f": 1.0, "mf": 1e-3, "uf": 1e-6, "nf": 1e-9, "pf": 1e-12, "ff": 1e-15}
+NUMBER = r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
+CHECK_ROW = re.compile(rf"^(\S+)\s+{NUMBER}\s+{NUMBER}\s+{NUMBER} \((VIOLATED|MET)\)$")
+CHECK_HEADER = re.compile(r"^Pin\s+Limit\s+Cap\s+Slack$")
+LIBRARIES_READ = "tiskew: libraries read"
+REPORT_BEGINS = "tiskew: report begins"
+REPORT_ENDS = "tiskew: report ends"
+
+
+def output_limit(path, cell=FLOP_CELL, pin="Q"):
+    """max_capacitance of one pin in farads, or None where the pin states none."""
+    library = _library(path)
+
+    units = library.get_attributes("capacitive_load_unit")
+    if len(units) != 1 or not isinstance(units[0], list) or len(units[0]) != 2:
+        raise MappingError(f"{path}: capacitive_load_unit is not given once as (number, unit)")
+    number, unit = units[0]
+    unit = str(unit).strip('"').lower()
+    try:
+        scale = float(str(number)) * FARADS[unit]
+    except (ValueError, KeyError):
+        raise MappingError(f"{path}: capacitive_load_unit ({number}, {unit}) is not a capacitance") from None
+
+    groups = [group for group in library.get_groups("cell") if str(group.args[0]).strip('"') == cell]
+    if len(groups) != 1:
+        raise MappingError(f"{path}: {len(groups)} cells named {cell}")
+    pins = [group for group in groups[0].get_groups("pin") if pin in [str(name).strip('"') for name in group.args]]
+    if len(pins) != 1:
+        raise MappingError(f"{path}: {len(pins)} pins named {pin} in {cell}")
+    limits = pins[0].get_attributes("max_capacitance")
+    if not limits:
+        return None
+    if len(limits) > 1:
+        raise MappingError(f"{path}: max_capacitance is given {len(limits)} times on {cell}/{pin}")
+    try:
+        return float(str(limits[0])) * scale
+    except ValueError:
+        raise MappingError(f"{path}: max_capacitance of {cell}/{pin} is {limits[0]!r}") from None
+
+
+def capacitance_violators(lines):
+    """(pin, limit, capacitance, slack) of every violator in report_check_types -max_capacitance -violators."""
+    lines = [line.strip() for line in lines if line.strip()]
+    for marker in (LIBRARIES_READ, REPORT_BEGINS, REPORT_ENDS):
+        if lines.count(marker) != 1:
+            raise MappingError(f"the OpenSTA output holds {marker!r} {lines.count(marker)} times, not once")
+    read, begins, ends = (lines.index(marker) for marker in (LIBRARIES_READ, REPORT_BEGINS, REPORT_ENDS))
+    if not read < begins < ends:
+        raise MappingError("the OpenSTA markers are out of order")
+
+    # lines before the first marker belong to the reading check
+    stray = lines[read + 1:begins] + lines[ends + 1:]
+    if stray:
+        raise MappingError(f"OpenSTA printed outside the report: {stray[0]}")
+
+    # a clean report is empty
+    report = lines[begins + 1:ends]
+    if not report:
+        return []
+    if len(report) < 4 or report[0] != "max capacitance" or not CHECK_HEADER.match(report[1]) \
+            or set(report[2]) != {"-"}:
+        raise MappingError(f"not a max capacitance report: {report[0]}")
+    violators = []
+    for line in report[3:]:
+        row = CHECK_ROW.match(line)
+        if row is None:
+            raise MappingError(f"unparsed line in the max capacitance report: {line}")
+        pin, limit, capacitance, slack = row[1], float(row[2]), float(row[3]), float(row[4])
+        if row[5] != "VIOLATED" or slack >= 0:
+            raise MappingError(f"a row that is no violation in a violators report: {line}")
+        violators.append((pin, limit, capacitance, slack))
+    return violators
+
+
+def sta_capacitance(written, kit_library, folder, load, script=CAPACITANCE_TCL, design=ONE_FLOP):
+    """Violators of max_capacitance in the one-flop design with load on its output, in the kit's unit."""
+    for value in (kit_library, written, script, design):
+        if not Path(value).is_file():
+            raise MappingError(f"{value} does not exist")
+    settings = {"kit": Path(kit_library).resolve(), "written": Path(written).resolve(),
+                "verilog": Path(design).resolve(), "top": Path(design).stem, "load": f"{load:.9g}"}
+    status, said = run_sta(folder, settings, script)
+    if status != 0:
+        raise MappingError(f"sta exited with {status}: " + (said[-1] if said else "no output"))
+    return capacitance_violators(said)

@@ -33,7 +33,23 @@ def worst_cell(medians):
     return max(medians, key=lambda name: medians[name])
 
 
-def results(setup, bench, delays, delay_failures, capacitance, constraint_arcs, contours):
+def pulse_rows(setup, bench, pulse_arcs, shipped):
+    """Each pulse table beside the kit's value and the clock ramp at the same slews."""
+    unit = setup.kit_conditions.time_unit
+    rows = []
+    for kind, result in pulse_arcs.items():
+        theirs = shipped.get((bench.related, bench.related, "min_pulse_width", result.table))
+        kit_values = []
+        for slew in result.index_1:
+            kit_values.append(theirs[2][0][list(theirs[0]).index(slew)] if theirs and slew in theirs[0] else None)
+        rows.append({"pulse": kind, "table": result.table, "index_1": result.index_1, "values": result.values,
+                     "kit": kit_values, "ramp": [setup.conditions.ramp(slew * unit) / unit for slew in result.index_1],
+                     "failures": [list(failure) for failure in result.failures], "checks": result.checks,
+                     "misses": [list(miss) for miss in result.misses]})
+    return rows
+
+
+def results(setup, bench, delays, delay_failures, capacitance, constraint_arcs, contours, pulse_arcs=None):
     cell = setup.cell.name
     shipped = kit.read_kit_tables(setup.paths.liberty, cell)
     delay_arc = next(arc for arc in setup.cell.arcs if arc.timing_type in ("rising_edge", "falling_edge"))
@@ -74,6 +90,7 @@ def results(setup, bench, delays, delay_failures, capacitance, constraint_arcs, 
         "capacitance_pf": {name: value / setup.kit_conditions.capacitive_load_unit for name, value in capacitance.items()},
         "constraints": constraint_rows,
         "contours": contour_rows,
+        "pulse_widths": pulse_rows(setup, bench, pulse_arcs or {}, shipped),
     }
 
 
@@ -134,7 +151,25 @@ def render(found, command):
             lines += ["", f"{edge.capitalize()}-first pulse, {kind} branch (ps):", "",
                       f"| {other} skew | {kind} skew | window |", "|---|---|---|"]
             lines += [f"| {partner * 1000:.2f} | {value * 1000:.3f} | {(partner + value) * 1000:.2f} |" for partner, value in points]
-    lines += ["", "## Clock to output", ""]
+    lines += ["", "## Clock pulse width", "",
+              "Each width is the wider of the pulses that store a 1 and a 0, between the 50 % points, in ps. "
+              "A pulse narrower than the clock ramp is a triangle that stops short of the rail.", ""]
+    for row in found.get("pulse_widths", []):
+        lines += [f"### {row['pulse']} pulse, {row['table']}", "", "| clock slew (ns) | width | kit | clock ramp |",
+                  "|---|---|---|---|"]
+        for slew, value, kit_value, ramp in zip(row["index_1"], row["values"], row["kit"], row["ramp"]):
+            lines.append(f"| {slew:g} | {_ps(value)} | {_ps(kit_value)} | {_ps(ramp)} |")
+        lines.append("")
+        if row["failures"]:
+            lines.append("Searches without a value at " + ", ".join(f"{failure[0]:g}" for failure in row["failures"]) + " ns.")
+        elif row["misses"]:
+            lines.append(f"Interpolation misses the direct search at {len(row['misses'])} of {len(row['checks'])} midpoints: "
+                         + ", ".join(f"{slew:g} ns direct {direct * 1000:.2f} ps, table {estimate * 1000:.2f} ps"
+                                     for slew, _, direct, estimate in row["misses"]) + ".")
+        elif row["checks"]:
+            lines.append(f"Interpolation lies within 5 % or 2 ps of the direct search at all {len(row['checks'])} midpoints.")
+        lines.append("")
+    lines += ["## Clock to output", ""]
     if found["delay_failures"]:
         lines.append(f"{len(found['delay_failures'])} delay entries have no value, so the delay tables are not written.")
     else:

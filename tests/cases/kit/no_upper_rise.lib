@@ -6,6 +6,7 @@ library ("case_no_upper_rise") {
     current_unit : "1uA";
     pulling_resistance_unit : "1kohm";
     capacitive_load_unit(1.0, "ff");
+    default_max_transition : 1500.0;
     default_operating_conditions : "case_typical";
     operating_conditions ("case_typical") {
         voltage : 1.2;

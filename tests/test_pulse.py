@@ -1,0 +1,130 @@
+import math
+
+import pytest
+
+from tiskew import characterise, contour, pulse
+from tiskew.contour import Found
+from tiskew.deck import DeckError
+from tiskew.ngspice import Measurement
+
+CONDITIONS = contour.Conditions(1.8, 25.0, 0.5, 0.5, 1.0, 0.2, 0.8)
+BENCH = contour.Bench("cell", ("CLK", "D", "Q"), "CLK", "D", "Q")
+PS = 1e-12
+SLOW = 500 * PS
+RAMP = CONDITIONS.ramp(SLOW)
+
+
+def measurement(**fields):
+    return Measurement("key", {name: str(value) for name, value in fields.items()})
+
+
+def test_triangle_whose_half_points_do_not_increase_is_rejected():
+    with pytest.raises(DeckError, match="50 %"):
+        pulse.check_width(CONDITIONS, "triangle", 0.0, SLOW)
+    pulse.check_width(CONDITIONS, "triangle", 0.01 * PS, SLOW)
+
+
+def test_triangle_past_its_ramp_is_rejected():
+    with pytest.raises(DeckError):
+        pulse.check_width(CONDITIONS, "triangle", RAMP + 0.01 * PS, SLOW)
+    pulse.check_width(CONDITIONS, "triangle", RAMP, SLOW)
+
+
+def test_trapezoid_narrower_than_its_ramp_is_rejected():
+    with pytest.raises(DeckError, match="narrower than its ramp"):
+        pulse.check_width(CONDITIONS, "trapezoid", RAMP - 0.01 * PS, SLOW)
+    pulse.check_width(CONDITIONS, "trapezoid", RAMP, SLOW)
+
+
+@pytest.mark.parametrize("kind", ["high", "low"])
+def test_triangle_time_points_must_increase(kind):
+    values, _ = pulse.times(CONDITIONS, kind, SLOW, 50 * PS)
+    clock, _ = pulse.sources_of(BENCH, kind, "triangle")
+    clock.check(values | {"width": 0.01 * PS})
+    with pytest.raises(DeckError, match="do not increase"):
+        clock.check(values | {"width": -RAMP})
+
+
+@pytest.mark.parametrize("kind", ["high", "low"])
+def test_triangle_stops_short_of_the_rail(kind):
+    values, _ = pulse.times(CONDITIONS, kind, SLOW, 50 * PS)
+    clock, _ = pulse.sources_of(BENCH, kind, "triangle")
+    width = RAMP / 4
+    times = clock.times(values | {"width": width})
+    peak_time = values["t_pulse"] + width / 2
+    assert any(abs(time - peak_time) < 1e-18 for time in times)
+    # the apex sits on the straight edges through both 50 % points, so it reaches (1 + 1/4) / 2 of the swing
+    apex = next(level for time, level in clock.points if "width/2" in time)
+    from tiskew.deck import evaluate
+    reached = evaluate(apex, values | {"width": width}) / CONDITIONS.voltage
+    assert abs(reached - (0.625 if kind == "high" else 0.375)) < 1e-12
+
+
+def test_searches_of_each_shape_keep_their_pulse_complete():
+    wide = pulse.trapezoid(CONDITIONS, "high", "rise", SLOW, 50 * PS)
+    narrow = pulse.triangle(CONDITIONS, "low", "fall", SLOW, 50 * PS, 2e-10)
+    for search in (wide, narrow):
+        pulse.check(BENCH, CONDITIONS, search)
+        assert (search.wide - search.narrow) / 2 ** search.steps <= contour.FINAL_STEP
+    assert narrow.wide == wide.narrow - contour.COMPLETE_MARGIN
+
+
+def test_triangle_without_a_reference_is_refused():
+    search = pulse.triangle(CONDITIONS, "high", "rise", SLOW, 50 * PS, math.nan)
+    with pytest.raises(DeckError, match="reference"):
+        pulse.check(BENCH, CONDITIONS, search)
+
+
+def test_sessions_hold_one_kind_and_shape():
+    searches = [pulse.trapezoid(CONDITIONS, "high", "rise", SLOW, 50 * PS),
+                pulse.trapezoid(CONDITIONS, "low", "rise", SLOW, 50 * PS)]
+    with pytest.raises(DeckError, match="share kind and shape"):
+        pulse.session_deck(BENCH, CONDITIONS, searches, "models", "tt", "netlist", 1e-15)
+
+
+def test_shortest_trapezoid_passing_calls_for_a_triangle():
+    search = pulse.trapezoid(CONDITIONS, "high", "rise", SLOW, 50 * PS)
+    found = pulse.read(search, measurement(bad_bracket=1, wide=1, narrow=1, reference_pass=1, reference=2.5e-10))
+    assert found.status == "shortest complete pulse passes" and found.reference == 2.5e-10
+    search = pulse.triangle(CONDITIONS, "high", "rise", SLOW, 50 * PS, 2.5e-10)
+    found = pulse.read(search, measurement(bad_bracket=1, wide=1, narrow=1, reference_pass=1, reference=2.5e-10))
+    assert found.status == "bad bracket" and math.isnan(found.value)
+
+
+def test_pulse_bracket_just_past_limit_is_not_converged():
+    search = pulse.trapezoid(CONDITIONS, "high", "rise", 10 * PS, 50 * PS)
+    found = pulse.read(search, measurement(pass_whole=96, pass_part=0.051, fail_whole=96, fail_part=0.0, reference=1.7e-10))
+    assert found.status == "not converged"
+    found = pulse.read(search, measurement(pass_whole=96, pass_part=0.049, fail_whole=96, fail_part=0.0, reference=1.7e-10))
+    assert found.status == "ok" and abs(found.value - 96.049 * PS) < 1e-18
+
+
+def ok(value):
+    return Found(None, value=value)
+
+
+def test_worst_width_is_the_wider_in_either_order():
+    assert characterise.worst_width([ok(96 * PS), ok(52 * PS)]) == 96 * PS
+    assert characterise.worst_width([ok(52 * PS), ok(96 * PS)]) == 96 * PS
+
+
+def test_worst_width_of_a_failed_search_is_none():
+    assert characterise.worst_width([ok(96 * PS), Found(None, status="bad bracket")]) is None
+    assert characterise.worst_width([]) is None
+
+
+def test_width_interpolation_just_past_the_bound_misses():
+    axis, values = [0.01, 0.5, 1.5], [0.1, 0.2, 0.6]
+    # 5 % of a direct 0.5 ns width is 25 ps, above 2 ps, in the last interval at 1.0 ns where the table gives 0.4 ns
+    assert characterise.width_misses(axis, values, [(1.0, 0.4 / 0.95 - 1e-6)]) == []
+    assert len(characterise.width_misses(axis, values, [(1.0, 0.4 / 0.95 + 1e-4)])) == 1
+    # 2 ps dominates below 40 ps
+    assert characterise.width_misses([0.01, 0.03], [0.010, 0.020], [(0.02, 0.0169)]) == []
+    assert len(characterise.width_misses([0.01, 0.03], [0.010, 0.020], [(0.02, 0.0129)])) == 1
+
+
+def test_width_interpolation_off_the_grid_in_the_last_interval():
+    axis, values = [0.01, 0.5, 1.5], [0.096, 0.186, 0.214]
+    # 0.186 + (1.2 - 0.5) / (1.5 - 0.5) * (0.214 - 0.186) = 0.2056
+    assert characterise.width_misses(axis, values, [(1.2, 0.2056)]) == []
+    assert len(characterise.width_misses(axis, values, [(1.2, 0.2056 - 0.0105)])) == 1

@@ -1,0 +1,270 @@
+import math
+from dataclasses import dataclass
+
+from . import contour
+from . import deck as decks
+from .contour import COMPLETE_MARGIN, CONVERGED, KEPT_BAND, NS, PS, Found, steps_for
+from .deck import DeckError, Waveform, number, split_ps
+
+PULSE_FAR = 1 * NS         # the reference and widest pulse, beyond its own ramp
+NARROWEST = 1 * PS         # narrow end of a triangle bracket
+CLOCK_REST = 0.5 * NS      # clock at a rail between the pulse and the other edges
+SETTLE = contour.SETTLE
+
+# high pulse: store, fall, the pulse (rise then fall), next rise
+# low pulse: store, the pulse (fall then rise), fall, next rise
+TIMES = {"high": ("t_store", "t_fall", "t_data", "t_pulse", "t_back", "t_next"),
+         "low": ("t_store", "t_data", "t_pulse", "t_back", "t_fall", "t_next")}
+TABLES = {"high": "rise_constraint", "low": "fall_constraint"}
+SHAPES = ("trapezoid", "triangle")
+
+
+@dataclass(frozen=True)
+class PulseSearch:
+    """One search of the clock pulse width at one clock slew, or one probe at a given width."""
+    kind: str                   # high or low pulse of the clock
+    edge: str                   # rise: the pulse stores a 1, so Q rises
+    slew_clock: float
+    slew_data: float
+    shape: str                  # trapezoid at or above the clock ramp, triangle below it
+    narrow: float = math.nan
+    wide: float = math.nan
+    steps: int = 0
+    pct: float = 10.0
+    width: float = math.nan     # a probe's width
+    reference: float = math.nan  # a delay measured by an earlier search, in place of the reference trial
+
+    @property
+    def probe(self):
+        return math.isfinite(self.width)
+
+    @property
+    def key(self):
+        parts = ["pulse", self.kind, self.edge, f"c{self.slew_clock / PS:.6g}", self.shape[:3]]
+        if self.probe:
+            parts.append(f"w{self.width / PS:.9g}")
+        return "/".join(parts)
+
+
+def widest(conditions, slew_clock):
+    return conditions.ramp(slew_clock) + PULSE_FAR
+
+
+def trapezoid(conditions, kind, edge, slew_clock, slew_data, pct=10.0):
+    ramp = conditions.ramp(slew_clock)
+    narrow, wide = ramp + COMPLETE_MARGIN, widest(conditions, slew_clock)
+    return PulseSearch(kind, edge, slew_clock, slew_data, "trapezoid", narrow, wide, steps_for(wide - narrow), pct)
+
+
+def triangle(conditions, kind, edge, slew_clock, slew_data, reference, pct=10.0):
+    """Below the ramp, with the reference delay of the trapezoid search whose narrow end passed."""
+    wide = conditions.ramp(slew_clock)
+    return PulseSearch(kind, edge, slew_clock, slew_data, "triangle", NARROWEST, wide, steps_for(wide - NARROWEST), pct,
+                       reference=reference)
+
+
+def probe(conditions, kind, edge, slew_clock, slew_data, width, pct=10.0, reference=math.nan):
+    shape = "trapezoid" if width >= conditions.ramp(slew_clock) else "triangle"
+    return PulseSearch(kind, edge, slew_clock, slew_data, shape, pct=pct, width=width, reference=reference)
+
+
+def times(conditions, kind, slew_clock, slew_data):
+    """50 % times of every clock and data edge, room left for the widest pulse, and the stop time."""
+    ramp, ramp_data = conditions.ramp(slew_clock), conditions.ramp(slew_data)
+    far = contour.far_skew(conditions, slew_data)
+    wide = widest(conditions, slew_clock)
+    values = dict(vdd=conditions.voltage, ramp_clock=ramp, ramp_data=ramp_data)
+    values["t_store"] = t_store = 0.1 * NS + ramp / 2
+    if kind == "high":
+        values["t_fall"] = t_fall = t_store + ramp + CLOCK_REST
+        values["t_data"] = t_data = max(t_store + far, t_fall + ramp / 2 + ramp_data / 2 + 0.1 * NS)
+        values["t_pulse"] = t_pulse = max(t_data + far, t_fall + ramp + CLOCK_REST)
+        values["t_back"] = t_back = t_pulse + far
+        values["t_next"] = t_next = max(t_back + far, t_pulse + wide + ramp + CLOCK_REST)
+    elif kind == "low":
+        values["t_data"] = t_data = t_store + far
+        values["t_pulse"] = t_pulse = max(t_data + far, t_store + ramp + CLOCK_REST)
+        values["t_back"] = t_back = t_pulse + wide + far
+        values["t_fall"] = t_fall = max(t_back, t_pulse + wide + ramp + CLOCK_REST)
+        values["t_next"] = t_next = max(t_back + far, t_fall + ramp + CLOCK_REST)
+    else:
+        raise DeckError(f"a clock pulse is high or low, not {kind!r}")
+    return values, t_next + ramp / 2 + SETTLE
+
+
+def sources_of(bench, kind, shape):
+    """The clock and data sources of a session; every time point is a parameter expression."""
+    clock = Waveform("vclock", bench.related.lower())
+    low, high = ("0", "vdd") if kind == "high" else ("vdd", "0")
+
+    # the pulse, a triangle stopping short of the rail where it is narrower than its ramp
+    if shape == "trapezoid":
+        pulse = [("t_pulse-ramp_clock/2", low), ("t_pulse+ramp_clock/2", high),
+                 ("t_pulse+width-ramp_clock/2", high), ("t_pulse+width+ramp_clock/2", low)]
+    elif shape == "triangle":
+        peak = "vdd*(width+ramp_clock)/(2*ramp_clock)" if kind == "high" else "vdd*(ramp_clock-width)/(2*ramp_clock)"
+        pulse = [("t_pulse-ramp_clock/2", low), ("t_pulse+width/2", peak), ("t_pulse+width+ramp_clock/2", low)]
+    else:
+        raise DeckError(f"a pulse is a trapezoid or a triangle, not {shape!r}")
+
+    clock.add("0", "0").add("t_store-ramp_clock/2", "0").add("t_store+ramp_clock/2", "vdd")
+    if kind == "high":
+        clock.add("t_fall-ramp_clock/2", "vdd").add("t_fall+ramp_clock/2", "0")
+        for time, level in pulse:
+            clock.add(time, level)
+    else:
+        for time, level in pulse:
+            clock.add(time, level)
+        clock.add("t_fall-ramp_clock/2", "vdd").add("t_fall+ramp_clock/2", "0")
+    clock.add("t_next-ramp_clock/2", "0").add("t_next+ramp_clock/2", "vdd")
+
+    data = Waveform("vdata", bench.pin.lower())
+    data.add("0", "level_old")
+    data.add("t_data-ramp_data/2", "level_old").add("t_data+ramp_data/2", "level_new")
+    data.add("t_back-ramp_data/2", "level_new").add("t_back+ramp_data/2", "level_old")
+    return [clock, data]
+
+
+def check_width(conditions, shape, width, slew_clock, where=""):
+    """A trapezoid must reach the rail and a triangle must cross its 50 % level twice."""
+    ramp = conditions.ramp(slew_clock)
+    if shape == "trapezoid" and not width >= ramp:
+        raise DeckError(f"a trapezoid pulse of {width / PS:.6g} ps is narrower than its ramp ({ramp / PS:.6g} ps){where}")
+    if shape == "triangle" and not 0 < width <= ramp:
+        raise DeckError(f"a triangle pulse of {width / PS:.6g} ps does not cross its 50 % level twice below its ramp "
+                        f"({ramp / PS:.6g} ps){where}")
+
+
+def check(bench, conditions, search):
+    """Both bracket ends, or the probe's width, and the reference width give increasing time points."""
+    values, _ = times(conditions, search.kind, search.slew_clock, search.slew_data)
+    widths = [search.width] if search.probe else [search.narrow, search.wide]
+    for width in widths:
+        check_width(conditions, search.shape, width, search.slew_clock, f" in {search.key}")
+    if not math.isfinite(search.reference):
+        if search.shape != "trapezoid":
+            raise DeckError(f"{search.key}: a triangle pulse takes the reference delay of a trapezoid search")
+        widths.append(widest(conditions, search.slew_clock))
+    for width in widths:
+        for waveform in sources_of(bench, search.kind, search.shape):
+            waveform.check(values | dict(width=width, level_old=0.0, level_new=conditions.voltage), f" in {search.key}")
+    return values
+
+
+def _next_lines(conditions, output, edge, t_watch, t_stop):
+    """Whether the clock edge after the pulse brings Q back to the old level, left in next_ok."""
+    vdd = conditions.voltage
+    if edge == "rise":
+        band, worst, compare, extreme, back = vdd * KEPT_BAND, 2 * vdd, "<=", "max", "fall"
+    else:
+        band, worst, compare, extreme, back = vdd * (1 - KEPT_BAND), -vdd, ">=", "min", "rise"
+    return ["let next_settled = -1",
+            f"meas tran next_settled when {output}={number(band)} {back}=1 td={number(t_watch)}",
+            f"let next_extreme = {number(worst)}",
+            "if next_settled > 0",
+            "let next_after = next_settled + 1e-12",
+            f"meas tran next_extreme {extreme} {output} from=$&next_after to={number(t_stop)}",
+            "end",
+            "set next_ok = 0",
+            f"if next_extreme {compare} {number(band)}",
+            "set next_ok = 1",
+            "end"]
+
+
+def control(bench, conditions, search, max_step=contour.MAX_STEP):
+    """The control lines of one pulse search or probe."""
+    values = check(bench, conditions, search)
+    _, t_stop = times(conditions, search.kind, search.slew_clock, search.slew_data)
+    key = search.key
+    level_old, level_new = (0.0, conditions.voltage) if search.edge == "rise" else (conditions.voltage, 0.0)
+    lines = [f"* {key}", f'echo "tiskew {key} begin=1"', "set tiskew_void = 0"]
+    for name in ("ramp_clock", "ramp_data") + TIMES[search.kind]:
+        lines.append(f"alterparam {name} = {number(values[name])}")
+    lines += [f"alterparam level_old = {number(level_old)}", f"alterparam level_new = {number(level_new)}"]
+
+    # the delay runs from the clock's second rise, the pulse's first edge when high and its last when low
+    ramp = values["ramp_clock"]
+    output = f"v({bench.output.lower()})"
+    middle = conditions.voltage * conditions.input_threshold
+    until = values["t_next"] - ramp / 2
+    before = [f"let pulse_edge = {number(values['t_pulse'])}",
+              f"meas tran pulse_edge when v({bench.related.lower()})={number(middle)} rise=2",
+              *_next_lines(conditions, output, search.edge, until, t_stop)]
+
+    def judge(limit):
+        return contour.judge_lines(conditions, 0, output, search.edge, t_stop, limit, "pulse_edge", "$&pulse_edge",
+                                   before, until=until) + ["if $next_ok = 0", "set tiskew_pass_0 = 0", "end"]
+
+    def trial(limits):
+        return contour.trial_lines(t_stop, max_step, [judge], limits)
+
+    def ends(chosen):
+        width, = chosen
+        return assign(0, *split_ps(width))
+
+    def assign(member, whole, part):
+        return [f"alterparam width_whole = {whole}", f"alterparam width_part = {part}"]
+
+    reference = ends([widest(conditions, search.slew_clock)])
+    known = [search.reference] if math.isfinite(search.reference) else None
+    if search.probe:
+        if known:
+            lines += contour.known_lines(known, [search.pct])
+        else:
+            lines += reference + trial(["1"]) + contour.reference_lines([search.pct])
+        lines += ends([search.width]) + trial(["$tiskew_limit_0"])
+        return lines + ["if $tiskew_void = 1", f'echo "tiskew {key} void=1"', "else",
+                        f'echo "tiskew {key} reference=$tiskew_reference_0 reference_pass=$tiskew_reference_pass_0 '
+                        f'pass=$tiskew_pass_0 delay=$tiskew_delay_0"', "end"]
+    return lines + contour.lockstep([key], [search.wide], [search.narrow], [search.pct], search.steps, reference, ends,
+                                    assign, trial, known)
+
+
+def session_deck(bench, conditions, searches, models, section, netlist, load, max_step=contour.MAX_STEP):
+    """One deck whose control section runs every search of the list in turn; they share kind and shape."""
+    if not searches:
+        raise DeckError("a session needs at least one search")
+    first = searches[0]
+    if any((search.kind, search.shape) != (first.kind, first.shape) for search in searches):
+        raise DeckError("the searches of a pulse session must share kind and shape")
+    values, _ = times(conditions, first.kind, first.slew_clock, first.slew_data)
+    measurements = []
+    for search in searches:
+        measurements += control(bench, conditions, search, max_step)
+    width = first.width if first.probe else first.wide
+    whole, part = split_ps(width)
+    parameters = [f".param {name}={number(values[name])}" for name in ("ramp_clock", "ramp_data") + TIMES[first.kind]]
+    sources = [waveform.card() for waveform in sources_of(bench, first.kind, first.shape)]
+    sides, ports = decks.hookup(bench, conditions.voltage)
+    return decks.render(
+        "pulse.sp", cell=bench.cell, title=f"{first.kind} pulse of {bench.related}, {first.shape}",
+        models=models, section=section, netlist=netlist, options=decks.OPTIONS,
+        temperature=number(conditions.temperature), voltage=number(conditions.voltage),
+        parameters="\n".join(parameters), width_whole=whole, width_part=part,
+        sources="\n".join(sources + sides), ports=" ".join(ports), output=bench.output.lower(), load=number(load),
+        measurements="\n".join(measurements))
+
+
+def read(search, measurement):
+    """A Found from one parsed result. Nothing missing turns into a number."""
+    fields = measurement.fields
+    notes = tuple(measurement.notes)
+    if measurement.void:
+        return Found(search, status="void", notes=notes)
+    if search.probe:
+        return Found(search, reference=float(fields["reference"]), notes=notes,
+                     status="ok" if fields["reference_pass"] == "1" else "reference failed",
+                     passed=fields["pass"] == "1", delay=float(fields["delay"]))
+    if fields.get("bad_bracket") == "1":
+        status = "reference failed" if fields.get("reference_pass") != "1" else "bad bracket"
+        reference = float(fields["reference"]) if status == "bad bracket" else math.nan
+        if status == "bad bracket" and fields.get("narrow") == "1" and fields.get("wide") == "1" and search.shape == "trapezoid":
+            status = "shortest complete pulse passes"
+        return Found(search, status=status, reference=reference, notes=notes)
+    value = (float(fields["pass_whole"]) + float(fields["pass_part"])) * PS
+    failing = (float(fields["fail_whole"]) + float(fields["fail_part"])) * PS
+    found = Found(search, value=value, failing=failing, reference=float(fields["reference"]), notes=notes)
+    found.converged = found.width <= CONVERGED
+    if not found.converged:
+        found.status = "not converged"
+    return found

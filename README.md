@@ -15,7 +15,7 @@ Two commands set everything up on a fresh machine, from the root of a clone:
 
 `make run CELL=NAME` characterises another cell once it is supported. `TISKEW_JOBS` sets the number of ngspice sessions run at once (default: the cores this process may use). Each session runs one thread.
 
-`python -m tiskew grid CELL` grows the cell's constraint grid from the kit's 3 by 3 index until bilinear interpolation lies within 5 % or 2 ps of a direct search at the midpoint of every grid cell, and writes the grid to `tiskew/grids/CELL.json`. That file is generated and committed, and `make run` measures the grid it holds.
+`python -m tiskew grid CELL` grows the cell's constraint grid from the kit's 3 by 3 index until bilinear interpolation lies within 5 % or 2 ps of a direct search at the midpoint of every grid cell, and grows the clock pulse-width axis from the kit's three slews by the same rule (`--arcs constraint` or `--arcs pulse` takes one of them). It writes both to `tiskew/grids/CELL.json`. That file is generated and committed, and `make run` measures what it holds.
 
 ## Tools the project needs
 
@@ -35,9 +35,9 @@ Sign-off is `signoff run signoff/tiskew.toml`, which `.ci/run` runs after `make 
 |---|---|
 | `tiskew/` | the package: kit reading, deck generation, sessions and cache, contour searches, Liberty writer |
 | `tiskew/decks/` | SPICE deck templates |
-| `tcl/` | OpenSTA scripts of the timed paths and of reading after the kit |
+| `tcl/` | OpenSTA scripts of the timed paths, of reading after the kit and of the load past `max_capacitance` |
 | `yosys/` | Yosys scripts of the mapping and of reading after the kit |
-| `tiskew/grids/` | committed constraint grids, written by `tiskew grid` |
+| `tiskew/grids/` | committed constraint grids and pulse-width axes, written by `tiskew grid` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `liberty/` | the committed library, written by `make run` |
 | `reports/` | short reports, each naming the run that made it (`paths.md` is written by `tiskew paths`) |
