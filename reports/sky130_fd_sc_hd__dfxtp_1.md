@@ -1,6 +1,6 @@
 # sky130_fd_sc_hd__dfxtp_1
 
-Made by `tiskew characterise sky130_fd_sc_hd__dfxtp_1` at commit af4623d3578e.
+Made by `tiskew characterise sky130_fd_sc_hd__dfxtp_1` at commit 2cdfb8ea950d.
 
 ## Constraints
 
@@ -142,6 +142,34 @@ Fall-first pulse, hold branch (ps):
 | 89.46 | 56.181 | 145.64 |
 | 87.46 | 62.261 | 149.72 |
 | 86.46 | 65.950 | 152.41 |
+
+## Clock pulse width
+
+Each width is the wider of the pulses that store a 1 and a 0, between the 50 % points, in ps. A pulse narrower than the clock ramp is a triangle that stops short of the rail.
+
+### high pulse, rise_constraint
+
+| clock slew (ns) | width | kit | clock ramp |
+|---|---|---|---|
+| 0.01 | 96.41 | 168.69 | 16.67 |
+| 0.255 | 148.85 | n/a | 425.00 |
+| 0.5 | 185.61 | 833.33 | 833.33 |
+| 1 | 214.20 | n/a | 1666.67 |
+| 1.5 | 214.00 | 2500.00 | 2500.00 |
+
+Interpolation lies within 5 % or 2 ps of the direct search at all 4 midpoints.
+
+### low pulse, fall_constraint
+
+| clock slew (ns) | width | kit | clock ramp |
+|---|---|---|---|
+| 0.01 | 127.97 | 208.23 | 16.67 |
+| 0.255 | 241.82 | n/a | 425.00 |
+| 0.5 | 347.75 | 833.33 | 833.33 |
+| 1 | 514.81 | n/a | 1666.67 |
+| 1.5 | 656.50 | 2500.00 | 2500.00 |
+
+Interpolation lies within 5 % or 2 ps of the direct search at all 4 midpoints.
 
 ## Clock to output
 
