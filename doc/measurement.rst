@@ -75,9 +75,9 @@ Delay and transition tables of CLK to Q are measured on the kit's 7 by 7 index o
 Clock pulse width
 -----------------
 
-The high and the low pulse of the clock are each searched at every slew of the pulse-width axis. The width is measured between the 50 % points of the pulse, and both edges of the pulse have the clock's own ramp. A pulse at least as wide as its ramp is a trapezoid that reaches the rail. A narrower pulse is a triangle whose edges keep the same slope and meet short of the rail, so that its 50 % points still lie the width apart. The cell works well below its full ramp at every clock slew above about 0.12 ns, so a search over complete pulses alone would have a bad bracket there.
+The high and the low pulse of the clock are each searched at every slew of the pulse-width axis. The width is measured between the 50 % points of the pulse, and both edges of the pulse have the clock's own ramp. A pulse wider than its ramp is a trapezoid that reaches the rail. A pulse up to its ramp is a triangle whose edges keep the same slope and meet at the rail or short of it, so that its 50 % points still lie the width apart. The cell works well below its full ramp at every clock slew above about 0.12 ns, so a search over complete pulses alone would have a bad bracket there.
 
-For a high pulse the flop first stores the old level, D then takes the new level 2 ns plus its ramp before the pulse, and the pulse's rising edge captures it. For a low pulse the clock is high when D changes, and the rising edge that ends the pulse captures it. In both cases Q must reach the new level within the pushout criterion of the kit's ``min_pulse_width`` arc, measured from the capturing edge, and keep it within 10 % of the supply up to the next rising edge. D returns to the old level 2 ns plus its ramp after the capture, and the next rising edge must bring Q back to the old level and keep it there. D changes with a 50 ps slew. The reference is a trapezoid 1 ns wider than the ramp.
+For a high pulse the flop first stores the old level, D then takes the new level at least 2 ns plus its ramp before the pulse, and the pulse's rising edge captures it. For a low pulse the clock is high when D changes, and the rising edge that ends the pulse captures it. In both cases Q must reach the new level within the pushout criterion of the kit's ``min_pulse_width`` arc, measured from the capturing edge, and keep it within 10 % of the supply up to the next rising edge. D returns to the old level at least 2 ns plus its ramp after the capture, and the next rising edge must bring Q back to the old level and keep it there to the end of the transient. D changes with a 50 ps slew. The reference is a trapezoid 1 ns wider than the ramp.
 
 A search first tries trapezoids, with its bracket running from the ramp plus 1 ps to the reference width. Where the shortest trapezoid still passes, the search runs again over triangles from 1 ps to the ramp, with the reference delay that the trapezoid search measured. The search is the constraint search, with its bracket check and its convergence bound. Each width is searched for a pulse that stores a 1 and one that stores a 0, and the wider of the two is written. The high pulse is written as the ``rise_constraint`` and the low pulse as the ``fall_constraint`` of the ``min_pulse_width`` group on CLK.
 

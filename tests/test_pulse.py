@@ -30,10 +30,13 @@ def test_triangle_past_its_ramp_is_rejected():
     pulse.check_width(CONDITIONS, "triangle", RAMP, SLOW)
 
 
-def test_trapezoid_narrower_than_its_ramp_is_rejected():
-    with pytest.raises(DeckError, match="narrower than its ramp"):
-        pulse.check_width(CONDITIONS, "trapezoid", RAMP - 0.01 * PS, SLOW)
-    pulse.check_width(CONDITIONS, "trapezoid", RAMP, SLOW)
+def test_trapezoid_no_wider_than_its_ramp_is_rejected():
+    # at the ramp itself its two top points would coincide, and the triangle takes that width
+    with pytest.raises(DeckError, match="no wider than its ramp"):
+        pulse.check_width(CONDITIONS, "trapezoid", RAMP, SLOW)
+    pulse.check_width(CONDITIONS, "trapezoid", RAMP + 0.01 * PS, SLOW)
+    assert pulse.probe(CONDITIONS, "high", "rise", SLOW, 50 * PS, RAMP).shape == "triangle"
+    assert pulse.probe(CONDITIONS, "high", "rise", SLOW, 50 * PS, RAMP + 0.01 * PS).shape == "trapezoid"
 
 
 @pytest.mark.parametrize("kind", ["high", "low"])

@@ -395,14 +395,24 @@ def read(search, measurement):
     if measurement.void:
         return Found(search, status="void", notes=notes)
     if search.kind == "probe":
-        reference = float(fields["reference"])
-        return Found(search, reference=reference, status="ok" if fields["reference_pass"] == "1" else "reference failed",
-                     passed=fields["pass"] == "1", delay=float(fields["delay"]), notes=notes)
+        return probed(search, fields, notes)
     if fields.get("bad_bracket") == "1":
         status = "reference failed" if fields.get("reference_pass") != "1" else "bad bracket"
         if status == "bad bracket" and fields.get("narrow") == "1" and search.shortest:
             status = "shortest complete pulse passes"
         return Found(search, status=status, notes=notes)
+    return bracketed(search, fields, notes)
+
+
+def probed(search, fields, notes):
+    """A Found of one trial at a given point, judged against its reference."""
+    return Found(search, reference=float(fields["reference"]), notes=notes,
+                 status="ok" if fields["reference_pass"] == "1" else "reference failed",
+                 passed=fields["pass"] == "1", delay=float(fields["delay"]))
+
+
+def bracketed(search, fields, notes):
+    """A Found from the two ends of a halved bracket; one wider than 0.05 ps is not converged."""
     value = (float(fields["pass_whole"]) + float(fields["pass_part"])) * PS
     failing = (float(fields["fail_whole"]) + float(fields["fail_part"])) * PS
     found = Found(search, value=value, failing=failing, reference=float(fields["reference"]), notes=notes)

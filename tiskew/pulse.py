@@ -3,7 +3,7 @@ from dataclasses import dataclass
 
 from . import contour
 from . import deck as decks
-from .contour import COMPLETE_MARGIN, CONVERGED, KEPT_BAND, NS, PS, Found, steps_for
+from .contour import COMPLETE_MARGIN, KEPT_BAND, NS, PS, Found, steps_for
 from .deck import DeckError, Waveform, number, split_ps
 
 PULSE_FAR = 1 * NS         # the reference and widest pulse, beyond its own ramp
@@ -26,7 +26,7 @@ class PulseSearch:
     edge: str                   # rise: the pulse stores a 1, so Q rises
     slew_clock: float
     slew_data: float
-    shape: str                  # trapezoid at or above the clock ramp, triangle below it
+    shape: str                  # trapezoid wider than the clock ramp, triangle up to it
     narrow: float = math.nan
     wide: float = math.nan
     steps: int = 0
@@ -64,7 +64,7 @@ def triangle(conditions, kind, edge, slew_clock, slew_data, reference, pct=10.0)
 
 
 def probe(conditions, kind, edge, slew_clock, slew_data, width, pct=10.0, reference=math.nan):
-    shape = "trapezoid" if width >= conditions.ramp(slew_clock) else "triangle"
+    shape = "trapezoid" if width > conditions.ramp(slew_clock) else "triangle"
     return PulseSearch(kind, edge, slew_clock, slew_data, shape, pct=pct, width=width, reference=reference)
 
 
@@ -128,8 +128,8 @@ def sources_of(bench, kind, shape):
 def check_width(conditions, shape, width, slew_clock, where=""):
     """A trapezoid must reach the rail and a triangle must cross its 50 % level twice."""
     ramp = conditions.ramp(slew_clock)
-    if shape == "trapezoid" and not width >= ramp:
-        raise DeckError(f"a trapezoid pulse of {width / PS:.6g} ps is narrower than its ramp ({ramp / PS:.6g} ps){where}")
+    if shape == "trapezoid" and not width > ramp:
+        raise DeckError(f"a trapezoid pulse of {width / PS:.6g} ps is no wider than its ramp ({ramp / PS:.6g} ps){where}")
     if shape == "triangle" and not 0 < width <= ramp:
         raise DeckError(f"a triangle pulse of {width / PS:.6g} ps does not cross its 50 % level twice below its ramp "
                         f"({ramp / PS:.6g} ps){where}")
@@ -252,19 +252,11 @@ def read(search, measurement):
     if measurement.void:
         return Found(search, status="void", notes=notes)
     if search.probe:
-        return Found(search, reference=float(fields["reference"]), notes=notes,
-                     status="ok" if fields["reference_pass"] == "1" else "reference failed",
-                     passed=fields["pass"] == "1", delay=float(fields["delay"]))
+        return contour.probed(search, fields, notes)
     if fields.get("bad_bracket") == "1":
         status = "reference failed" if fields.get("reference_pass") != "1" else "bad bracket"
         reference = float(fields["reference"]) if status == "bad bracket" else math.nan
         if status == "bad bracket" and fields.get("narrow") == "1" and fields.get("wide") == "1" and search.shape == "trapezoid":
             status = "shortest complete pulse passes"
         return Found(search, status=status, reference=reference, notes=notes)
-    value = (float(fields["pass_whole"]) + float(fields["pass_part"])) * PS
-    failing = (float(fields["fail_whole"]) + float(fields["fail_part"])) * PS
-    found = Found(search, value=value, failing=failing, reference=float(fields["reference"]), notes=notes)
-    found.converged = found.width <= CONVERGED
-    if not found.converged:
-        found.status = "not converged"
-    return found
+    return contour.bracketed(search, fields, notes)
