@@ -1,4 +1,5 @@
 import math
+from types import SimpleNamespace
 
 import pytest
 
@@ -131,3 +132,20 @@ def test_width_interpolation_off_the_grid_in_the_last_interval():
     # 0.186 + (1.2 - 0.5) / (1.5 - 0.5) * (0.214 - 0.186) = 0.2056
     assert characterise.width_misses(axis, values, [(1.2, 0.2056)]) == []
     assert len(characterise.width_misses(axis, values, [(1.2, 0.2056 - 0.0105)])) == 1
+
+
+def test_second_round_replaces_only_what_it_is_asked_to():
+    warm, plain, cold = (SimpleNamespace(key=name) for name in ("warm", "plain", "cold"))
+    calls = []
+
+    def run(searches, label):
+        calls.append((label, [search.key for search in searches]))
+        return {search.key: Found(search, status="bad bracket" if search is warm else "ok") for search in searches}
+
+    def again(search, result):
+        return cold if result.status == "bad bracket" else None
+
+    found = characterise.two_rounds({"a": warm, "b": plain}, run, again, "grid", "cold")
+    assert calls == [("grid", ["warm", "plain"]), ("grid-cold", ["cold"])]
+    assert found["a"].search is cold and found["b"].search is plain and found["a"].status == "ok"
+    assert characterise.two_rounds({}, run, again, "grid", "cold") == {} and len(calls) == 2

@@ -134,6 +134,25 @@ def constraint_setup(setup, bench):
     return arc, arc.violation_delay_degrade_pct, load
 
 
+def two_rounds(wanted, run, again, label, suffix):
+    """Results by key of a round of searches, where again(search, result) gives a search to run in its place in a
+    second round, or None to keep the result."""
+    if not wanted:
+        return {}
+    found = run(list(wanted.values()), label)
+    results, second = {}, {}
+    for key, search in wanted.items():
+        replacement = again(search, found[search.key])
+        if replacement is None:
+            results[key] = found[search.key]
+        else:
+            second[key] = replacement
+    if second:
+        found = run(list(second.values()), f"{label}-{suffix}")
+        results |= {key: found[search.key] for key, search in second.items()}
+    return results
+
+
 class Operating:
     """Far-end searches of the four constraint arcs of one pin, measured at slew pairs as they are asked for."""
 
@@ -160,20 +179,17 @@ class Operating:
                         wanted[key] = contour.cold(self.setup.conditions, kind, edge, *key[2:], pct=self.pct)
                     else:
                         wanted[key] = contour.warm(self.setup.conditions, kind, edge, *key[2:], seed * self.unit, pct=self.pct)
-        if not wanted:
-            return
-        found = run_searches(self.setup, self.bench, list(wanted.values()), self.build, label, self.load)
-        retry = {}
-        for key, search in wanted.items():
-            result = found[search.key]
+
+        def run(searches, name):
+            return run_searches(self.setup, self.bench, searches, self.build, name, self.load)
+
+        def again(search, result):
             if search.warm and result.status == "bad bracket":
-                retry[key] = contour.cold(self.setup.conditions, search.kind, search.edge, *key[2:], pct=self.pct)
-            else:
-                self.measured[key] = result
-        if retry:
-            found = run_searches(self.setup, self.bench, list(retry.values()), self.build, f"{label}-cold", self.load)
-            for key, search in retry.items():
-                self.measured[key] = found[search.key]
+                return contour.cold(self.setup.conditions, search.kind, search.edge, search.slew_clock, search.slew_data,
+                                    pct=self.pct)
+            return None
+
+        self.measured |= two_rounds(wanted, run, again, label, "cold")
 
     def table(self, kind, edge, axis_clock, axis_data):
         values, failures = [], []
@@ -361,24 +377,23 @@ class Pulses:
                     key = self.key(kind, edge, slew)
                     if key not in self.measured and key not in wanted:
                         wanted[key] = pulse.trapezoid(conditions, kind, edge, key[2], self.slew_data, self.pct)
-        if not wanted:
-            return
-        found = run_pulses(self.setup, self.bench, list(wanted.values()), self.build, label, self.load)
-        below = {}
-        for key, search in wanted.items():
-            result = found[search.key]
+
+        def run(searches, name):
+            return run_pulses(self.setup, self.bench, searches, self.build, name, self.load)
+
+        def again(search, result):
             if result.status == "shortest complete pulse passes":
-                below[key] = pulse.triangle(conditions, search.kind, search.edge, search.slew_clock, self.slew_data,
-                                            result.reference, self.pct)
-            else:
-                self.measured[key] = result
-        if below:
-            found = run_pulses(self.setup, self.bench, list(below.values()), self.build, f"{label}-below", self.load)
-            for key, search in below.items():
-                self.measured[key] = found[search.key]
+                return pulse.triangle(conditions, search.kind, search.edge, search.slew_clock, self.slew_data,
+                                      result.reference, self.pct)
+            return None
+
+        self.measured |= two_rounds(wanted, run, again, label, "below")
 
     def width(self, kind, slew):
         return worst_width([self.measured[self.key(kind, edge, slew)] for edge in ("rise", "fall")])
+
+    def statuses(self, kind, slew):
+        return ", ".join(f"{edge}: {self.measured[self.key(kind, edge, slew)].status}" for edge in ("rise", "fall"))
 
     def tables(self, axis, checks):
         """ArcResult of the high and low pulse, with the interpolation checked at the given off-grid slews."""
@@ -388,7 +403,7 @@ class Pulses:
             for slew in axis:
                 width = self.width(kind, slew)
                 if width is None:
-                    failures.append((slew, None, "no value"))
+                    failures.append((slew, None, self.statuses(kind, slew)))
                 values.append(math.nan if width is None else width / self.unit)
             result = ArcResult("min_pulse_width", name, list(axis), [], values, failures)
             if not failures:
@@ -396,7 +411,7 @@ class Pulses:
                 for slew in checks:
                     width = self.width(kind, slew)
                     if width is None:
-                        result.failures.append((slew, None, "no value"))
+                        result.failures.append((slew, None, self.statuses(kind, slew)))
                     else:
                         direct.append((slew, width / self.unit))
                 result.checks = direct

@@ -161,7 +161,7 @@ def render(found, command):
             lines.append(f"| {slew:g} | {_ps(value)} | {_ps(kit_value)} | {_ps(ramp)} |")
         lines.append("")
         if row["failures"]:
-            lines.append("Searches without a value at " + ", ".join(f"{failure[0]:g}" for failure in row["failures"]) + " ns.")
+            lines.append("Searches without a value: " + ", ".join(f"{failure[0]:g} ns ({failure[2]})" for failure in row["failures"]) + ".")
         elif row["misses"]:
             lines.append(f"Interpolation misses the direct search at {len(row['misses'])} of {len(row['checks'])} midpoints: "
                          + ", ".join(f"{slew:g} ns direct {direct * 1000:.2f} ps, table {estimate * 1000:.2f} ps"
