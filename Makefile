@@ -3,7 +3,7 @@ VENV := build/venv
 BIN := $(VENV)/bin
 CELL ?= sky130_fd_sc_hd__dfxtp_1
 
-.PHONY: run test setup clean
+.PHONY: run test study setup clean
 
 setup: $(VENV)/.installed
 
@@ -20,6 +20,9 @@ run: setup
 
 test: setup
 	$(BIN)/python -m pytest -q
+
+study: setup
+	$(BIN)/python -m tiskew searches $(CELL)
 
 clean:
 	rm -rf build

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each finding below is a failing case of the plan, shown before any design work by readers who had only the specification and the plan, with the fix taken into the design and the test or run that covers it. A finding whose part is not built yet names its row in ``signoff/pending``. Of the findings DR-16 to DR-21, which came from a later reading of the plan, the table holds those whose part is built. Cases 2-1 and 2-2 come from a second reading of the plan. Case 2-1 was shown by the constraint grid run of dfxtp_1, and case 2-2 concerns a rule whose part is not built yet, so it was not simulated.
+Each finding below is a failing case of the plan, shown before any design work by readers who had only the specification and the plan, with the fix taken into the design and the test or run that covers it. A finding whose part is not built yet names its row in ``signoff/pending``. The findings DR-16 to DR-21 came from a later reading of the plan, and DR-21 from a bench run of ngspice rather than from reading. Cases 2-1 and 2-2 come from a second reading of the plan. Case 2-1 was shown by the constraint grid run of dfxtp_1, and case 2-2 concerns a rule whose part is not built yet, so it was not simulated.
 
 .. list-table::
    :header-rows: 1
@@ -87,11 +87,35 @@ Each finding below is a failing case of the plan, shown before any design work b
      - medium
      - Each arc's surface is its own far-end search.
      - ``spec:stage:process-surface``
-   * - DR-18
+   * - DR-16
+     - Regula falsi runs past its trial count. On a pushout ``k / (s - s_c)`` with k of 0.1 ps the plain Illinois trials creep in from one side and need 11 trials inside a 20 ps bracket against a limit of 10, and a pushout that steps from 3 % to 40 % needs 14, so a point that bisection converges would get no value and leave the library.
+     - high
+     - Trials are interpolated on the reciprocal pushout, placed past the estimate toward the farther end, and the search halves for the rest of its trials once one of them leaves more than half the bracket. The count is the halvings down to 0.05 ps and three more.
+     - ``tests/test_search.py`` (hyperbolic pushouts with k of 1 ps and 0.1 ps, a flat and a stepped pushout, warm and cold brackets, each within its count; one trial short of the count is not converged)
+   * - DR-17
+     - A budget that needs 7 transients a search is below what a search can do. Two bracket ends and two proof trials come before any gain, kept-level arcs never interpolate, and CI on 2 cores grows by about 3.5 minutes for each transient of the average search.
+     - high
+     - No target count is set. ``tiskew searches`` (``make study``) runs both searches over the dfxtp_1 grid side by side outside CI, the committed grids are frozen, and the budget is taken from the measured average.
+     - ``reports/searches.md``; the CI time on 2 cores in the budget table of ``doc/ci.rst``
      - At a clock slew of 0.5 ns the full ramp is 0.833 ns and the cell works well inside it, so a search over complete pulses has a bad bracket, and writing the ramp (as the kit does) leaves signoff's trial 30 % short of the written width far above the cell's real limit.
      - high
      - Widths are taken between 50 % points, and a pulse narrower than its ramp is a triangle that stops short of the rail.
      - ``tests/test_pulse_width.py``; signoff's pulse-width items
+   * - DR-19
+     - The operating-point check fails on a correct interpolating search. At a slope of 10 points per ps, a passing end 0.03 ps from the root lies 0.31 points off the criterion, past the check's 0.2 points.
+     - medium
+     - A settled estimate is proved by one trial 0.01 ps on each side of it, so the final bracket is at most 0.02 ps.
+     - ``tests/test_operating_point.py``; ``tests/test_search.py``
+   * - DR-20
+     - A latch pulse width searched against the far skew is wrong by an order of magnitude. With D changed 2.083 ns before GATE_N closes, a shorter gate pulse delays Q by the time the latch was opaque, so the search returns about 2 ns against a limit near 0.14 ns. A clock gate's CLK pulse with GATE steady stores nothing.
+     - high
+     - A latch pulse is driven from its gate, with D settled before the gate opens and the gate to Q delay as both the measured and the reference delay. A clock gate's pulse carries a GATE change. Not built yet.
+     - ``spec:cell:sky130_fd_sc_hd__dlxtn_1``; ``spec:cell:sky130_fd_sc_hd__dlclkp_4``
+   * - DR-21
+     - One aborted transient fails a session. A bench run of ngspice 45 stopped a transient with "Timestep too small" at a corner of the D waveform, on the failing end of a cold bracket (clock 0.255 ns, data 1.0 ns, setup -1.2125 ns), and the same deck ran with a 0.99 ps maximum step. The whole session then failed, and every arc it carried would leave the library.
+     - medium
+     - The control script runs an aborted trial once more with a quarter of the maximum step. A second abort voids that search only, and an abort is never judged as a failed capture. A probe of dfxtp_1 at those slews and that setup skew ran without an abort here, so the tests use a small bench whose abort depends on the step.
+     - ``tests/test_search.py`` (a session with one abort and one with two); ``tests/test_ngspice.py`` (an abort that the control script does not answer fails the session)
    * - 2-1
      - Constraints were written on the kit's 3 by 3 grid and never checked between grid points. Measured on dfxtp_1, bilinear interpolation of that grid missed direct searches by up to 11.0 ps (setup rise at a clock slew of 0.255 ns and a data slew of 1 ns, against a bound of 4.8 ps).
      - high

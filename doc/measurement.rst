@@ -34,9 +34,17 @@ A trial passes when the clock-to-output delay is at most (1 + pct/100) times the
 Searches
 --------
 
-Each search runs in the ngspice control script. The bracket is checked first: its wide end must pass and its narrow end must fail, or the search reports a bad bracket and no value. The bracket is then halved a fixed number of times, until its width is at most 0.015 ps, and the passing end is the result. A search whose final bracket is wider than 0.05 ps is not converged and gives no value. A cold bracket runs from 1 ns plus half the clock ramp before the edge (or the shortest complete pulse) to the far skew. A warm bracket spans 10 ps either side of a seed taken from the committed grid, and a warm search whose bracket is bad is run again from the cold bracket.
+Each search runs in the ngspice control script. The bracket is checked first: its wide end must pass and its narrow end must fail, or the search reports a bad bracket and no value. A cold bracket runs from 1 ns plus half the clock ramp before the edge (or the shortest complete pulse) to the far skew. A warm bracket spans 10 ps either side of a seed taken from the committed grid, and a warm search whose bracket is bad is run again from the cold bracket.
 
-A transient that makes no new plot voids its measurement, which then has no value. A BSIM4 fatal message voids the measurement in progress, and BSIM4 warnings are kept with it as notes. Any other line that the parser cannot place, an ngspice error, a missing result or a session without its closing line fails the whole session.
+Inside the bracket the trials are placed on the reciprocal pushout ``1 / (delay / reference - 1)``, less its value ``100 / pct`` at the criterion. This is close to straight in the skew where the delay grows as the skew closes in on the capture limit. Each bracket end keeps the value of its last trial, and once both ends have one, the next estimate is the Illinois form of regula falsi between them: an end that is kept through two interpolated trials in a row has its value halved. A trial that fails to capture, loses the kept level or comes no later than the reference has no value, and the bracket is halved instead.
+
+An interpolated trial is not placed on its estimate but past it, toward the farther bracket end, by a quarter of the bracket for the first estimate and by twice the last move of the estimate after that, though never more than 0.01 ps beyond the middle. A right estimate then leaves at most half the bracket and 0.01 ps. An estimate that moves by no more than half of 0.01 ps has settled, and it is proved by one trial 0.01 ps on each side of it, the farther side first, so that the final bracket is at most 0.02 ps and its passing end is the result. A warm search takes its seed as a settled estimate and proves it before it interpolates, because the seed is a measured value of the same grid point. A proof trial that comes out the other way ends the proof. Once an interpolated or proof trial leaves more than half the bracket and 0.01 ps, the search halves its bracket for the rest of its trials.
+
+A search may run as many trials inside its bracket as it takes to halve the bracket down to 0.05 ps, and three more. A search whose final bracket is then wider than 0.05 ps is not converged and gives no value. Kept-level arcs (removal and disabling pulses) halve throughout. The bisection of the first build halved a fixed number of times down to 0.015 ps, and ``tiskew searches`` still runs it beside the Illinois search to compare their counts.
+
+A transient that makes no new plot voids its measurement, which then has no value. A transient that stops short of its end time, as ngspice does when it reports "Timestep too small", is run once more with a quarter of the maximum step, and the control script prints a line for each abort. A second abort voids the search, which then has no value and is listed as aborted twice, while the other searches of the session keep theirs. An aborted trial is never judged, so it never counts as a failed capture. A BSIM4 fatal message voids the measurement in progress, and BSIM4 warnings are kept with it as notes. Any other line that the parser cannot place, an abort that the control script does not answer, an ngspice error, a missing result or a session without its closing line fails the whole session.
+
+Every run prints one line to stderr as each session finishes, with the sessions done of all, those taken from the cache, the searches so far that gave no value and the time since the stage began.
 
 .. list-table:: Pulses and arcs
    :header-rows: 1

@@ -57,7 +57,8 @@ def test_cold_bracket_keeps_pulse_complete():
     hold = 20 * PS
     found = contour.cold(CONDITIONS, "setup", "rise", 50 * PS, 1.5e-9, partner=hold)
     assert found.narrow + hold >= CONDITIONS.ramp(1.5e-9)
-    assert found.wide - found.narrow > 0 and (found.wide - found.narrow) / 2 ** found.steps <= contour.FINAL_STEP
+    assert found.wide - found.narrow > 0
+    assert found.trials == contour.halvings(found.wide - found.narrow, contour.CONVERGED) + contour.EXTRA_TRIALS
 
 
 def kept_level_deck(edge, stray):
@@ -71,14 +72,14 @@ def kept_level_deck(edge, stray):
     levels = [start, start, end, end, dip, end]
     lines = ["* kept level", "vclock clk 0 pwl(0 0 0.958e-9 0 1.042e-9 1.8)",
              "vq q 0 pwl(" + " ".join(f"{time!r} {level!r}" for time, level in zip(times, levels)) + ")",
-             "r1 q 0 1k", ".option noinit", ".control", "set tiskew_void = 0"]
+             "r1 q 0 1k", ".option noinit", ".control", "set tiskew_void = 0", "set tiskew_runs = 0"]
     watch = t_clock - CONDITIONS.ramp(probe.slew_clock) / 2
 
     def judge(limit):
         return contour.judge_lines(CONDITIONS, 0, f"v({BENCH.output.lower()})", edge, 2e-9, limit, repr(t_clock), repr(watch))
 
     lines += contour.trial_lines(2e-9, 5 * PS, [judge], ["1"])
-    lines += ['echo "tiskew kept pass=$tiskew_pass_0"', 'echo "tiskew end"', "quit", ".endc", ".end"]
+    lines += ['echo "tiskew kept pass=$tiskew_pass_0 kept=$tiskew_kept_0"', 'echo "tiskew end"', "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -87,6 +88,7 @@ def kept_level_deck(edge, stray):
 def test_kept_level_band(tmp_path, edge, stray, passes):
     found = ngspice.run(kept_level_deck(edge, stray), tmp_path, ["kept"])
     assert found["kept"].fields["pass"] == ("1" if passes else "0")
+    assert found["kept"].fields["kept"] == found["kept"].fields["pass"]
 
 
 def test_bad_bracket_at_shortest_pulse_is_named():

@@ -55,6 +55,22 @@ def test_result_for_unknown_key_fails():
         parse("good", (SETUP,))
 
 
-def test_aborted_transient_fails_the_session():
-    with pytest.raises(ngspice.SessionError, match="Timestep too small"):
+def test_abort_that_the_control_script_does_not_answer_fails_the_session():
+    with pytest.raises(ngspice.SessionError, match="line 2: a transient aborted and the control script did not run it"):
         parse("aborted")
+
+
+def test_answered_abort_keeps_the_retried_result():
+    found = parse("aborted_once")[SETUP]
+    assert found.aborts == 1 and not found.void
+    search = contour.Search("setup", "rise", 50e-12, 50e-12, 2083.33333e-12, 28e-12, 48e-12, 12)
+    result = contour.read(search, found)
+    assert result.status == "ok" and result.aborts == 1 and result.transients == 6
+    assert abs(result.value - 38.2841e-12) < 1e-18
+
+
+def test_abort_lines_outside_an_abort_fail():
+    text = (CASES / "aborted_once.out").read_text().replace("tiskew aborted retry=1\n", "")
+    text = text.replace('doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with node "x"\n', "")
+    with pytest.raises(ngspice.SessionError, match="cannot place 'tran simulation"):
+        ngspice.parse(text, [SETUP])

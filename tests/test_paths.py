@@ -145,7 +145,8 @@ def test_deck_of_a_group_with_both_brackets(setup, slew, kind):
     edge = "fall" if kind == "setup" else "rise"
     assert "meas tran capture_edge when v(clock_capture2)=0.9 rise=2" in text
     assert f"meas tran crossing when v(net_q2)=0.9 {edge}=1" in text
-    assert f"repeat {cold.steps}" in text and cold.steps > warm.steps
+    assert f"repeat {cold.trials}" in text and cold.trials > warm.trials
+    assert f"set trials_3 = {group[3].trials}" in text
     with pytest.raises(paths.PathError, match="one search of each capture flop"):
         paths.group_control(design, bench, conditions, group[1:], contour.MAX_STEP)
     with pytest.raises(paths.PathError, match="one search of each capture flop"):

@@ -69,7 +69,7 @@ def test_searches_of_each_shape_keep_their_pulse_complete():
     narrow = pulse.triangle(CONDITIONS, "low", "fall", SLOW, 50 * PS, 2e-10)
     for search in (wide, narrow):
         pulse.check(BENCH, CONDITIONS, search)
-        assert (search.wide - search.narrow) / 2 ** search.steps <= contour.FINAL_STEP
+        assert (search.wide - search.narrow) / 2 ** (search.trials - contour.EXTRA_TRIALS) <= contour.CONVERGED
     assert narrow.wide == wide.narrow - contour.COMPLETE_MARGIN
 
 

@@ -62,17 +62,34 @@ def flip_flop_bench(setup, data="D", clock="CLK", output="Q"):
     return contour.Bench(setup.cell.name, setup.ports, clock, data, output)
 
 
+def tally(label, found, log=sys.stderr, nouns=("search", "searches")):
+    """One line of the searches of a stage and their transients, counted by the control script."""
+    counts = [result.transients for result in found]
+    if counts:
+        print(f"tiskew: {label}: {len(counts)} {nouns[1]}, {sum(counts) / len(counts):.2f} transients a {nouns[0]}, "
+              f"worst {max(counts)}", file=log, flush=True)
+
+
+def without_value(groups, read):
+    """For the progress line: how many searches of session number gave no value."""
+    def count(number, result):
+        return sum(1 for search in groups[number] if read(search, result[search.key]).status != "ok")
+    return count
+
+
 def run_searches(setup, bench, searches, build, label, load, max_step=contour.MAX_STEP):
     deck_jobs = []
-    for number, chunk in enumerate(jobs.chunks(searches)):
+    groups = jobs.chunks(searches)
+    for number, chunk in enumerate(groups):
         text = contour.session_deck(bench, setup.conditions, chunk, str(setup.paths.models), setup.paths.section,
                                     str(setup.paths.spice), load, max_step)
         deck_jobs.append(jobs.Job(f"{label}-{number:03d}", text, [search.key for search in chunk]))
-    results = jobs.run(deck_jobs, build)
+    results = jobs.run(deck_jobs, build, empty=without_value(groups, contour.read))
     found = {}
-    for chunk, result in zip(jobs.chunks(searches), results):
+    for chunk, result in zip(groups, results):
         for search in chunk:
             found[search.key] = contour.read(search, result[search.key])
+    tally(label, found.values())
     return found
 
 
@@ -156,11 +173,12 @@ def two_rounds(wanted, run, again, label, suffix):
 class Operating:
     """Far-end searches of the four constraint arcs of one pin, measured at slew pairs as they are asked for."""
 
-    def __init__(self, setup, bench, build):
-        self.setup, self.bench, self.build = setup, bench, build
+    def __init__(self, setup, bench, build, method="illinois"):
+        self.setup, self.bench, self.build, self.method = setup, bench, build, method
         self.unit = setup.kit_conditions.time_unit
         self.arc, self.pct, self.load = constraint_setup(setup, bench)
         self.measured = {}
+        self.history = []          # every search run, retries included
 
     def key(self, kind, edge, slew_clock, slew_data):
         return (kind, edge, slew_clock * self.unit, slew_data * self.unit)
@@ -176,17 +194,21 @@ class Operating:
                         continue
                     seed = seeds(kind, edge, slew_clock, slew_data) if seeds else None
                     if seed is None:
-                        wanted[key] = contour.cold(self.setup.conditions, kind, edge, *key[2:], pct=self.pct)
+                        wanted[key] = contour.cold(self.setup.conditions, kind, edge, *key[2:], pct=self.pct,
+                                                   method=self.method)
                     else:
-                        wanted[key] = contour.warm(self.setup.conditions, kind, edge, *key[2:], seed * self.unit, pct=self.pct)
+                        wanted[key] = contour.warm(self.setup.conditions, kind, edge, *key[2:], seed * self.unit,
+                                                   pct=self.pct, method=self.method)
 
         def run(searches, name):
-            return run_searches(self.setup, self.bench, searches, self.build, name, self.load)
+            found = run_searches(self.setup, self.bench, searches, self.build, name, self.load)
+            self.history += [found[search.key] for search in searches]
+            return found
 
         def again(search, result):
             if search.warm and result.status == "bad bracket":
                 return contour.cold(self.setup.conditions, search.kind, search.edge, search.slew_clock, search.slew_data,
-                                    pct=self.pct)
+                                    pct=self.pct, method=self.method)
             return None
 
         self.measured |= two_rounds(wanted, run, again, label, "cold")
@@ -336,9 +358,10 @@ def run_pulses(setup, bench, searches, build, label, load):
             deck_jobs.append(jobs.Job(f"{label}-{kind}-{shape}-{number:03d}", text, [search.key for search in chunk]))
             order.append(chunk)
     found = {}
-    for chunk, result in zip(order, jobs.run(deck_jobs, build)):
+    for chunk, result in zip(order, jobs.run(deck_jobs, build, empty=without_value(order, pulse.read))):
         for search in chunk:
             found[search.key] = pulse.read(search, result[search.key])
+    tally(label, found.values())
     return found
 
 

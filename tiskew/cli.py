@@ -4,7 +4,7 @@ import math
 import sys
 from pathlib import Path
 
-from . import characterise, kit, liberty, mapping, paths, report, tables
+from . import characterise, kit, liberty, mapping, paths, report, study, tables
 
 LIBRARY = "tiskew__tt_025C_1v80"
 BUILT = Path("build") / "lib" / "tt" / f"{LIBRARY}.lib"
@@ -157,6 +157,18 @@ def run_grid(arguments):
     return status
 
 
+def run_searches(arguments):
+    setup = characterise.prepare(arguments.cell)
+    bench = characterise.flip_flop_bench(setup)
+    figures = study.compare_searches(setup, bench, Path(arguments.build))
+    text = study.render(figures, arguments.cell, bench.pin, f"tiskew searches {arguments.cell}", report.source_revision())
+    path = Path(arguments.report)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    print(text)
+    return 0
+
+
 def run_senses(arguments):
     problems = liberty.check_senses(Path(arguments.library))
     for problem in problems:
@@ -286,6 +298,12 @@ def main(argv=None):
     command.add_argument("--arcs", choices=("constraint", "pulse", "both"), default="both")
     command.add_argument("--build", default="build")
     command.set_defaults(run=run_grid)
+    command = commands.add_parser("searches", help="run the bisection and the Illinois search over a cell's grid and "
+                                                    "compare their transients")
+    command.add_argument("cell", nargs="?", default="sky130_fd_sc_hd__dfxtp_1")
+    command.add_argument("--build", default="build")
+    command.add_argument("--report", default="reports/searches.md")
+    command.set_defaults(run=run_searches)
     command = commands.add_parser("senses", help="check the arc senses of a written library against its functions")
     command.add_argument("library")
     command.set_defaults(run=run_senses)

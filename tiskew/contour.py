@@ -10,14 +10,22 @@ NS = 1e-9
 # search settings
 FAR_BASE = 2 * NS              # far skew is this plus the constrained pin's ramp
 NARROW_BASE = 1 * NS           # narrow end of a cold bracket, plus half the clock ramp
-FINAL_STEP = 0.015 * PS        # a cold search halves its bracket down to this
+PROOF = 0.01 * PS              # an interpolated trial sits this far beside its estimate
+SETTLED = 2 * PROOF            # a search stops once its bracket is this narrow
+FINAL_STEP = 0.015 * PS        # the first build's bisection halved down to this
 CONVERGED = 0.05 * PS          # widest final bracket that counts as converged
+EXTRA_TRIALS = 3               # trials allowed beyond the halvings down to CONVERGED
 CONTOUR_SETTLED = 0.1 * PS     # far end against its neighbour
 KEPT_BAND = 0.10               # share of the swing a kept level may stray
 MAX_STEP = 50 * PS
 SETTLE = 1 * NS
 COMPLETE_MARGIN = 1 * PS
 WARM_HALF = 10 * PS            # a warm bracket spans this either side of its seed
+
+ROUNDING = 1e-6                # ps; skews pass through control variables of six digits
+FIRST_OFFSET = 4               # the first interpolated trial goes this share of the bracket past its estimate
+# interpolate, stop width, and whether the count is the first build's
+METHODS = {"illinois": (True, SETTLED), "halving": (False, SETTLED), "bisection": (False, FINAL_STEP)}
 
 # partner offsets of a contour branch from the far end of the other arc, halving toward the bend
 BRANCH_OFFSETS = (1000, 500, 250, 125, 64, 32, 16, 8, 4, 2, 1)
@@ -59,10 +67,12 @@ class Search:
     partner: float = math.nan  # the fixed skew; for a probe the hold skew
     narrow: float = math.nan   # for a probe the setup skew
     wide: float = math.nan
-    steps: int = 0
+    trials: int = 0            # trials allowed inside the bracket
     pct: float = 10.0
     warm: bool = False
     shortest: bool = False     # the narrow end is the shortest complete pulse
+    method: str = "illinois"
+    seed: float = math.nan     # a warm bracket's centre before clipping, proved first
 
     @property
     def key(self):
@@ -72,6 +82,8 @@ class Search:
             parts.append(f"s{self.narrow / PS:.9g}")
         if self.warm:
             parts.append("warm")
+        if self.method != "illinois":
+            parts.append(self.method)
         return "/".join(parts)
 
 
@@ -79,11 +91,21 @@ def far_skew(conditions, slew_data):
     return FAR_BASE + conditions.ramp(slew_data)
 
 
-def steps_for(width):
-    return max(1, math.ceil(math.log2(width / FINAL_STEP)))
+def halvings(width, final):
+    return max(1, math.ceil(math.log2(width / final)))
 
 
-def cold(conditions, kind, edge, slew_clock, slew_data, partner=None, pct=10.0):
+def trials_for(width, method="illinois"):
+    """Trials allowed inside a bracket: the first build's halvings, or the halvings down to the convergence
+    bound and three more."""
+    if method not in METHODS:
+        raise DeckError(f"unknown search method {method!r}")
+    if method == "bisection":
+        return halvings(width, FINAL_STEP)
+    return halvings(width, CONVERGED) + EXTRA_TRIALS
+
+
+def cold(conditions, kind, edge, slew_clock, slew_data, partner=None, pct=10.0, method="illinois"):
     """A search from the cold bracket, with the partner skew at the far skew unless given."""
     far = far_skew(conditions, slew_data)
     partner = far if partner is None else partner
@@ -92,19 +114,20 @@ def cold(conditions, kind, edge, slew_clock, slew_data, partner=None, pct=10.0):
     shortest = ramp_data - partner + COMPLETE_MARGIN
     narrow = max(limit, shortest)
     wide = far
-    return Search(kind, edge, slew_clock, slew_data, partner, narrow, wide, steps_for(wide - narrow), pct,
-                  shortest=shortest >= limit)
+    return Search(kind, edge, slew_clock, slew_data, partner, narrow, wide, trials_for(wide - narrow, method), pct,
+                  shortest=shortest >= limit, method=method)
 
 
-def warm(conditions, kind, edge, slew_clock, slew_data, seed, pct=10.0):
+def warm(conditions, kind, edge, slew_clock, slew_data, seed, pct=10.0, method="illinois"):
     """A far-end search in a narrow bracket about a seed, which the bracket check proves or rejects."""
     far = far_skew(conditions, slew_data)
     ramp_data = conditions.ramp(slew_data)
     narrow = max(seed - WARM_HALF, ramp_data - far + COMPLETE_MARGIN)
     wide = min(seed + WARM_HALF, far)
     if wide - narrow < WARM_HALF:
-        return cold(conditions, kind, edge, slew_clock, slew_data, pct=pct)
-    return Search(kind, edge, slew_clock, slew_data, far, narrow, wide, steps_for(wide - narrow), pct, True)
+        return cold(conditions, kind, edge, slew_clock, slew_data, pct=pct, method=method)
+    return Search(kind, edge, slew_clock, slew_data, far, narrow, wide, trials_for(wide - narrow, method), pct, True,
+                  method=method, seed=seed)
 
 
 def probe(conditions, edge, slew_clock, slew_data, setup, hold, pct=10.0):
@@ -192,8 +215,9 @@ def judge_lines(conditions, member, output, edge, t_stop, limit, clock, watch, b
         f"let delay = crossing - {clock}",
         "if crossing > 0",
         f'set tiskew_delay_{member} = "$&delay"',
-        f"if delay <= {limit}",
         f"if extreme {compare} {number(band)}",
+        f"set tiskew_kept_{member} = 1",
+        f"if delay <= {limit}",
         f"set tiskew_pass_{member} = 1",
         "end",
         "end",
@@ -201,17 +225,32 @@ def judge_lines(conditions, member, output, edge, t_stop, limit, clock, watch, b
     ]
 
 
+def transient_lines(t_stop, max_step):
+    """One transient, leaving tiskew_ran at 1 when it reached its stop time, 0 when it aborted on the way and -1
+    when it made no plot at all (a model fatal)."""
+    complete = number(t_stop * (1 - 1e-6))
+    return ['set tiskew_before = "$curplot"', "reset", f"tran 1p {number(t_stop)} 0 {number(max_step)}",
+            'set tiskew_after = "$curplot"', 'strcmp tiskew_same "$tiskew_before" "$tiskew_after"',
+            "let runs = $tiskew_runs + 1", 'set tiskew_runs = "$&runs"',
+            "set tiskew_ran = 0", "if $tiskew_same = 0", "set tiskew_ran = -1", "else",
+            "let rows = length(time)", "if rows > 0", "let last = time[rows - 1]", f"if last >= {complete}",
+            "set tiskew_ran = 1", "end", "end", "end"]
+
+
 def trial_lines(t_stop, max_step, judges, limits):
-    """One transient judged for every member of a search group; judges[n](limit) gives member n's lines."""
-    lines = ["if $tiskew_void = 0", 'set tiskew_before = "$curplot"', "reset",
-             f"tran 1p {number(t_stop)} 0 {number(max_step)}",
-             'set tiskew_after = "$curplot"', 'strcmp tiskew_same "$tiskew_before" "$tiskew_after"']
+    """One transient judged for every member of a search group; judges[n](limit) gives member n's lines.
+    A transient that aborts is run once more with a quarter of the step, and a second abort voids the group."""
+    lines = ["if $tiskew_void = 0"]
     for member in range(len(judges)):
-        lines += [f"set tiskew_pass_{member} = 0", f"set tiskew_delay_{member} = -1"]
-    lines += ["if $tiskew_same = 0", "set tiskew_void = 1", "else"]
+        lines += [f"set tiskew_pass_{member} = 0", f"set tiskew_kept_{member} = 0", f"set tiskew_delay_{member} = -1"]
+    lines += transient_lines(t_stop, max_step)
+    lines += ["if $tiskew_ran = 0", 'echo "tiskew aborted retry=1"', "destroy all",
+              *transient_lines(t_stop, max_step / 4),
+              "if $tiskew_ran = 0", 'echo "tiskew aborted retry=2"', "end", "end",
+              "if $tiskew_ran < 1", "set tiskew_void = 1", "else"]
     for judge, limit in zip(judges, limits):
         lines += judge(limit)
-    return lines + ["destroy all", "end", "end"]
+    return lines + ["end", "destroy all", "end"]
 
 
 def _set_skews(setup, hold):
@@ -263,8 +302,8 @@ def control(bench, conditions, search, max_step=MAX_STEP):
     def assign(member, whole, part):
         return [f"alterparam {searched}_whole = {whole}", f"alterparam {searched}_part = {part}"]
 
-    return lines + lockstep([key], [search.wide], [search.narrow], [search.pct], search.steps, reference, ends, assign,
-                            trial)
+    return lines + lockstep([key], [search.wide], [search.narrow], [search.pct], search.trials, reference, ends, assign,
+                            trial, method=search.method, seeds=[search.seed])
 
 
 def reference_lines(pcts):
@@ -287,59 +326,165 @@ def known_lines(references, pcts):
     return lines
 
 
-def lockstep(keys, wides, narrows, pcts, steps, reference, ends, assign, trial, known=None):
-    """Control lines of one or more searches that share every transient, each checking and halving its own bracket.
+def _split(name, target):
+    """Set target_whole and target_part from the vector name, in picoseconds."""
+    return [f"let {name}_whole = floor({name})", f"let {name}_part = {name} - {name}_whole",
+            f'set {target}_whole = "$&{name}_whole"', f'set {target}_part = "$&{name}_part"']
+
+
+def _reciprocal(member, pct, target):
+    """Set target to the reciprocal pushout of the trial just run less that of the criterion, where the output
+    was captured, kept its level and came later than the reference; otherwise leave has_target at 0."""
+    return [f"set has_{target} = 0", f"if $tiskew_kept_{member} = 1",
+            f"let pushout = ($tiskew_delay_{member}) / ($tiskew_reference_{member}) - 1", "if pushout > 0",
+            f"let reciprocal = 1 / pushout - {number(100 / pct)}", f'set {target} = "$&reciprocal"',
+            f"set has_{target} = 1", "end", "end"]
+
+
+def _choose(member, stop, interpolate):
+    """Place the next trial of one member, or mark it done once its bracket is narrow enough or its count is spent."""
+    m = member
+    proof, slack = number(PROOF / PS), number(PROOF / PS + ROUNDING)
+    lines = [f"set active_{m} = 0",
+             f"if $tiskew_good_{m} = 1", f"if $done_{m} = 0",
+             f"let low = ($lo_whole_{m}) + ($lo_part_{m})", f"let high = ($hi_whole_{m}) + ($hi_part_{m})",
+             "let width = high - low",
+             f"if width <= {number(stop / PS + ROUNDING)}", f"set done_{m} = 1", "end",
+             f"if $done_{m} = 0", f"if $count_{m} < $trials_{m}",
+             f"set active_{m} = 1", "set tiskew_busy = 1", f'set width_{m} = "$&width"',
+             f"let count = $count_{m} + 1", f'set count_{m} = "$&count"',
+             "let middle = low + width / 2", "let trial = middle", f"set interpolated_{m} = 0",
+             f"set illinois_{m} = 0"]
+    if interpolate:
+        lines += [f"if $halve_{m} = 0",
+
+                  # a new illinois estimate on the reciprocal pushout, settled once it moves by half a proof trial
+                  f"if $proving_{m} = 0", f"if $has_high_{m} = 1", f"if $has_low_{m} = 1",
+                  f"set interpolated_{m} = 1", f"set illinois_{m} = 1",
+                  f"let estimate = low + width * ($low_{m}) / (($low_{m}) - ($high_{m}))",
+                  f"let offset = width / {FIRST_OFFSET}",
+                  f"if $estimated_{m} = 1",
+                  f"let offset = 2 * abs(estimate - ($estimate_{m}_whole) - ($estimate_{m}_part))",
+                  f"if offset <= {proof}", f"set proving_{m} = 1", "end",
+                  "end",
+                  *_split("estimate", f"estimate_{m}"), f"set estimated_{m} = 1",
+
+                  # past the estimate toward the farther end, so that a right estimate halves the bracket
+                  f"if $proving_{m} = 0",
+                  "if estimate - low < high - estimate",
+                  "let trial = estimate + offset", f"if trial > middle + {proof}", f"let trial = middle + {proof}", "end",
+                  "else",
+                  "let trial = estimate - offset", f"if trial < middle - {proof}", f"let trial = middle - {proof}", "end",
+                  "end", "end",
+                  "end", "end", "end",
+
+                  # a settled estimate or a seed is proved by a trial 0.01 ps on each side, the farther side first
+                  f"if $proving_{m} = 1",
+                  f"set interpolated_{m} = 1", f"set illinois_{m} = 0",
+                  f"let estimate = ($estimate_{m}_whole) + ($estimate_{m}_part)",
+                  f"if high - estimate <= {slack}", f"let trial = estimate - {proof}", "else",
+                  f"if estimate - low <= {slack}", f"let trial = estimate + {proof}", "else",
+                  "if estimate - low < high - estimate", f"let trial = estimate + {proof}", "else",
+                  f"let trial = estimate - {proof}", "end",
+                  "end", "end",
+                  "end",
+                  "end"]
+    lines += _split("trial", f"trial_{m}")
+    return lines + ["end", "end", "end", "end"]
+
+
+def _update(member, pct):
+    """Move one bracket end to the trial just run, keep its reciprocal pushout, and apply the Illinois, proof and
+    halving rules."""
+    m = member
+    return [f"if $active_{m} = 1",
+            f"let above = ($trial_{m}_whole) + ($trial_{m}_part) - ($estimate_{m}_whole) - ($estimate_{m}_part)",
+            f"if $tiskew_pass_{m} = 1",
+            f"set hi_whole_{m} = $trial_{m}_whole", f"set hi_part_{m} = $trial_{m}_part",
+            *_reciprocal(m, pct, f"high_{m}"),
+            f"if $illinois_{m} = 1", f"if $side_{m} = 1", f"if $has_low_{m} = 1", f"let halved = ($low_{m}) / 2",
+            f'set low_{m} = "$&halved"', "end", "end", f"set side_{m} = 1", "else", f"set side_{m} = 0", "end",
+            "if above < 0", f"set proving_{m} = 0", "end",
+            "else",
+            f"set lo_whole_{m} = $trial_{m}_whole", f"set lo_part_{m} = $trial_{m}_part",
+            *_reciprocal(m, pct, f"low_{m}"),
+            f"if $illinois_{m} = 1", f"if $side_{m} = -1", f"if $has_high_{m} = 1", f"let halved = ($high_{m}) / 2",
+            f'set high_{m} = "$&halved"', "end", "end", f"set side_{m} = -1", "else", f"set side_{m} = 0", "end",
+            "if above > 0", f"set proving_{m} = 0", "end",
+            "end",
+            # an interpolated trial that leaves more than half the bracket and a proof trial ends interpolation
+            f"if $interpolated_{m} = 1",
+            f"let width = ($hi_whole_{m}) + ($hi_part_{m}) - ($lo_whole_{m}) - ($lo_part_{m})",
+            f"if width > ($width_{m}) / 2 + {number(PROOF / PS + ROUNDING)}", f"set halve_{m} = 1", "end",
+            "end",
+            "end"]
+
+
+def lockstep(keys, wides, narrows, pcts, trials, reference, ends, assign, trial, known=None, method="illinois",
+             seeds=None):
+    """Control lines of one or more searches that share every transient, each checking and closing its own bracket.
     reference sets the skews of the reference trial, ends(values) sets every member's skew in seconds,
     assign(member, whole, part) one member's skew in picoseconds, and trial(limits) runs one transient.
-    Given known reference delays, the reference trial is left out."""
+    trials gives each member's count of trials inside its bracket. Given known reference delays, the reference
+    trial is left out. A member's seed in seconds, where it has one, is proved before anything is interpolated."""
+    if method not in METHODS:
+        raise DeckError(f"unknown search method {method!r}")
+    interpolate, stop = METHODS[method]
     members = range(len(keys))
+    trials = [trials] * len(keys) if isinstance(trials, int) else list(trials)
+    seeds = [math.nan] * len(keys) if seeds is None else list(seeds)
     limits = [f"$tiskew_limit_{member}" for member in members]
+    lines = ["set tiskew_runs = 0"]
     if known is None:
-        lines = reference + trial(["1"] * len(keys)) + reference_lines(pcts)
+        lines += reference + trial(["1"] * len(keys)) + reference_lines(pcts)
     else:
-        lines = known_lines(known, pcts)
+        lines += known_lines(known, pcts)
     lines += ends(wides) + trial(limits) + [f"set tiskew_wide_{member} = $tiskew_pass_{member}" for member in members]
+    for member, pct in zip(members, pcts):
+        lines += _reciprocal(member, pct, f"high_{member}")
     lines += ends(narrows) + trial(limits) + [f"set tiskew_narrow_{member} = $tiskew_pass_{member}" for member in members]
+    for member, pct in zip(members, pcts):
+        lines += _reciprocal(member, pct, f"low_{member}")
     lines.append("set tiskew_any = 0")
-    for member, wide, narrow in zip(members, wides, narrows):
+    for member, wide, narrow, count, seed in zip(members, wides, narrows, trials, seeds):
         wide_whole, wide_part = split_ps(wide)
         narrow_whole, narrow_part = split_ps(narrow)
+        seeded = interpolate and math.isfinite(seed) and narrow + PROOF < seed < wide - PROOF
+        seed_whole, seed_part = split_ps(seed if seeded else narrow)
+        lines += [f"set estimate_{member}_whole = {seed_whole}", f"set estimate_{member}_part = {seed_part}",
+                  f"set estimated_{member} = {int(seeded)}", f"set proving_{member} = {int(seeded)}"]
         lines += [f"set hi_whole_{member} = {wide_whole}", f"set hi_part_{member} = {wide_part}",
                   f"set lo_whole_{member} = {narrow_whole}", f"set lo_part_{member} = {narrow_part}",
+                  f"set trials_{member} = {count}", f"set count_{member} = 0", f"set done_{member} = 0",
+                  f"set side_{member} = 0", f"set halve_{member} = {0 if interpolate else 1}",
                   f"set tiskew_good_{member} = 0",
                   f"if $tiskew_wide_{member} = 1", f"if $tiskew_narrow_{member} = 0",
                   f"if $tiskew_reference_pass_{member} = 1",
                   f"set tiskew_good_{member} = 1", "set tiskew_any = 1",
                   "end", "end", "end"]
 
-    # halve every good bracket in each shared transient
-    lines += ["if $tiskew_any = 1", f"repeat {steps}", "if $tiskew_void = 0"]
+    # each member places its own trial in every shared transient until all are done or spent
+    lines += ["if $tiskew_any = 1", f"repeat {max(trials)}", "set tiskew_busy = 0", "if $tiskew_void = 0"]
     for member in members:
-        lines += [f"if $tiskew_good_{member} = 1",
-                  f"let middle = (($lo_whole_{member}) + ($lo_part_{member}) + ($hi_whole_{member}) + ($hi_part_{member})) / 2",
-                  "let middle_whole = floor(middle)",
-                  "let middle_part = middle - middle_whole",
-                  f'set middle_whole_{member} = "$&middle_whole"',
-                  f'set middle_part_{member} = "$&middle_part"',
-                  *assign(member, f"$middle_whole_{member}", f"$middle_part_{member}"),
-                  "end"]
+        lines += _choose(member, stop, interpolate)
+    lines += ["end", "if $tiskew_busy = 0", "break", "end"]
+    for member in members:
+        lines += [f"if $active_{member} = 1", *assign(member, f"$trial_{member}_whole", f"$trial_{member}_part"), "end"]
     lines += trial(limits)
-    for member in members:
-        lines += [f"if $tiskew_good_{member} = 1", f"if $tiskew_pass_{member} = 1",
-                  f"set hi_whole_{member} = $middle_whole_{member}", f"set hi_part_{member} = $middle_part_{member}",
-                  "else",
-                  f"set lo_whole_{member} = $middle_whole_{member}", f"set lo_part_{member} = $middle_part_{member}",
-                  "end", "end"]
-    lines += ["end", "end", "end"]
+    for member, pct in zip(members, pcts):
+        lines += _update(member, pct)
+    lines += ["end", "end"]
 
-    lines += ["if $tiskew_void = 1", *[f'echo "tiskew {key} void=1"' for key in keys], "else"]
+    lines += ["if $tiskew_void = 1", *[f'echo "tiskew {key} void=1 transients=$tiskew_runs"' for key in keys], "else"]
     for member, key in zip(members, keys):
         lines += [f"if $tiskew_good_{member} = 1",
                   f'echo "tiskew {key} pass_whole=$hi_whole_{member} pass_part=$hi_part_{member} '
-                  f'fail_whole=$lo_whole_{member} fail_part=$lo_part_{member} reference=$tiskew_reference_{member}"',
+                  f'fail_whole=$lo_whole_{member} fail_part=$lo_part_{member} reference=$tiskew_reference_{member} '
+                  f'trials=$count_{member} transients=$tiskew_runs"',
                   "else",
                   f'echo "tiskew {key} bad_bracket=1 wide=$tiskew_wide_{member} narrow=$tiskew_narrow_{member} '
-                  f'reference_pass=$tiskew_reference_pass_{member} reference=$tiskew_reference_{member}"',
+                  f'reference_pass=$tiskew_reference_pass_{member} reference=$tiskew_reference_{member} '
+                  f'transients=$tiskew_runs"',
                   "end"]
     return lines + ["end"]
 
@@ -382,6 +527,8 @@ class Found:
     notes: tuple = ()
     passed: bool | None = None    # probes only
     delay: float = math.nan       # probes only
+    transients: int = 0           # run by the search, retries included
+    aborts: int = 0               # transients that aborted and were run again
 
     @property
     def width(self):
@@ -393,15 +540,26 @@ def read(search, measurement):
     fields = measurement.fields
     notes = tuple(measurement.notes)
     if measurement.void:
-        return Found(search, status="void", notes=notes)
+        return voided(search, measurement)
     if search.kind == "probe":
         return probed(search, fields, notes)
     if fields.get("bad_bracket") == "1":
         status = "reference failed" if fields.get("reference_pass") != "1" else "bad bracket"
         if status == "bad bracket" and fields.get("narrow") == "1" and search.shortest:
             status = "shortest complete pulse passes"
-        return Found(search, status=status, notes=notes)
-    return bracketed(search, fields, notes)
+        return Found(search, status=status, notes=notes, **counts(measurement))
+    return bracketed(search, fields, notes, counts(measurement))
+
+
+def counts(measurement):
+    transients = measurement.fields.get("transients")
+    return dict(transients=int(float(transients)) if transients is not None else 0, aborts=measurement.aborts)
+
+
+def voided(search, measurement):
+    """A search that a model fatal or a second abort of one transient voided."""
+    status = "aborted twice" if measurement.aborts >= 2 else "void"
+    return Found(search, status=status, notes=tuple(measurement.notes), **counts(measurement))
 
 
 def probed(search, fields, notes):
@@ -411,11 +569,12 @@ def probed(search, fields, notes):
                  passed=fields["pass"] == "1", delay=float(fields["delay"]))
 
 
-def bracketed(search, fields, notes):
-    """A Found from the two ends of a halved bracket; one wider than 0.05 ps is not converged."""
+def bracketed(search, fields, notes, counted=None):
+    """A Found from the two ends of a closed bracket; one wider than 0.05 ps is not converged."""
     value = (float(fields["pass_whole"]) + float(fields["pass_part"])) * PS
     failing = (float(fields["fail_whole"]) + float(fields["fail_part"])) * PS
-    found = Found(search, value=value, failing=failing, reference=float(fields["reference"]), notes=notes)
+    found = Found(search, value=value, failing=failing, reference=float(fields["reference"]), notes=notes,
+                  **(counted or {}))
     found.converged = found.width <= CONVERGED
     if not found.converged:
         found.status = "not converged"

@@ -43,8 +43,9 @@ def _to_cache(found):
     return {key: {"fields": value.fields, "notes": value.notes, "void": value.void} for key, value in found.items()}
 
 
-def run(jobs: list[Job], build: Path, log=sys.stderr) -> list[dict]:
-    """Every job's parsed results, in order. A failed session stops the stage, and its folder keeps the log."""
+def run(jobs: list[Job], build: Path, log=sys.stderr, empty=None) -> list[dict]:
+    """Every job's parsed results, in order. A failed session stops the stage, and its folder keeps the log.
+    empty(number, result) counts the searches of job number that gave no value, for the progress line."""
     build = Path(build)
     store = cache.Cache(build / "cache")
     executable = ngspice.executable()
@@ -65,11 +66,16 @@ def run(jobs: list[Job], build: Path, log=sys.stderr) -> list[dict]:
 
     started = time.monotonic()
     results = [None] * len(keyed)
+    hits = missing = 0
     with ThreadPoolExecutor(max_workers=workers()) as pool:
         waiting = {pool.submit(one, entry): number for number, entry in enumerate(keyed)}
         for done, future in enumerate(as_completed(waiting), 1):
-            results[waiting[future]] = future.result()
-            hits = sum(1 for result in results if result is not None and result[1])
-            print(f"tiskew: {done} of {len(jobs)} sessions done, {hits} from the cache, "
-                  f"{time.monotonic() - started:.0f} s", file=log, flush=True)
+            number = waiting[future]
+            results[number] = future.result()
+            hits += results[number][1]
+            parts = [f"{done} of {len(jobs)} sessions done", f"{hits} from the cache"]
+            if empty is not None:
+                missing += empty(number, results[number][0])
+                parts.append(f"{missing} searches without a value")
+            print(f"tiskew: {', '.join(parts)}, {time.monotonic() - started:.0f} s", file=log, flush=True)
     return [found for found, _ in results]

@@ -20,6 +20,7 @@ class Measurement:
     notes: list = field(default_factory=list)
     void: bool = False
     lines: list = field(default_factory=list)
+    aborts: int = 0
 
 
 RESULT = re.compile(r"^tiskew (\S+)((?: [\w.]+=\S*)*)\s*$")
@@ -58,6 +59,18 @@ ACCEPTED = [
     r"\s*Note: One successful .*",
 ]
 ACCEPTED = re.compile("|".join(f"(?:{pattern})" for pattern in ACCEPTED))
+# a transient that stops short, which the control script must answer with a "tiskew aborted" line
+ABORT = re.compile(r"^\s*doAnalyses: TRAN: +Timestep too small.*")
+# what follows an abort, from ngspice and from the control script's look at the empty plot
+AFTER_ABORT = [
+    r"tran simulation\(s\) aborted",
+    r"Error: incomplete or empty netlist",
+    r"\s+or no \"\.plot\", \"\.print\", or \"\.fourier\" lines in batch mode;",
+    r"no simulations run!",
+    r"Warning from checkvalid: vector (time|rows) is not available or has zero length\.",
+    r'Error: RHS "length\(time\)" invalid',
+]
+AFTER_ABORT = re.compile("|".join(f"(?:{pattern})" for pattern in AFTER_ABORT))
 # BSIM4 parameter checks, kept with the measurement in progress
 NOTE = re.compile(r"^\s*Warning: .*(is negative|may be too small|is too small|too large|is smaller|is greater|is less than).*", re.I)
 FATAL = re.compile(r"^\s*Fatal: .*|.*is not positive.*")
@@ -68,9 +81,19 @@ def parse(text: str, keys: list[str]) -> dict[str, Measurement]:
     found: dict[str, Measurement] = {}
     current = None
     ended = False
+    waiting = None       # line number of an abort the control script has not answered yet
+    aborted = False      # the measurement in progress has seen an abort
     for number, line in enumerate(text.splitlines(), 1):
         line = line.rstrip("\r")
         result = RESULT.match(line)
+        if result and result[1] == "aborted":
+            if current is None:
+                raise SessionError(f"line {number}: an abort outside any measurement")
+            current.aborts += 1
+            waiting, aborted = None, True
+            continue
+        if result and waiting is not None:
+            raise SessionError(f"line {waiting}: a transient aborted and the control script did not run it again")
         if result:
             key = result[1]
             if key == "end":
@@ -86,7 +109,7 @@ def parse(text: str, keys: list[str]) -> dict[str, Measurement]:
             if fields.get("void") == "1":
                 measurement.void = True
             if "begin" in fields:
-                current = measurement
+                current, aborted = measurement, False
             measurement.fields.update({name: value for name, value in fields.items() if name not in ("begin", "void")})
             measurement.lines.append(line)
             continue
@@ -94,6 +117,14 @@ def parse(text: str, keys: list[str]) -> dict[str, Measurement]:
             if current is None:
                 raise SessionError(f"line {number}: model warning outside any measurement: {line.strip()}")
             current.notes.append(line.strip())
+            continue
+        if ABORT.match(line):
+            if current is None:
+                raise SessionError(f"line {number}: {line.strip()}")
+            current.notes.append(line.strip())
+            waiting, aborted = number, True
+            continue
+        if aborted and AFTER_ABORT.fullmatch(line):
             continue
         if FATAL.match(line):
             if current is None:
@@ -104,6 +135,8 @@ def parse(text: str, keys: list[str]) -> dict[str, Measurement]:
         if ACCEPTED.fullmatch(line):
             continue
         raise SessionError(f"line {number}: cannot place {line.strip()[:200]!r}")
+    if waiting is not None:
+        raise SessionError(f"line {waiting}: a transient aborted and the control script did not run it again")
     if not ended:
         raise SessionError("the session ended without its closing line")
     missing = [key for key in keys if key not in found]

@@ -403,10 +403,11 @@ class PathSearch:
     far: float
     narrow: float
     wide: float
-    steps: int
+    trials: int                # trials allowed inside the bracket
     pct: float
     warm: bool = False
     shortest: bool = False
+    seed: float = math.nan
 
     @property
     def key(self):
@@ -424,7 +425,7 @@ def path_search(conditions, design, capture, kind, edge, slew_clock, arrival, sl
         if high - low >= WARM_HALF:
             narrow, wide, warm = low, high, True
     return PathSearch(design, capture, kind, edge, slew_clock, arrival, far, narrow, wide,
-                      contour.steps_for(wide - narrow), pct, warm)
+                      contour.trials_for(wide - narrow), pct, warm, seed=seed if warm else math.nan)
 
 
 def group_control(design, bench, conditions, group, max_step):
@@ -475,8 +476,9 @@ def group_control(design, bench, conditions, group, max_step):
     lines = _header(first.key, values, data, first.kind, first.edge, sign, conditions.voltage)
     lines += [f'echo "tiskew {key} begin=1"' for key in keys]
     return lines + contour.lockstep(keys, [search.wide for search in group], [search.narrow for search in group],
-                                    [search.pct for search in group], max(search.steps for search in group),
-                                    ends([search.far for search in group]), ends, assign, trial)
+                                    [search.pct for search in group], [search.trials for search in group],
+                                    ends([search.far for search in group]), ends, assign, trial,
+                                    seeds=[search.seed for search in group])
 
 
 def session_deck(design, bench, conditions, measurements, paths, circuit_cards, first):
@@ -648,11 +650,18 @@ def _search(found, bench, conditions, paths, cards, groups, build, label, max_st
             keys = [search.key for group in chunk for search in group]
             deck_jobs.append(jobs.Job(f"{label}-{name}-c{slew / PS:g}-{number_:03d}", text, keys))
             chunks.append(chunk)
+    def empty(number, result):
+        return sum(1 for group in chunks[number] for search in group
+                   if contour.read(search, result[search.key]).status != "ok")
+
     results = {}
-    for chunk, result in zip(chunks, jobs.run(deck_jobs, build, log)):
+    for chunk, result in zip(chunks, jobs.run(deck_jobs, build, log, empty)):
         for group in chunk:
             for search in group:
                 results[search.key] = contour.read(search, result[search.key])
+    # searches of one group share every transient, so a group counts once
+    characterise.tally(label, [results[group[0].key] for chunk in chunks for group in chunk], log,
+                       ("search group", "search groups"))
     return results
 
 

@@ -3,7 +3,7 @@ from dataclasses import dataclass
 
 from . import contour
 from . import deck as decks
-from .contour import COMPLETE_MARGIN, KEPT_BAND, NS, PS, Found, steps_for
+from .contour import COMPLETE_MARGIN, KEPT_BAND, NS, PS, Found, trials_for
 from .deck import DeckError, Waveform, number, split_ps
 
 PULSE_FAR = 1 * NS         # the reference and widest pulse, beyond its own ramp
@@ -29,10 +29,11 @@ class PulseSearch:
     shape: str                  # trapezoid wider than the clock ramp, triangle up to it
     narrow: float = math.nan
     wide: float = math.nan
-    steps: int = 0
+    trials: int = 0             # trials allowed inside the bracket
     pct: float = 10.0
     width: float = math.nan     # a probe's width
     reference: float = math.nan  # a delay measured by an earlier search, in place of the reference trial
+    method: str = "illinois"
 
     @property
     def probe(self):
@@ -43,6 +44,8 @@ class PulseSearch:
         parts = ["pulse", self.kind, self.edge, f"c{self.slew_clock / PS:.6g}", self.shape[:3]]
         if self.probe:
             parts.append(f"w{self.width / PS:.9g}")
+        if self.method != "illinois":
+            parts.append(self.method)
         return "/".join(parts)
 
 
@@ -50,17 +53,18 @@ def widest(conditions, slew_clock):
     return conditions.ramp(slew_clock) + PULSE_FAR
 
 
-def trapezoid(conditions, kind, edge, slew_clock, slew_data, pct=10.0):
+def trapezoid(conditions, kind, edge, slew_clock, slew_data, pct=10.0, method="illinois"):
     ramp = conditions.ramp(slew_clock)
     narrow, wide = ramp + COMPLETE_MARGIN, widest(conditions, slew_clock)
-    return PulseSearch(kind, edge, slew_clock, slew_data, "trapezoid", narrow, wide, steps_for(wide - narrow), pct)
+    return PulseSearch(kind, edge, slew_clock, slew_data, "trapezoid", narrow, wide, trials_for(wide - narrow, method),
+                       pct, method=method)
 
 
-def triangle(conditions, kind, edge, slew_clock, slew_data, reference, pct=10.0):
+def triangle(conditions, kind, edge, slew_clock, slew_data, reference, pct=10.0, method="illinois"):
     """Below the ramp, with the reference delay of the trapezoid search whose narrow end passed."""
     wide = conditions.ramp(slew_clock)
-    return PulseSearch(kind, edge, slew_clock, slew_data, "triangle", NARROWEST, wide, steps_for(wide - NARROWEST), pct,
-                       reference=reference)
+    return PulseSearch(kind, edge, slew_clock, slew_data, "triangle", NARROWEST, wide,
+                       trials_for(wide - NARROWEST, method), pct, reference=reference, method=method)
 
 
 def probe(conditions, kind, edge, slew_clock, slew_data, width, pct=10.0, reference=math.nan):
@@ -193,7 +197,8 @@ def control(bench, conditions, search, max_step=contour.MAX_STEP):
 
     def judge(limit):
         return contour.judge_lines(conditions, 0, output, search.edge, t_stop, limit, "pulse_edge", "$&pulse_edge",
-                                   before, until=until) + ["if $next_ok = 0", "set tiskew_pass_0 = 0", "end"]
+                                   before, until=until) + ["if $next_ok = 0", "set tiskew_pass_0 = 0",
+                                                           "set tiskew_kept_0 = 0", "end"]
 
     def trial(limits):
         return contour.trial_lines(t_stop, max_step, [judge], limits)
@@ -216,8 +221,8 @@ def control(bench, conditions, search, max_step=contour.MAX_STEP):
         return lines + ["if $tiskew_void = 1", f'echo "tiskew {key} void=1"', "else",
                         f'echo "tiskew {key} reference=$tiskew_reference_0 reference_pass=$tiskew_reference_pass_0 '
                         f'pass=$tiskew_pass_0 delay=$tiskew_delay_0"', "end"]
-    return lines + contour.lockstep([key], [search.wide], [search.narrow], [search.pct], search.steps, reference, ends,
-                                    assign, trial, known)
+    return lines + contour.lockstep([key], [search.wide], [search.narrow], [search.pct], search.trials, reference, ends,
+                                    assign, trial, known, search.method)
 
 
 def session_deck(bench, conditions, searches, models, section, netlist, load, max_step=contour.MAX_STEP):
@@ -250,7 +255,7 @@ def read(search, measurement):
     fields = measurement.fields
     notes = tuple(measurement.notes)
     if measurement.void:
-        return Found(search, status="void", notes=notes)
+        return contour.voided(search, measurement)
     if search.probe:
         return contour.probed(search, fields, notes)
     if fields.get("bad_bracket") == "1":
@@ -258,5 +263,5 @@ def read(search, measurement):
         reference = float(fields["reference"]) if status == "bad bracket" else math.nan
         if status == "bad bracket" and fields.get("narrow") == "1" and fields.get("wide") == "1" and search.shape == "trapezoid":
             status = "shortest complete pulse passes"
-        return Found(search, status=status, reference=reference, notes=notes)
-    return contour.bracketed(search, fields, notes)
+        return Found(search, status=status, reference=reference, notes=notes, **contour.counts(measurement))
+    return contour.bracketed(search, fields, notes, contour.counts(measurement))

@@ -20,6 +20,7 @@ ${loads}
 .control
 set num_threads=1
 set tiskew_void = 0
+set tiskew_runs = 0
 ${measurements}
 echo "tiskew end"
 quit

@@ -17,6 +17,8 @@ Two commands set everything up on a fresh machine, from the root of a clone:
 
 `python -m tiskew grid CELL` grows the cell's constraint grid from the kit's 3 by 3 index until bilinear interpolation lies within 5 % or 2 ps of a direct search at the midpoint of every grid cell, and grows the clock pulse-width axis from the kit's three slews by the same rule (`--arcs constraint` or `--arcs pulse` takes one of them). It writes both to `tiskew/grids/CELL.json`. That file is generated and committed, and `make run` measures what it holds.
 
+`make study` runs `python -m tiskew searches CELL`, which searches the cell's committed constraint grid twice from an empty cache, once with the bisection of the first build and once with the Illinois search that `make run` uses, and writes the transients a search, the wall time of each and the largest difference between their values to `reports/searches.md`. It is not part of CI.
+
 ## Tools the project needs
 
 | tool | used for |
@@ -40,6 +42,6 @@ Sign-off is `signoff run signoff/tiskew.toml`, which `.ci/run` runs after `make 
 | `tiskew/grids/` | committed constraint grids and pulse-width axes, written by `tiskew grid` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `liberty/` | the committed library, written by `make run` |
-| `reports/` | short reports, each naming the run that made it (`paths.md` is written by `tiskew paths`) |
+| `reports/` | short reports, each naming the run that made it (`paths.md` is written by `tiskew paths`, `searches.md` by `tiskew searches`) |
 | `doc/` | the reference manual and the design review table |
 | `tests/` | pytest, with `cases/` (own inputs), `fixtures/` (files from elsewhere) and `faults/` (planted bugs) |
