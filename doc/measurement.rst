@@ -38,7 +38,7 @@ Each search runs in the ngspice control script. The bracket is checked first: it
 
 Inside the bracket the trials are placed on the reciprocal pushout ``1 / (delay / reference - 1)``, less its value ``100 / pct`` at the criterion. This is close to straight in the skew where the delay grows as the skew closes in on the capture limit. Each bracket end keeps the value of its last trial, and once both ends have one, the next estimate is the Illinois form of regula falsi between them: an end that is kept through two interpolated trials in a row has its value halved. A trial that fails to capture, loses the kept level or comes no later than the reference has no value, and the bracket is halved instead.
 
-An interpolated trial is not placed on its estimate but past it, toward the farther bracket end, by a quarter of the bracket for the first estimate and by twice the last move of the estimate after that, though never more than 0.01 ps beyond the middle. A right estimate then leaves at most half the bracket and 0.01 ps. An estimate that moves by no more than half of 0.01 ps has settled, and it is proved by one trial 0.01 ps on each side of it, the farther side first, so that the final bracket is at most 0.02 ps and its passing end is the result. A warm search takes its seed as a settled estimate and proves it before it interpolates, because the seed is a measured value of the same grid point. A proof trial that comes out the other way ends the proof. Once an interpolated or proof trial leaves more than half the bracket and 0.01 ps, the search halves its bracket for the rest of its trials.
+An interpolated trial is not placed on its estimate but past it, toward the farther bracket end, by a quarter of the bracket for the first estimate and by twice the last move of the estimate after that, though never more than 0.01 ps beyond the middle. A right estimate then leaves at most half the bracket and 0.01 ps. An estimate that moves by no more than half of 0.01 ps has settled, and it is proved by one trial 0.01 ps on each side of it, the farther side first, so that the final bracket is at most 0.02 ps and its passing end is the result. A warm search takes its seed as a settled estimate and proves it before it interpolates, because a seed from the committed grid is the value measured at that grid point. A proof trial that comes out the other way ends the proof. Once an interpolated trial, or a proof trial of an interpolated estimate, leaves more than half the bracket and 0.01 ps, the search halves its bracket for the rest of its trials. A seed that proves wrong does not end interpolation, because it came from outside the search.
 
 A search may run as many trials inside its bracket as it takes to halve the bracket down to 0.05 ps, and three more. A search whose final bracket is then wider than 0.05 ps is not converged and gives no value. Kept-level arcs (removal and disabling pulses) halve throughout. The bisection of the first build halved a fixed number of times down to 0.015 ps, and ``tiskew searches`` still runs it beside the Illinois search to compare their counts.
 

@@ -62,7 +62,7 @@ def judge(curve):
     return lines
 
 
-def search_lines(key, curve, narrow, wide, trials, abort_at=None, gain="none", method="illinois"):
+def search_lines(key, curve, narrow, wide, trials, abort_at=None, gain="none", method="illinois", seed=math.nan):
     def skew(whole, part, abort=False):
         return [f"set skew_whole_0 = {whole}", f"set skew_part_0 = {part}",
                 f"alterparam gain = {number(GAINS[gain] if abort else GAINS['none'])}"]
@@ -79,7 +79,7 @@ def search_lines(key, curve, narrow, wide, trials, abort_at=None, gain="none", m
 
     lines = [f"* {key}", f'echo "tiskew {key} begin=1"', "set tiskew_void = 0"]
     return lines + contour.lockstep([key], [wide * PS], [narrow * PS], [PCT], trials, ends([FAR * PS]), ends, assign,
-                                    trial, method=method)
+                                    trial, method=method, seeds=[seed * PS])
 
 
 def run(entries, folder):
@@ -200,3 +200,37 @@ def test_transient_count_matches_the_session_log(tmp_path):
     for key, _ in entries:
         assert read(found[key], narrow, wide, trials).transients == runs[key]
     assert found["once"].aborts == 1
+
+
+def test_kept_level_search_halves_throughout(tmp_path):
+    narrow, wide = WARM
+    trials = contour.trials_for((wide - narrow) * PS, "halving")
+    curve = hyperbolic(1.0)
+    found = run([("kept", search_lines("kept", curve, narrow, wide, trials, method="halving"))], tmp_path)
+    result = read(found["kept"], narrow, wide, trials)
+    assert result.status == "ok" and result.width <= contour.SETTLED
+    assert result.transients == 3 + contour.halvings((wide - narrow) * PS, contour.SETTLED)
+    assert root(curve) - 1e-6 <= result.value / PS <= root(curve) + contour.SETTLED / PS
+
+
+@pytest.mark.parametrize("curve", CURVES, ids=[curve.name for curve in CURVES])
+def test_seed_at_the_root_is_proved_by_two_trials(tmp_path, curve):
+    seed = root(curve) + 0.001
+    narrow, wide = seed - 10, seed + 10
+    trials = contour.trials_for((wide - narrow) * PS)
+    found = run([("seeded", search_lines("seeded", curve, narrow, wide, trials, seed=seed))], tmp_path)
+    result = read(found["seeded"], narrow, wide, trials)
+    assert result.status == "ok" and result.transients == 5
+    assert abs(result.value / PS - (seed + contour.PROOF / PS)) < 1e-6
+
+
+@pytest.mark.parametrize("curve", CURVES, ids=[curve.name for curve in CURVES])
+@pytest.mark.parametrize("miss", [-3.0, 3.0])
+def test_seed_off_the_root_still_converges(tmp_path, curve, miss):
+    seed = root(curve) + miss
+    narrow, wide = seed - 10, seed + 10
+    trials = contour.trials_for((wide - narrow) * PS)
+    found = run([("seeded", search_lines("seeded", curve, narrow, wide, trials, seed=seed))], tmp_path)
+    result = read(found["seeded"], narrow, wide, trials)
+    assert result.status == "ok" and result.transients <= 3 + trials
+    assert root(curve) - 1e-6 <= result.value / PS <= root(curve) + contour.SETTLED / PS

@@ -46,7 +46,7 @@ def test_summary_counts_both_searches():
 def test_entries_past_the_convergence_bound_are_listed():
     figures = study.summary(runs((38.27, -25.90), (38.3201, -25.95)), UNIT)
     assert [key[0] for _, key in figures["beyond"]] == ["setup"]
-    assert "1 of the 2 entries differ by more than the convergence bound of 0.05 ps" in study.render(
+    assert "Entries further apart than the convergence bound of 0.05 ps: 1 of 2." in study.render(
         figures, "cell", "D", "tiskew searches cell", "commit abc")
 
 

@@ -381,6 +381,8 @@ def _choose(member, stop, interpolate):
                   # a settled estimate or a seed is proved by a trial 0.01 ps on each side, the farther side first
                   f"if $proving_{m} = 1",
                   f"set interpolated_{m} = 1", f"set illinois_{m} = 0",
+                  # a seed that proves wrong is no interpolation, so it leaves interpolation on
+                  f"if $seeded_{m} = 1", f"set interpolated_{m} = 0", "end",
                   f"let estimate = ($estimate_{m}_whole) + ($estimate_{m}_part)",
                   f"if high - estimate <= {slack}", f"let trial = estimate - {proof}", "else",
                   f"if estimate - low <= {slack}", f"let trial = estimate + {proof}", "else",
@@ -404,13 +406,13 @@ def _update(member, pct):
             *_reciprocal(m, pct, f"high_{m}"),
             f"if $illinois_{m} = 1", f"if $side_{m} = 1", f"if $has_low_{m} = 1", f"let halved = ($low_{m}) / 2",
             f'set low_{m} = "$&halved"', "end", "end", f"set side_{m} = 1", "else", f"set side_{m} = 0", "end",
-            "if above < 0", f"set proving_{m} = 0", "end",
+            "if above < 0", f"set proving_{m} = 0", f"set seeded_{m} = 0", "end",
             "else",
             f"set lo_whole_{m} = $trial_{m}_whole", f"set lo_part_{m} = $trial_{m}_part",
             *_reciprocal(m, pct, f"low_{m}"),
             f"if $illinois_{m} = 1", f"if $side_{m} = -1", f"if $has_high_{m} = 1", f"let halved = ($high_{m}) / 2",
             f'set high_{m} = "$&halved"', "end", "end", f"set side_{m} = -1", "else", f"set side_{m} = 0", "end",
-            "if above > 0", f"set proving_{m} = 0", "end",
+            "if above > 0", f"set proving_{m} = 0", f"set seeded_{m} = 0", "end",
             "end",
             # an interpolated trial that leaves more than half the bracket and a proof trial ends interpolation
             f"if $interpolated_{m} = 1",
@@ -452,7 +454,8 @@ def lockstep(keys, wides, narrows, pcts, trials, reference, ends, assign, trial,
         seeded = interpolate and math.isfinite(seed) and narrow + PROOF < seed < wide - PROOF
         seed_whole, seed_part = split_ps(seed if seeded else narrow)
         lines += [f"set estimate_{member}_whole = {seed_whole}", f"set estimate_{member}_part = {seed_part}",
-                  f"set estimated_{member} = {int(seeded)}", f"set proving_{member} = {int(seeded)}"]
+                  f"set estimated_{member} = {int(seeded)}", f"set proving_{member} = {int(seeded)}",
+                  f"set seeded_{member} = {int(seeded)}"]
         lines += [f"set hi_whole_{member} = {wide_whole}", f"set hi_part_{member} = {wide_part}",
                   f"set lo_whole_{member} = {narrow_whole}", f"set lo_part_{member} = {narrow_part}",
                   f"set trials_{member} = {count}", f"set count_{member} = 0", f"set done_{member} = 0",

@@ -79,8 +79,8 @@ def render(figures, cell, pin, command, revision):
               f"{figures['difference_ps']:.4f} ps ({kind} {edge}, clock slew {slew_clock * 1e12:g} ps, data slew "
               f"{slew_data * 1e12:g} ps)."]
     beyond = figures["beyond"]
-    lines += ["", f"{len(beyond)} of the {figures['compared']} entries differ by more than the convergence bound of "
-              f"{contour.CONVERGED * 1e12:g} ps."]
+    lines += ["", f"Entries further apart than the convergence bound of {contour.CONVERGED * 1e12:g} ps: "
+              f"{len(beyond)} of {figures['compared']}."]
     if beyond:
         lines += ["", "| arc | clock slew (ps) | data slew (ps) | difference (ps) |", "|---|---|---|---|"]
         for difference, (kind, edge, slew_clock, slew_data) in beyond:
