@@ -33,7 +33,6 @@ class PulseSearch:
     pct: float = 10.0
     width: float = math.nan     # a probe's width
     reference: float = math.nan  # a delay measured by an earlier search, in place of the reference trial
-    method: str = "illinois"
 
     @property
     def probe(self):
@@ -44,8 +43,6 @@ class PulseSearch:
         parts = ["pulse", self.kind, self.edge, f"c{self.slew_clock / PS:.6g}", self.shape[:3]]
         if self.probe:
             parts.append(f"w{self.width / PS:.9g}")
-        if self.method != "illinois":
-            parts.append(self.method)
         return "/".join(parts)
 
 
@@ -53,18 +50,17 @@ def widest(conditions, slew_clock):
     return conditions.ramp(slew_clock) + PULSE_FAR
 
 
-def trapezoid(conditions, kind, edge, slew_clock, slew_data, pct=10.0, method="illinois"):
+def trapezoid(conditions, kind, edge, slew_clock, slew_data, pct=10.0):
     ramp = conditions.ramp(slew_clock)
     narrow, wide = ramp + COMPLETE_MARGIN, widest(conditions, slew_clock)
-    return PulseSearch(kind, edge, slew_clock, slew_data, "trapezoid", narrow, wide, trials_for(wide - narrow, method),
-                       pct, method=method)
+    return PulseSearch(kind, edge, slew_clock, slew_data, "trapezoid", narrow, wide, trials_for(wide - narrow), pct)
 
 
-def triangle(conditions, kind, edge, slew_clock, slew_data, reference, pct=10.0, method="illinois"):
+def triangle(conditions, kind, edge, slew_clock, slew_data, reference, pct=10.0):
     """Below the ramp, with the reference delay of the trapezoid search whose narrow end passed."""
     wide = conditions.ramp(slew_clock)
-    return PulseSearch(kind, edge, slew_clock, slew_data, "triangle", NARROWEST, wide,
-                       trials_for(wide - NARROWEST, method), pct, reference=reference, method=method)
+    return PulseSearch(kind, edge, slew_clock, slew_data, "triangle", NARROWEST, wide, trials_for(wide - NARROWEST), pct,
+                       reference=reference)
 
 
 def probe(conditions, kind, edge, slew_clock, slew_data, width, pct=10.0, reference=math.nan):
@@ -222,7 +218,7 @@ def control(bench, conditions, search, max_step=contour.MAX_STEP):
                         f'echo "tiskew {key} reference=$tiskew_reference_0 reference_pass=$tiskew_reference_pass_0 '
                         f'pass=$tiskew_pass_0 delay=$tiskew_delay_0"', "end"]
     return lines + contour.lockstep([key], [search.wide], [search.narrow], [search.pct], search.trials, reference, ends,
-                                    assign, trial, known, search.method)
+                                    assign, trial, known)
 
 
 def session_deck(bench, conditions, searches, models, section, netlist, load, max_step=contour.MAX_STEP):
