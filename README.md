@@ -43,5 +43,5 @@ Sign-off is `signoff run signoff/tiskew.toml`, which `.ci/run` runs after `make 
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `liberty/` | the committed library, written by `make run` |
 | `reports/` | short reports, each naming the run that made it (`paths.md` is written by `tiskew paths`, `searches.md` by `tiskew searches`) |
-| `doc/` | the reference manual and the design review table |
+| `doc/` | the reference manual, the CI budget and the design review table |
 | `tests/` | pytest, with `cases/` (own inputs), `fixtures/` (files from elsewhere) and `faults/` (planted bugs) |
