@@ -27,8 +27,13 @@ RESULT = re.compile(r"^tiskew (\S+)((?: [\w.]+=\S*)*)\s*$")
 FIELD = re.compile(r" ([\w.]+)=(\S*)")
 NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 
+
+def _either(patterns):
+    return re.compile("|".join(f"(?:{pattern})" for pattern in patterns))
+
+
 # what ngspice prints on its own in batch mode, and nothing more
-ACCEPTED = [
+ACCEPTED = _either([
     r"",
     r"Note: Compatibility modes selected: .*",
     r"option SCALE: Scale is set to \S+ for instance and model parameters",
@@ -57,20 +62,19 @@ ACCEPTED = [
     r"\s*Note: .*stepping .*",
     r"\s*Warning: Dynamic gmin stepping failed",
     r"\s*Note: One successful .*",
-]
-ACCEPTED = re.compile("|".join(f"(?:{pattern})" for pattern in ACCEPTED))
+])
+
 # a transient that stops short, which the control script must answer with a "tiskew aborted" line
 ABORT = re.compile(r"^\s*doAnalyses: TRAN: +Timestep too small.*")
 # what follows an abort, from ngspice and from the control script's look at the empty plot
-AFTER_ABORT = [
+AFTER_ABORT = _either([
     r"tran simulation\(s\) aborted",
     r"Error: incomplete or empty netlist",
     r"\s+or no \"\.plot\", \"\.print\", or \"\.fourier\" lines in batch mode;",
     r"no simulations run!",
     r"Warning from checkvalid: vector (time|rows) is not available or has zero length\.",
     r'Error: RHS "length\(time\)" invalid',
-]
-AFTER_ABORT = re.compile("|".join(f"(?:{pattern})" for pattern in AFTER_ABORT))
+])
 # BSIM4 parameter checks, kept with the measurement in progress
 NOTE = re.compile(r"^\s*Warning: .*(is negative|may be too small|is too small|too large|is smaller|is greater|is less than).*", re.I)
 FATAL = re.compile(r"^\s*Fatal: .*|.*is not positive.*")
