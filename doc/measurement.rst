@@ -42,7 +42,7 @@ An interpolated trial is not placed on its estimate but past it, toward the fart
 
 A search may run as many trials inside its bracket as it takes to halve the bracket down to 0.05 ps, and three more. A search whose final bracket is then wider than 0.05 ps is not converged and gives no value. Kept-level arcs (removal and disabling pulses) halve throughout. The bisection of the first build halved a fixed number of times down to 0.015 ps, and ``tiskew searches`` still runs it beside the Illinois search to compare their counts.
 
-A transient that makes no new plot voids its measurement, which then has no value. A transient that stops short of its end time, as ngspice does when it reports "Timestep too small", is run once more with a quarter of the maximum step, and the control script prints a line for each abort. A second abort voids the search, which then has no value and is listed as aborted twice, while the other searches of the session keep theirs. An aborted trial is never judged, so it never counts as a failed capture. A BSIM4 fatal message voids the measurement in progress, and BSIM4 warnings are kept with it as notes. Any other line that the parser cannot place, an abort that the control script does not answer, an ngspice error, a missing result or a session without its closing line fails the whole session.
+A transient that makes no new plot voids its measurement, which then has no value. A transient that stops short of its end time, as ngspice does when it reports "Timestep too small", is run once more with a quarter of the maximum step, and the control script prints a line for each abort. A second abort voids the search, which then has no value and is listed as aborted twice, while the other searches of the session keep theirs. Delay-table points and the arrival runs of the timed paths are run again the same way, and a second abort voids that point or run. An aborted trial is never judged, so it never counts as a failed capture. A BSIM4 fatal message voids the measurement in progress, and BSIM4 warnings are kept with it as notes. Any other line that the parser cannot place, an abort that the control script does not answer, an ngspice error, a missing result or a session without its closing line fails the whole session.
 
 Every run prints one line to stderr as each session finishes, with the sessions done of all, those taken from the cache, the searches so far that gave no value and the time since the stage began.
 

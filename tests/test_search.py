@@ -234,3 +234,26 @@ def test_seed_off_the_root_still_converges(tmp_path, curve, miss):
     result = read(found["seeded"], narrow, wide, trials)
     assert result.status == "ok" and result.transients <= 3 + trials
     assert root(curve) - 1e-6 <= result.value / PS <= root(curve) + contour.SETTLED / PS
+
+
+@pytest.mark.parametrize("gain, aborts, ran", [("none", 0, True), ("once", 1, True), ("twice", 2, False)])
+def test_lone_transient_runs_again_once(tmp_path, gain, aborts, ran):
+    lines = ['echo "tiskew lone begin=1"', f"alterparam gain = {number(GAINS[gain])}",
+             *contour.retried_lines(T_STOP, contour.MAX_STEP),
+             "if $tiskew_ran < 1", 'echo "tiskew lone void=1"', "else", 'echo "tiskew lone ran=1"', "end"]
+    found = run([("lone", lines)], tmp_path)["lone"]
+    assert found.aborts == aborts and found.void == (not ran)
+
+
+def test_delay_and_arrival_transients_run_again():
+    from tiskew import characterise, delay, paths
+
+    setup = characterise.prepare("sky130_fd_sc_hd__dfxtp_1")
+    bench = characterise.flip_flop_bench(setup)
+    point = delay.Point(50 * PS, 1e-15)
+    retry = contour.retried_lines(delay.times(setup.conditions, point.slew)["t_stop"], contour.MAX_STEP)
+    text = "\n".join(delay.control(bench, setup.conditions, point, contour.MAX_STEP))
+    assert "\n".join(retry) in text
+    assert 'echo "tiskew aborted retry=1"' in "\n".join(paths.arrival_control(
+        paths.read_design(paths.CASES, "one", bench, 1e-12), bench, setup.conditions, "rise", 50 * PS,
+        contour.MAX_STEP))

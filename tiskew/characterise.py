@@ -263,13 +263,19 @@ def study_pair(unit):
     return (round(STUDY_SLEWS[0] / unit, 9), round(STUDY_SLEWS[1] / unit, 9))
 
 
-def constraint_tables(setup, bench, build, axes=None):
+def grid_pairs(setup, axis_clock, axis_data):
+    """The slew pairs of a grid and its fixed off-grid sample with the study slews."""
+    checks = sample_checks(axis_clock, axis_data) + [study_pair(setup.kit_conditions.time_unit)]
+    return [(slew_clock, slew_data) for slew_clock in axis_clock for slew_data in axis_data], checks
+
+
+def constraint_tables(setup, bench, build, axes=None, method="illinois"):
     """Operating points on the cell's committed grid, checked at a fixed sample of off-grid pairs."""
-    operating = Operating(setup, bench, build)
+    operating = Operating(setup, bench, build, method)
     axis_clock, axis_data = axes or grid_axes(setup, bench)
-    checks = sample_checks(axis_clock, axis_data) + [study_pair(operating.unit)]
-    grid = [(slew_clock, slew_data) for slew_clock in axis_clock for slew_data in axis_data]
-    operating.measure(grid + checks, f"{setup.cell.name}-{bench.pin}-grid", grid_seeds(setup, bench))
+    grid, checks = grid_pairs(setup, axis_clock, axis_data)
+    operating.measure(grid + checks, f"{setup.cell.name}-{bench.pin}-{'grid' if method == 'illinois' else method}",
+                      grid_seeds(setup, bench))
     return operating.arcs(axis_clock, axis_data, checks), operating
 
 

@@ -237,17 +237,22 @@ def transient_lines(t_stop, max_step):
             "set tiskew_ran = 1", "end", "end", "end"]
 
 
+def retried_lines(t_stop, max_step):
+    """One transient, run once more with a quarter of the step where it aborts; tiskew_ran is 1 only when one of
+    the two reached its stop time."""
+    return [*transient_lines(t_stop, max_step),
+            "if $tiskew_ran = 0", 'echo "tiskew aborted retry=1"', "destroy all",
+            *transient_lines(t_stop, max_step / 4),
+            "if $tiskew_ran = 0", 'echo "tiskew aborted retry=2"', "end", "end"]
+
+
 def trial_lines(t_stop, max_step, judges, limits):
     """One transient judged for every member of a search group; judges[n](limit) gives member n's lines.
-    A transient that aborts is run once more with a quarter of the step, and a second abort voids the group."""
+    A second abort of the transient voids the group."""
     lines = ["if $tiskew_void = 0"]
     for member in range(len(judges)):
         lines += [f"set tiskew_pass_{member} = 0", f"set tiskew_kept_{member} = 0", f"set tiskew_delay_{member} = -1"]
-    lines += transient_lines(t_stop, max_step)
-    lines += ["if $tiskew_ran = 0", 'echo "tiskew aborted retry=1"', "destroy all",
-              *transient_lines(t_stop, max_step / 4),
-              "if $tiskew_ran = 0", 'echo "tiskew aborted retry=2"', "end", "end",
-              "if $tiskew_ran < 1", "set tiskew_void = 1", "else"]
+    lines += retried_lines(t_stop, max_step) + ["if $tiskew_ran < 1", "set tiskew_void = 1", "else"]
     for judge, limit in zip(judges, limits):
         lines += judge(limit)
     return lines + ["end", "destroy all", "end"]

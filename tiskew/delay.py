@@ -2,7 +2,7 @@ import math
 from dataclasses import dataclass
 
 from . import deck as decks
-from .contour import PS, NS
+from .contour import NS, PS, retried_lines
 from .deck import DeckError, Waveform, number
 
 SETTLE = 4 * NS
@@ -54,11 +54,8 @@ def control(bench, conditions, point, max_step):
     lines = [f"* {key}", f'echo "tiskew {key} begin=1"']
     for name in ("ramp_clock", "ramp_data", "t_first", "t_second", "t_third"):
         lines.append(f"alterparam {name} = {number(values[name])}")
-    lines += [f"alterparam load = {number(point.load)}",
-              'set tiskew_before = "$curplot"', "reset",
-              f"tran 1p {number(values['t_stop'])} 0 {number(max_step)}",
-              'set tiskew_after = "$curplot"', 'strcmp tiskew_same "$tiskew_before" "$tiskew_after"',
-              "if $tiskew_same = 0", f'echo "tiskew {key} void=1"', "else"]
+    lines += [f"alterparam load = {number(point.load)}", *retried_lines(values["t_stop"], max_step),
+              "if $tiskew_ran < 1", f'echo "tiskew {key} void=1"', "else"]
     fields = []
     for edge, at in (("rise", "t_second"), ("fall", "t_third")):
         start = values[at] - conditions.ramp(point.slew) / 2
@@ -91,10 +88,8 @@ def capacitance_control(bench, conditions, max_step, load):
     lines = [f"* {key}", f'echo "tiskew {key} begin=1"']
     for name in ("ramp_clock", "ramp_data", "t_first", "t_second", "t_third"):
         lines.append(f"alterparam {name} = {number(values[name])}")
-    lines += [f"alterparam load = {number(load)}", 'set tiskew_before = "$curplot"', "reset",
-              f"tran 1p {number(values['t_stop'])} 0 {number(max_step)}",
-              'set tiskew_after = "$curplot"', 'strcmp tiskew_same "$tiskew_before" "$tiskew_after"',
-              "if $tiskew_same = 0", f'echo "tiskew {key} void=1"', "else"]
+    lines += [f"alterparam load = {number(load)}", *retried_lines(values["t_stop"], max_step),
+              "if $tiskew_ran < 1", f'echo "tiskew {key} void=1"', "else"]
     ramp = values["ramp_clock"]
     windows = {
         "clock_rise": ("vclock", values["t_second"] - ramp / 2),

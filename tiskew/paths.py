@@ -364,9 +364,7 @@ def arrival_control(design, bench, conditions, edge, slew_clock, max_step):
     t_stop = values["t_launch"] + values["ramp_clock"] / 2 + SETTLE
     vdd = conditions.voltage
     lines = _header(key, values, data, "arrival", edge, 0, vdd) + [f'echo "tiskew {key} begin=1"']
-    lines += ['set tiskew_before = "$curplot"', "reset", f"tran 1p {number(t_stop)} 0 {number(max_step)}",
-              'set tiskew_after = "$curplot"', 'strcmp tiskew_same "$tiskew_before" "$tiskew_after"',
-              "if $tiskew_same = 0", f'echo "tiskew {key} void=1"', "else"]
+    lines += [*contour.retried_lines(t_stop, max_step), "if $tiskew_ran < 1", f'echo "tiskew {key} void=1"', "else"]
     start = values["t_launch"] - values["ramp_clock"] / 2
     fields = []
     for capture in design.captures:

@@ -12,18 +12,12 @@ NAMES = {"bisection": "bisection of the first build", "illinois": "Illinois regu
 
 def compare_searches(setup, bench, build):
     """Both searches over the cell's committed grid and off-grid sample, each from an empty cache."""
-    axis_clock, axis_data = characterise.grid_axes(setup, bench)
-    checks = characterise.sample_checks(axis_clock, axis_data)
-    pairs = [(x, y) for x in axis_clock for y in axis_data] + checks
-    pairs += [characterise.study_pair(setup.kit_conditions.time_unit)]
-    seeds = characterise.grid_seeds(setup, bench)
     runs = {}
     for method in METHODS:
         folder = Path(build) / "study" / "searches" / method
         shutil.rmtree(folder, ignore_errors=True)
-        operating = characterise.Operating(setup, bench, folder, method)
         started = time.monotonic()
-        operating.measure(list(dict.fromkeys(pairs)), f"{setup.cell.name}-{bench.pin}-{method}", seeds)
+        _, operating = characterise.constraint_tables(setup, bench, folder, method=method)
         runs[method] = (operating, time.monotonic() - started)
     return summary(runs, setup.kit_conditions.time_unit)
 

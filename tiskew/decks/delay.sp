@@ -17,6 +17,7 @@ cload ${output} 0 {load}
 
 .control
 set num_threads=1
+set tiskew_runs = 0
 ${measurements}
 echo "tiskew end"
 quit
