@@ -12,8 +12,12 @@ $(VENV)/.installed: pyproject.toml
 	$(BIN)/python -m pip install --quiet --disable-pip-version-check --no-cache-dir -e '.[test]'
 	touch $@
 
+# only the rows of signoff's reference comparison are wanted in run, and tiskew median fails when they are
+# missing or of another library, so a miss of the pooled median does not stop the run before it
 run: setup
 	$(BIN)/python -m tiskew characterise $(CELL)
+	-signoff run signoff/tiskew.toml --only reference
+	$(BIN)/python -m tiskew median
 	$(BIN)/python -m tiskew read
 	$(BIN)/python -m tiskew map
 	$(BIN)/python -m tiskew paths

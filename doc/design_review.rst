@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each finding below is a failing case of the plan, shown before any design work by readers who had only the specification and the plan, with the fix taken into the design and the test or run that covers it. A finding whose part is not built yet names its row in ``signoff/pending``. The findings DR-16 to DR-21 came from a later reading of the plan, and DR-21 from a bench run of ngspice rather than from reading. Cases 2-1 and 2-2 come from a second reading of the plan. Case 2-1 was shown by the constraint grid run of dfxtp_1, and case 2-2 concerns a rule whose part is not built yet, so it was not simulated.
+Each finding below is a failing case of the plan, shown before any design work by readers who had only the specification and the plan, with the fix taken into the design and the test or run that covers it. A finding whose part is not built yet names its row in ``signoff/pending``. The findings DR-16 to DR-21 came from a later reading of the plan, and DR-21 from a bench run of ngspice rather than from reading. Cases 2-1 and 2-2 come from a second reading of the plan. Case 2-1 was shown by the constraint grid run of dfxtp_1. Case 2-2 concerns a rule for a cell that misses the kit median, and no cell misses it yet, so it was not simulated.
 
 .. list-table::
    :header-rows: 1
@@ -15,8 +15,8 @@ Each finding below is a failing case of the plan, shown before any design work b
    * - DR-1
      - The knee as the Liberty value. The window is flat near the knee, so its position is poorly conditioned and a test that it moves by 0.1 ps fails on a correct build.
      - high
-     - The Liberty holds the far ends of the two branches, one bisection each. The knee is reported only.
-     - ``tests/test_operating_point.py``; the knee itself is ``spec:arc:dfxtp_1/knee``
+     - The Liberty holds the far ends of the two branches, one search each. The knee is found by one search along the diagonal through the corner of the far ends, and is reported only.
+     - ``tests/test_operating_point.py`` (the far ends and the knee pass at a direct run and fail 0.5 ps inside; the far ends move by at most 0.1 ps with half the time step)
    * - DR-2
      - At a 1.5 ns data slew a pulse shorter than its 2.5 ns ramp never reaches the rail, and a PWL whose time points go back is clipped by ngspice with only a warning.
      - high
@@ -65,8 +65,8 @@ Each finding below is a failing case of the plan, shown before any design work b
    * - DR-11
      - The kit median has no margin for dfxtp_1, and signoff pools it over the library.
      - medium
-     - The median of each cell is reported beside signoff's pooled figure.
-     - the report of ``make run``; the separate library is ``spec:rule:median-miss-library``
+     - The median of each cell is taken from the rows of signoff's reference comparison of the written library and held to the same 25 %, beside signoff's pooled figure. A cell that misses leaves the written library whole and stands on the list under signoff's key of a missing cell.
+     - ``tests/test_median.py``; ``tiskew median`` in ``make run``
    * - DR-12
      - Monte Carlo at about 200 draws cannot resolve a nonlinear share of 1 %.
      - medium
@@ -97,6 +97,7 @@ Each finding below is a failing case of the plan, shown before any design work b
      - high
      - No target count is set. ``tiskew searches`` (``make study``) runs both searches over the dfxtp_1 grid side by side outside CI, the committed grids are frozen, and the budget is taken from the measured average.
      - ``reports/searches.md``; the CI time on 2 cores in the budget table of ``doc/ci.rst``
+   * - DR-18
      - At a clock slew of 0.5 ns the full ramp is 0.833 ns and the cell works well inside it, so a search over complete pulses has a bad bracket, and writing the ramp (as the kit does) leaves signoff's trial 30 % short of the written width far above the cell's real limit.
      - high
      - Widths are taken between 50 % points, and a pulse narrower than its ramp is a triangle that stops short of the rail.
@@ -124,5 +125,5 @@ Each finding below is a failing case of the plan, shown before any design work b
    * - 2-2
      - A cell that misses the kit median keeps its constraints but loses its clock-to-output arc, so OpenSTA times no path launched from it and reports no violation.
      - high
-     - Not built yet. The rule taken is that such a cell leaves the timing library, so that its use fails at link, and its constraint tables go to a separate Liberty marked as unfit for path timing.
-     - ``spec:rule:median-miss-library``
+     - Such a cell leaves the written library whole, so that its use fails at link. No second Liberty is written for its constraints, because every written library must load in OpenSTA and map in Yosys, and its constraint tables stay in its cell report.
+     - ``tests/test_median.py``

@@ -70,6 +70,8 @@ Contour
 
 The contour of each pulse is traced at the study slews (50 ps on both pins). The setup branch searches the setup skew at hold skews of 1000, 500, 250, 125, 64, 32, 16, 8, 4, 2 and 1 ps above the far-end hold, and the hold branch does the reverse. A branch ends where a search has a bad bracket, which is where the window reaches the shortest complete pulse, or at the end of the list. A branch is converged when its far end and the next point differ by at most 0.1 ps.
 
+The knee of each contour is found by one search along the diagonal through the corner of the two far ends, on which both skews grow by the same offset. The bracket runs from the corner, or from the shortest complete pulse on the diagonal where the corner is shorter than the data ramp, out to where the larger far end reaches the far skew. The knee is the passing end, so its setup and hold pass together, which the two far ends do not. The report gives its setup and hold, the window ``s + h`` and the offset, which is the excess of each coordinate over its far end. Where the shortest complete pulse on the diagonal already passes, the knee lies where the pulse is incomplete, and the report says so. The knee is not written into the Liberty, because the window is flat near its least value and the knee's position along the contour is poorly conditioned.
+
 Constraint grid
 ---------------
 
@@ -78,7 +80,9 @@ The kit's 3 by 3 constraint index is too coarse for bilinear interpolation to st
 Clock to output
 ---------------
 
-Delay and transition tables of CLK to Q are measured on the kit's 7 by 7 index of clock slew and load, with the data pin settled long before each clock edge. Pin capacitance is the charge drawn from the pin's source over a 50 ps edge, divided by the swing. The median error of the cell's own delay and slew entries against the kit's tt tables must be at most 25 %, or the cell's delay tables are left out on the same terms.
+Delay and transition tables of CLK to Q are measured on the kit's 7 by 7 index of clock slew and load, with the data pin settled long before each clock edge. Pin capacitance is the charge drawn from the pin's source over a 50 ps edge, divided by the swing.
+
+The median error of each cell's own delay and slew entries against the kit's tt tables must be at most 25 %, beside signoff's median over the whole library. ``make run`` has signoff compare the written library with the kit's tables (``signoff run signoff/tiskew.toml --only reference``), and ``tiskew median`` takes each cell's median from the rows of that comparison (``models/reference.tt.csv``), because signoff matches the kit's arcs by ``when``, stretches the kit's slew axis by the ramp ratio and takes the slowest kit arc, and a comparison of the project's own could differ by enough to decide which cells stay. The rows must come from a comparison of the library just written, which ``tiskew median`` checks by its digest in signoff's ``report.json``. A cell that misses is left out of the written library whole, so that a design that uses it fails at link instead of timing a flop without its clock-to-output arc, and it must stand on ``signoff/pending`` as ``tiskew:liberty:CELL/tt/present``. ``tiskew median`` fails on a cell that misses and is not listed, on a listed cell that meets the bar, and on a comparison that is missing, garbled or of another library.
 
 Clock pulse width
 -----------------
@@ -142,6 +146,12 @@ Checks
      - check
    * - far ends at the study slews
      - a second simulation with one cell copy per case, analysed in Python, shows a pushout within 0.2 points of the criterion at the written value and a failure 0.5 ps inside it
+   * - knee
+     - in the same second simulation the knee passes, and points 0.5 ps inside it on either axis fail; where the knee lies where the pulse is incomplete, the shortest complete pulse on the diagonal passes
+   * - search noise
+     - the four far ends at the study slews, searched again with half the maximum time step, move by at most 0.1 ps
+   * - kit median of each cell
+     - a hand figure of the median of made-up rows of signoff's comparison, with a cell at 24.99 % kept and one at 25.01 % left out
    * - kept-level band
      - an output that strays just past 10 % of the supply fails and one just inside passes, for both edges
    * - constraint tables between grid points

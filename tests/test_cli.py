@@ -1,9 +1,8 @@
-import math
 import re
 from pathlib import Path
 from types import SimpleNamespace
 
-from tiskew import cli, kit, report
+from tiskew import cli, kit
 from tiskew.characterise import ArcResult
 
 PIN = kit.Pin("D", "input", False, None, "VPWR", "VGND")
@@ -25,21 +24,6 @@ def arcs(misses=()):
     return {("setup", "rise"): good, ("setup", "fall"): bad}
 
 
-def test_median_just_past_the_bar_misses():
-    assert report.median_met(24.99)
-    assert report.median_met(25.0)
-    assert not report.median_met(25.01)
-    assert not report.median_met(math.nan)
-
-
-def test_missed_median_leaves_delay_tables_out():
-    kept = cli.cell_record(SETUP, BENCH, 10.0, {"cell_rise": TABLE}, [], CAPACITANCE, DELAY_ARC, arcs(), True)
-    dropped = cli.cell_record(SETUP, BENCH, 10.0, {"cell_rise": TABLE}, [], CAPACITANCE, DELAY_ARC, arcs(), False)
-    assert any(arc["timing_type"] == "rising_edge" for arc in kept["arcs"])
-    assert not any(arc["timing_type"] == "rising_edge" for arc in dropped["arcs"])
-    assert any(arc["timing_type"] == "setup_rising" for arc in dropped["arcs"])
-
-
 def test_pushout_criterion_is_the_one_given():
     record = cli.cell_record(SETUP, BENCH, 12.5, {}, [], CAPACITANCE, DELAY_ARC, arcs())
     setup_arc = next(arc for arc in record["arcs"] if arc["timing_type"] == "setup_rising")
@@ -50,7 +34,7 @@ def test_missed_interpolation_leaves_that_table_out_and_names_it():
     record = cli.cell_record(SETUP, BENCH, 10.0, {"cell_rise": TABLE}, [], CAPACITANCE, DELAY_ARC, arcs([(0.2, 0.2, 0.05, 0.058)]))
     setup_arc = next(arc for arc in record["arcs"] if arc["timing_type"] == "setup_rising")
     assert list(setup_arc["tables"]) == ["rise_constraint"]
-    found = cli.left_out(SETUP, BENCH, [], True, arcs([(0.2, 0.2, 0.05, 0.058)]))
+    found = cli.left_out(SETUP, BENCH, [], arcs([(0.2, 0.2, 0.05, 0.058)]))
     assert list(found) == ["spec:left-out:cell/D/setup_rising/fall_constraint"]
     assert "8.00 ps" in found["spec:left-out:cell/D/setup_rising/fall_constraint"]
 
@@ -142,10 +126,10 @@ def widths(misses=()):
 
 
 def test_pulse_width_that_misses_is_left_out_and_named():
-    record = cli.cell_record(SETUP, BENCH, 10.0, {}, [], CAPACITANCE, DELAY_ARC, arcs(), True, widths([(0.255, None, 0.24, 0.25)]), 10.0)
+    record = cli.cell_record(SETUP, BENCH, 10.0, {}, [], CAPACITANCE, DELAY_ARC, arcs(), widths([(0.255, None, 0.24, 0.25)]), 10.0)
     pulse_arc = next(arc for arc in record["arcs"] if arc["timing_type"] == "min_pulse_width")
     assert list(pulse_arc["tables"]) == ["rise_constraint"] and pulse_arc["pin"] == pulse_arc["related_pin"] == "CLK"
-    found = cli.left_out(SETUP, BENCH, [], True, arcs(), widths([(0.255, None, 0.24, 0.25)]))
+    found = cli.left_out(SETUP, BENCH, [], arcs(), widths([(0.255, None, 0.24, 0.25)]))
     assert found == {"spec:left-out:cell/CLK/min_pulse_width/fall_constraint":
                      "interpolation misses at 1 off-grid points, worst by 10.00 ps at 0.255 ns"}
 
@@ -158,5 +142,8 @@ def test_limits_go_on_the_output_and_inputs_only():
     assert pins["CLK"]["max_transition"] == pins["D"]["max_transition"] == 1.5
     # the 1.5 ns row reaches 1.5 ns at 0.001 + (1.5 - 0.1) / (1.6 - 0.1) * 0.099 = 0.0934 pF
     assert abs(pins["Q"]["max_capacitance"] - 0.0934) < 1e-12 and pins["Q"]["max_transition"] == 1.5
-    dropped = cli.cell_record(SETUP, BENCH, 10.0, delays, [], CAPACITANCE, DELAY_ARC, arcs(), False)
+    dropped = cli.cell_record(SETUP, BENCH, 10.0, delays, [("cell_rise", 0.01, 0.001)], CAPACITANCE, DELAY_ARC, arcs())
     assert "max_capacitance" not in next(pin for pin in dropped["pins"] if pin["name"] == "Q")
+    assert not any(arc["timing_type"] == "rising_edge" for arc in dropped["arcs"])
+    assert cli.left_out(SETUP, BENCH, [("cell_rise", 0.01, 0.001)], arcs()) == {
+        "spec:left-out:cell/delay-tables": "1 delay entries without a value"}

@@ -99,3 +99,60 @@ def test_bad_bracket_at_shortest_pulse_is_named():
     assert not search().shortest
     found = contour.read(search(), measurement(bad_bracket=1, wide=1, narrow=1, reference_pass=1))
     assert found.status == "bad bracket"
+
+
+def test_knee_starts_at_the_shortest_complete_pulse_when_the_corner_is_incomplete():
+    ramp = CONDITIONS.ramp(50 * PS)
+    found = contour.knee(CONDITIONS, "fall", 50 * PS, 50 * PS, 85 * PS, -26 * PS)
+    assert found.shortest
+    assert math.isclose(found.narrow, (ramp + contour.COMPLETE_MARGIN - 59 * PS) / 2, rel_tol=1e-12)
+    assert math.isclose(found.wide, contour.far_skew(CONDITIONS, 50 * PS) - 85 * PS, rel_tol=1e-12)
+    setup, hold = found.corner[0] + found.narrow, found.corner[1] + found.narrow
+    assert math.isclose(setup + hold, ramp + contour.COMPLETE_MARGIN, rel_tol=1e-12)
+
+
+def test_knee_starts_at_a_complete_corner():
+    found = contour.knee(CONDITIONS, "rise", 50 * PS, 50 * PS, 40 * PS, 60 * PS)
+    assert not found.shortest and found.narrow == 0.0
+    # the wide end stops where the larger far end meets the far skew
+    assert math.isclose(found.wide, contour.far_skew(CONDITIONS, 50 * PS) - 60 * PS, rel_tol=1e-12)
+
+
+def test_knee_without_a_diagonal_fails():
+    far = contour.far_skew(CONDITIONS, 50 * PS)
+    with pytest.raises(contour.DeckError):
+        contour.knee(CONDITIONS, "rise", 50 * PS, 50 * PS, far, 60 * PS)
+
+
+def test_knee_point_adds_the_offset_to_both_far_ends():
+    search = contour.knee(CONDITIONS, "fall", 50 * PS, 50 * PS, 85 * PS, -26 * PS)
+    found = contour.read(search, measurement(pass_whole=36, pass_part=0.01, fail_whole=35, fail_part=0.995,
+                                             reference=1.8e-10))
+    setup, hold = contour.knee_point(found)
+    assert math.isclose(setup, 121.01 * PS, rel_tol=1e-12) and math.isclose(hold, 10.01 * PS, rel_tol=1e-12)
+
+
+def test_knee_keys_differ_by_corner():
+    first = contour.knee(CONDITIONS, "fall", 50 * PS, 50 * PS, 85 * PS, -26 * PS)
+    second = contour.knee(CONDITIONS, "fall", 50 * PS, 50 * PS, -26 * PS, 85 * PS)
+    assert first.key != second.key
+
+
+def test_knee_passing_at_its_narrow_end_is_named():
+    incomplete = contour.knee(CONDITIONS, "rise", 50 * PS, 50 * PS, 38 * PS, -43 * PS)
+    found = contour.read(incomplete, measurement(bad_bracket=1, wide=1, narrow=1, reference_pass=1))
+    assert found.status == "shortest complete pulse passes" and math.isnan(found.value)
+    complete = contour.knee(CONDITIONS, "rise", 50 * PS, 50 * PS, 40 * PS, 60 * PS)
+    found = contour.read(complete, measurement(bad_bracket=1, wide=1, narrow=1, reference_pass=1))
+    assert found.status == "corner passes"
+    found = contour.read(complete, measurement(bad_bracket=1, wide=0, narrow=0, reference_pass=1))
+    assert found.status == "bad bracket"
+
+
+def test_knee_control_moves_both_skews():
+    search = contour.knee(CONDITIONS, "fall", 50 * PS, 50 * PS, 85 * PS, -26 * PS)
+    lines = contour.control(BENCH, CONDITIONS, search)
+    assert "let setup_knee = ($trial_0_whole) + ($trial_0_part) + 85.0" in lines
+    assert "let hold_knee = ($trial_0_whole) + ($trial_0_part) + -26.0" in lines
+    assert "alterparam setup_whole = $setup_knee_whole" in lines
+    assert "alterparam hold_part = $hold_knee_part" in lines

@@ -1,4 +1,4 @@
-from tiskew import characterise, report
+from tiskew import characterise
 
 AXIS_CLOCK = [0.01, 0.5, 1.5]
 AXIS_DATA = [0.01, 0.2, 1.5]
@@ -36,15 +36,3 @@ def test_sample_visits_every_interval_and_the_last():
             assert any(low < pair[position] < high for pair in pairs)
     assert (characterise.midpoints(clock)[-1], characterise.midpoints(data)[-1]) in pairs
     assert all(pair[0] not in clock and pair[1] not in data for pair in pairs)
-
-
-def test_worst_cell_in_both_orders():
-    assert report.worst_cell({"a": 24.0, "b": 26.0}) == "b"
-    assert report.worst_cell({"b": 26.0, "a": 24.0}) == "b"
-    assert report.worst_cell({"a": 26.0, "b": 24.0}) == "a"
-
-
-def test_kit_errors_match_index_points():
-    ours = {"index_1": [0.01, 0.5], "index_2": [0.001, 0.01], "values": [[1.0, 2.0], [3.0, 4.0]]}
-    theirs = ([0.01, 0.5, 1.5], [0.001, 0.01], [[1.25, 2.0], [3.0, 5.0], [9.0, 9.0]])
-    assert sorted(report.kit_errors(ours, theirs)) == [0.0, 0.0, 0.2, 0.2]

@@ -1,13 +1,17 @@
 import math
+from pathlib import Path
 
 import pytest
 
-from tiskew import characterise, contour, direct
+from tiskew import characterise, cli, contour, direct
 
 PS = 1e-12
 INSIDE = 0.5 * PS
 CRITERION_POINTS = 0.2
 BRANCH_OFFSET = 64 * PS
+NOISE = 0.1 * PS
+NOISE_KEY = "spec:arc:dfxtp_1/bisection-noise"
+PENDING = Path(__file__).parent.parent / "signoff" / "pending"
 
 
 @pytest.fixture(scope="module")
@@ -24,11 +28,26 @@ def study(tmp_path_factory):
     # one point of the bent part of a contour branch, with its partner skew well inside the far skew
     partner = found[("hold", "fall")].value + BRANCH_OFFSET
     branch = contour.cold(setup.conditions, "setup", "fall", slew_clock, slew_data, partner=partner, pct=operating.pct)
-    found[("branch", "fall")] = characterise.run_searches(setup, bench, [branch], operating.build, "branch", operating.load)[branch.key]
+    knees = [contour.knee(setup.conditions, edge, slew_clock, slew_data, found[("setup", edge)].value,
+                          found[("hold", edge)].value, pct=operating.pct) for edge in ("rise", "fall")]
+    searched = characterise.run_searches(setup, bench, [branch, *knees], operating.build, "branch", operating.load)
+    found[("branch", "fall")] = searched[branch.key]
     cases = []
     for edge in ("rise", "fall"):
         cases.append(direct.Case(f"reference/{edge}", edge, far, far))
+    for knee in knees:
+        result = found[("knee", knee.edge)] = searched[knee.key]
+        if result.status == "ok":
+            knee_setup, knee_hold = contour.knee_point(result)
+            cases += [direct.Case(f"knee/{knee.edge}/value", knee.edge, knee_setup, knee_hold),
+                      direct.Case(f"knee/{knee.edge}/setup inside", knee.edge, knee_setup - INSIDE, knee_hold),
+                      direct.Case(f"knee/{knee.edge}/hold inside", knee.edge, knee_setup, knee_hold - INSIDE)]
+        elif result.status == "shortest complete pulse passes":
+            cases.append(direct.Case(f"knee/{knee.edge}/shortest", knee.edge, knee.corner[0] + knee.narrow,
+                                     knee.corner[1] + knee.narrow))
     for (kind, edge), result in found.items():
+        if kind == "knee":
+            continue
         assert result.status == "ok", f"{kind} {edge}: {result.status}"
         for name, value in (("value", result.value), ("inside", result.value - INSIDE)):
             skews = {"setup": (value, far), "hold": (far, value), "branch": (value, partner)}[kind]
@@ -40,6 +59,11 @@ def study(tmp_path_factory):
 
 def pushout(outcomes, edge, name):
     return 100 * (outcomes[name].delay / outcomes[f"reference/{edge}"].delay - 1)
+
+
+def fails(outcomes, edge, name, pct):
+    outcome = outcomes[name]
+    return not outcome.kept or math.isnan(outcome.delay) or pushout(outcomes, edge, name) > pct
 
 
 KINDS = [("setup", "rise"), ("setup", "fall"), ("hold", "rise"), ("hold", "fall"), ("branch", "fall")]
@@ -57,6 +81,44 @@ def test_written_value_sits_on_the_criterion(study, kind, edge):
 def test_half_picosecond_inside_fails(study, kind, edge):
     _, outcomes, pct = study
     name = f"{kind}/{edge}/inside"
-    outcome = outcomes[name]
-    fails = not outcome.kept or math.isnan(outcome.delay) or pushout(outcomes, edge, name) > pct
-    assert fails
+    assert fails(outcomes, edge, name, pct)
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_knee_passes_and_half_picosecond_inside_fails(study, edge):
+    found, outcomes, pct = study
+    result = found[("knee", edge)]
+    if result.status == "shortest complete pulse passes":
+        # the report then says the knee lies where the pulse is incomplete, which holds only if this point passes
+        assert not fails(outcomes, edge, f"knee/{edge}/shortest", pct)
+        return
+    assert result.status == "ok", result.status
+    assert not fails(outcomes, edge, f"knee/{edge}/value", pct)
+    assert fails(outcomes, edge, f"knee/{edge}/setup inside", pct)
+    assert fails(outcomes, edge, f"knee/{edge}/hold inside", pct)
+
+
+@pytest.fixture(scope="module")
+def halved(study, tmp_path_factory):
+    """The four far ends again with half the maximum time step, from brackets about the first values."""
+    found, _, _ = study
+    setup = characterise.prepare("sky130_fd_sc_hd__dfxtp_1")
+    bench = characterise.flip_flop_bench(setup)
+    operating = characterise.Operating(setup, bench, tmp_path_factory.mktemp("halved"), max_step=contour.MAX_STEP / 2)
+    pair = characterise.study_pair(operating.unit)
+    operating.measure([pair], "halved", lambda kind, edge, *_: found[(kind, edge)].value / operating.unit)
+    return {(kind, edge): operating.measured[operating.key(kind, edge, *pair)]
+            for kind in ("setup", "hold") for edge in ("rise", "fall")}
+
+
+def test_halved_time_step_moves_no_far_end_by_more_than_a_tenth_of_a_picosecond(study, halved):
+    found, _, _ = study
+    moves = {}
+    for key, result in halved.items():
+        assert result.status == "ok", f"{key}: {result.status}"
+        moves[key] = abs(result.value - found[key].value)
+    missed = {key: move / PS for key, move in moves.items() if move > NOISE}
+    if NOISE_KEY in cli.listed(PENDING):
+        assert missed, f"every far end moves by at most 0.1 ps, so {NOISE_KEY} must leave signoff/pending: {moves}"
+    else:
+        assert not missed, f"far ends that move by more than 0.1 ps with half the time step (ps): {missed}"

@@ -173,8 +173,8 @@ def two_rounds(wanted, run, again, label, suffix):
 class Operating:
     """Far-end searches of the four constraint arcs of one pin, measured at slew pairs as they are asked for."""
 
-    def __init__(self, setup, bench, build, method="illinois"):
-        self.setup, self.bench, self.build, self.method = setup, bench, build, method
+    def __init__(self, setup, bench, build, method="illinois", max_step=contour.MAX_STEP):
+        self.setup, self.bench, self.build, self.method, self.max_step = setup, bench, build, method, max_step
         self.unit = setup.kit_conditions.time_unit
         self.arc, self.pct, self.load = constraint_setup(setup, bench)
         self.measured = {}
@@ -201,7 +201,7 @@ class Operating:
                                                    pct=self.pct, method=self.method)
 
         def run(searches, name):
-            found = run_searches(self.setup, self.bench, searches, self.build, name, self.load)
+            found = run_searches(self.setup, self.bench, searches, self.build, name, self.load, self.max_step)
             self.history += [found[search.key] for search in searches]
             return found
 
@@ -558,12 +558,16 @@ def contours(setup, bench, build, operating):
             continue
         searches += contour.branch_searches(setup.conditions, edge, slew_clock, slew_data, ends["setup"].value,
                                             ends["hold"].value, pct=operating.pct)
+        searches.append(contour.knee(setup.conditions, edge, slew_clock, slew_data, ends["setup"].value,
+                                     ends["hold"].value, pct=operating.pct))
     results = run_searches(setup, bench, searches, build, f"{setup.cell.name}-{bench.pin}-contour", operating.load) if searches else {}
     for edge, entry in found.items():
         ends = entry["ends"]
+        entry["knee"] = next((results[search.key] for search in searches if search.edge == edge and search.kind == "knee"),
+                             None)
         branches = {"setup": [(far, ends["setup"])], "hold": [(far, ends["hold"])]}
         for search in searches:
-            if search.edge == edge:
+            if search.edge == edge and search.kind in branches:
                 branches[search.kind].append((search.partner, results[search.key]))
         summary = {}
         for kind, points in branches.items():

@@ -1,4 +1,5 @@
 import argparse
+import hashlib
 import json
 import math
 import sys
@@ -8,6 +9,7 @@ from . import characterise, kit, liberty, mapping, paths, report, study, tables
 
 LIBRARY = "tiskew__tt_025C_1v80"
 BUILT = Path("build") / "lib" / "tt" / f"{LIBRARY}.lib"
+SIGNOFF = Path("build") / "signoff" / "tiskew"
 
 
 def _finite_table(table):
@@ -17,7 +19,7 @@ def _finite_table(table):
 PENDING = Path("signoff") / "pending"
 
 
-def left_out(setup, bench, delay_failures, median_met, constraint_arcs, pulse_arcs=None):
+def left_out(setup, bench, delay_failures, constraint_arcs, pulse_arcs=None):
     """{pending key: reason} of every table that the written library leaves out."""
     found = {}
     for pin, result in [(bench.pin, result) for result in constraint_arcs.values()] + \
@@ -30,8 +32,8 @@ def left_out(setup, bench, delay_failures, median_met, constraint_arcs, pulse_ar
             at = f"({worst[0]:g}, {worst[1]:g}) ns" if worst[1] is not None else f"{worst[0]:g} ns"
             found[key] = (f"interpolation misses at {len(result.misses)} off-grid points, worst by "
                           f"{abs(worst[3] - worst[2]) * 1000:.2f} ps at {at}")
-    if delay_failures or not median_met:
-        found[f"spec:left-out:{setup.cell.name}/delay-tables"] = "delay entries without a value, or the cell's own kit median misses"
+    if delay_failures:
+        found[f"spec:left-out:{setup.cell.name}/delay-tables"] = f"{len(delay_failures)} delay entries without a value"
     return found
 
 
@@ -53,12 +55,12 @@ def output_limits(delays):
             "max_capacitance": tables.max_capacitance(index_1, index_2, [table["values"] for table in transitions], limit)}
 
 
-def cell_record(setup, bench, pct, delays, delay_failures, capacitance, delay_arc, constraint_arcs, median_met=True,
-                pulse_arcs=None, pulse_pct=None):
+def cell_record(setup, bench, pct, delays, delay_failures, capacitance, delay_arc, constraint_arcs, pulse_arcs=None,
+                pulse_pct=None):
     """The Liberty record of one flip-flop, holding measured tables only."""
     cell = setup.cell
     width, height = setup.size
-    delays_written = median_met and not delay_failures and all(_finite_table(table) for table in delays.values())
+    delays_written = not delay_failures and all(_finite_table(table) for table in delays.values())
     pins = []
     for pin in cell.pins:
         record = {"name": pin.name, "direction": pin.direction}
@@ -109,25 +111,72 @@ def run_characterise(arguments):
     constraint_arcs, operating = characterise.constraint_tables(setup, bench, build)
     pulse_arcs, pulses = characterise.pulse_tables(setup, bench, build)
     contours = characterise.contours(setup, bench, build, operating)
-    results = report.results(setup, bench, delays, delay_failures, capacitance, constraint_arcs, contours, pulse_arcs)
+    results = report.results(setup, bench, delay_failures, capacitance, constraint_arcs, contours, pulse_arcs)
     record = cell_record(setup, bench, operating.pct, delays, delay_failures, capacitance, delay_arc, constraint_arcs,
-                         results["kit_median_met"], pulse_arcs, pulses.pct)
+                         pulse_arcs, pulses.pct)
     library = {"name": LIBRARY, "conditions": setup.kit_conditions, "cells": [record]}
     path = build / "lib" / "tt" / f"{LIBRARY}.lib"
     path.parent.mkdir(parents=True, exist_ok=True)
     liberty.write_library(path, library, f"written by: tiskew characterise {arguments.cell}")
     results_path = build / "results" / f"{arguments.cell}.json"
     results_path.parent.mkdir(parents=True, exist_ok=True)
+    results["command"] = f"tiskew characterise {arguments.cell}"
     results_path.write_text(json.dumps(results, indent=1))
-    text = report.render(results, f"tiskew characterise {arguments.cell}")
+    text = report.render(results, results["command"])
     (build / "results" / f"{arguments.cell}.md").write_text(text)
     print(text)
     print(f"tiskew: wrote {path}")
-    unlisted = {key: reason for key, reason in left_out(setup, bench, delay_failures, results["kit_median_met"],
-                                                         constraint_arcs, pulse_arcs).items() if key not in listed()}
+    unlisted = {key: reason for key, reason in left_out(setup, bench, delay_failures, constraint_arcs,
+                                                         pulse_arcs).items() if key not in listed()}
     for key, reason in unlisted.items():
         print(f"tiskew: left out and not on signoff/pending: {key} ({reason})")
     return 1 if unlisted else 0
+
+
+def reference_report(folder, library):
+    """signoff's pooled median from the report.json of its reference comparison, which must be of this library."""
+    path = folder / "report.json"
+    if not path.exists():
+        raise report.MedianError(f"{path} is missing, so signoff's reference comparison did not run")
+    try:
+        found = json.loads(path.read_text())
+        digest = found["inputs"][str(library)]
+        pooled = float(found["figures"]["kit_median_error_tt_plain_pct"])
+    except (ValueError, KeyError, TypeError) as error:
+        raise report.MedianError(f"{path} does not give the digest of {library} and the pooled median ({error})") from None
+    if digest != hashlib.sha256(library.read_bytes()).hexdigest():
+        raise report.MedianError(f"{path} judged another {library} than the one now written")
+    return pooled
+
+
+def run_median(arguments):
+    library, folder, build = Path(arguments.library), Path(arguments.signoff), Path(arguments.build)
+    try:
+        pooled = reference_report(folder, library)
+        medians = report.cell_medians(report.reference_rows(folder / "models" / "reference.tt.csv"))
+        cells = liberty.cell_names(library.read_text())
+        messages, status, leave = report.median_verdicts(medians, cells, listed())
+    except (report.MedianError, ValueError, OSError) as error:
+        print(f"tiskew: the kit median cannot be read: {error}")
+        return 1
+    print(f"tiskew: signoff's median over the library is {pooled:.2f} %")
+    for message in messages:
+        print(f"tiskew: {message}")
+    if status:
+        return status
+    if leave:
+        library.write_text(liberty.without_cells(library.read_text(), leave))
+        print(f"tiskew: rewrote {library} without {', '.join(leave)}")
+
+    for cell, (median, entries) in medians.items():
+        path = build / "results" / f"{cell}.json"
+        if not path.exists():
+            continue
+        results = json.loads(path.read_text())
+        results["kit_median"] = {"median_pct": median, "entries": entries, "library_pct": pooled}
+        path.write_text(json.dumps(results, indent=1))
+        path.with_suffix(".md").write_text(report.render(results, results["command"]))
+    return 0
 
 
 def run_grid(arguments):
@@ -304,6 +353,12 @@ def main(argv=None):
     command.add_argument("--build", default="build")
     command.add_argument("--report", default="reports/searches.md")
     command.set_defaults(run=run_searches)
+    command = commands.add_parser("median", help="read each cell's kit median from signoff's reference comparison, "
+                                                  "and leave a listed cell that misses out of the library")
+    command.add_argument("--library", default=str(BUILT), help=f"the written library (default: {BUILT})")
+    command.add_argument("--signoff", default=str(SIGNOFF), help=f"signoff's folder of this run (default: {SIGNOFF})")
+    command.add_argument("--build", default="build", help="the build folder with the cell results (default: build)")
+    command.set_defaults(run=run_median)
     command = commands.add_parser("senses", help="check the arc senses of a written library against its functions")
     command.add_argument("library")
     command.set_defaults(run=run_senses)

@@ -59,8 +59,9 @@ class Conditions:
 
 @dataclass(frozen=True)
 class Search:
-    """One bisection of the setup or hold skew with the other skew fixed, or one probe at both."""
-    kind: str                 # setup, hold or probe
+    """One search of the setup or hold skew with the other skew fixed, of the knee along the diagonal through the
+    corner of the far ends, or one probe at both skews."""
+    kind: str                 # setup, hold, knee or probe
     edge: str                 # rise: the pulse rises first
     slew_clock: float
     slew_data: float
@@ -73,11 +74,15 @@ class Search:
     shortest: bool = False     # the narrow end is the shortest complete pulse
     method: str = "illinois"
     seed: float = math.nan     # a warm bracket's centre before clipping, proved first
+    corner: tuple = ()         # knee only: the far setup and hold, which the searched offset is added to
 
     @property
     def key(self):
-        parts = [self.kind, self.edge, f"c{self.slew_clock / PS:.6g}", f"d{self.slew_data / PS:.6g}",
-                 f"p{self.partner / PS:.9g}"]
+        parts = [self.kind, self.edge, f"c{self.slew_clock / PS:.6g}", f"d{self.slew_data / PS:.6g}"]
+        if self.kind == "knee":
+            parts.append("k" + ",".join(f"{value / PS:.9g}" for value in self.corner))
+        else:
+            parts.append(f"p{self.partner / PS:.9g}")
         if self.kind == "probe":
             parts.append(f"s{self.narrow / PS:.9g}")
         if self.warm:
@@ -130,6 +135,26 @@ def warm(conditions, kind, edge, slew_clock, slew_data, seed, pct=10.0, method="
                   method=method, seed=seed)
 
 
+def knee(conditions, edge, slew_clock, slew_data, far_setup, far_hold, pct=10.0):
+    """The knee search: an offset added to both far ends, from the corner or the shortest complete pulse on the
+    diagonal out to where one skew reaches the far skew."""
+    far = far_skew(conditions, slew_data)
+    shortest = (conditions.ramp(slew_data) + COMPLETE_MARGIN - far_setup - far_hold) / 2
+    narrow = max(0.0, shortest)
+    wide = far - max(far_setup, far_hold)
+    if not wide > narrow:
+        raise DeckError(f"the far ends {far_setup / PS:.4g} ps and {far_hold / PS:.4g} ps leave no diagonal "
+                        f"inside the far skew of {far / PS:.4g} ps")
+    return Search("knee", edge, slew_clock, slew_data, math.nan, narrow, wide, trials_for(wide - narrow), pct,
+                  shortest=shortest >= 0, corner=(far_setup, far_hold))
+
+
+def knee_point(found):
+    """Setup and hold of a knee search's passing end."""
+    far_setup, far_hold = found.search.corner
+    return far_setup + found.value, far_hold + found.value
+
+
 def probe(conditions, edge, slew_clock, slew_data, setup, hold, pct=10.0):
     return Search("probe", edge, slew_clock, slew_data, hold, setup, math.nan, 0, pct)
 
@@ -150,6 +175,10 @@ def timing(conditions, search):
         setups, holds = [search.narrow, search.wide], [search.partner]
     elif search.kind == "hold":
         setups, holds = [search.partner], [search.narrow, search.wide]
+    elif search.kind == "knee":
+        far_setup, far_hold = search.corner
+        setups = [far_setup + search.narrow, far_setup + search.wide]
+        holds = [far_hold + search.narrow, far_hold + search.wide]
     else:
         raise DeckError(f"unknown search kind {search.kind}")
     far = far_skew(conditions, search.slew_data)
@@ -302,10 +331,18 @@ def control(bench, conditions, search, max_step=MAX_STEP):
 
     def ends(values):
         value, = values
+        if searched == "knee":
+            return _set_skews(search.corner[0] + value, search.corner[1] + value)
         return _set_skews(value, search.partner) if searched == "setup" else _set_skews(search.partner, value)
 
     def assign(member, whole, part):
-        return [f"alterparam {searched}_whole = {whole}", f"alterparam {searched}_part = {part}"]
+        if searched != "knee":
+            return [f"alterparam {searched}_whole = {whole}", f"alterparam {searched}_part = {part}"]
+        lines = []
+        for name, end in zip(("setup", "hold"), search.corner):
+            lines += [f"let {name}_knee = ({whole}) + ({part}) + {number(end / PS)}", *_split(f"{name}_knee", f"{name}_knee"),
+                      f"alterparam {name}_whole = ${name}_knee_whole", f"alterparam {name}_part = ${name}_knee_part"]
+        return lines
 
     return lines + lockstep([key], [search.wide], [search.narrow], [search.pct], search.trials, reference, ends, assign,
                             trial, method=search.method, seeds=[search.seed])
@@ -555,6 +592,8 @@ def read(search, measurement):
         status = "reference failed" if fields.get("reference_pass") != "1" else "bad bracket"
         if status == "bad bracket" and fields.get("narrow") == "1" and search.shortest:
             status = "shortest complete pulse passes"
+        elif status == "bad bracket" and fields.get("narrow") == "1" and search.kind == "knee":
+            status = "corner passes"
         return Found(search, status=status, notes=notes, **counts(measurement))
     return bracketed(search, fields, notes, counts(measurement))
 

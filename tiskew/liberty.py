@@ -5,6 +5,7 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
+from tiskew import kit
 from tiskew.tables import check_index
 
 TIME_UNITS = {"1ps": 1e-12, "10ps": 1e-11, "100ps": 1e-10, "1ns": 1e-9}
@@ -448,3 +449,20 @@ def check_senses(text_or_path) -> list[str]:
     for cell in library.get_groups("cell"):
         problems += _cell_senses(cell)
     return problems
+
+
+def cell_names(text: str) -> list[str]:
+    return [_text(cell.args[0]) for cell in parse_liberty(text).get_groups("cell")]
+
+
+def without_cells(text: str, names) -> str:
+    """The library text with the groups of the named cells cut out, blank line before each included."""
+    for name in names:
+        found = re.search(rf'\n\n?([ \t]*)cell \("?{re.escape(name)}"?\) \{{', text)
+        if found is None:
+            raise ValueError(f"the library has no cell {name}")
+        end = kit.closing_brace(text, found.end() - 1)
+        text = text[:found.start()] + text[end + 1:]
+    if not cell_names(text):
+        raise ValueError("no cell would be left in the library")
+    return text

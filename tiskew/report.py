@@ -1,24 +1,59 @@
+import csv
 import math
 import statistics
 import subprocess
 from pathlib import Path
 
-from . import kit
+from . import contour, kit
 
 KIT_MEDIAN_PCT = 25.0
 
 
-def kit_errors(ours, theirs):
-    """Relative errors of our entries against the kit's at the same index points."""
-    errors = []
-    index_1, index_2, values = theirs
-    for row_number, x in enumerate(ours["index_1"]):
-        for column_number, y in enumerate(ours["index_2"]):
-            if x in index_1 and y in index_2:
-                wanted = values[index_1.index(x)][index_2.index(y)]
-                given = ours["values"][row_number][column_number]
-                errors.append(abs(given - wanted) / max(abs(wanted), 1e-15))
-    return errors
+DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+REFERENCE_COLUMNS = ["cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps"]
+
+
+class MedianError(Exception):
+    pass
+
+
+def reference_rows(path):
+    """The rows of signoff's reference comparison; a missing file, another header or a value that is not a finite
+    number fails."""
+    path = Path(path)
+    if not path.exists():
+        raise MedianError(f"{path} is missing, so no kit median can be read")
+    with path.open(newline="") as stream:
+        reader = csv.reader(stream)
+        header = next(reader, None)
+        if header != REFERENCE_COLUMNS:
+            raise MedianError(f"{path}: the header is {header}, not {REFERENCE_COLUMNS}")
+        rows = []
+        for number, fields in enumerate(reader, 2):
+            if len(fields) != len(REFERENCE_COLUMNS):
+                raise MedianError(f"{path} line {number}: {len(fields)} fields, not {len(REFERENCE_COLUMNS)}")
+            row = dict(zip(REFERENCE_COLUMNS, fields))
+            for name in ("own_ps", "kit_ps"):
+                try:
+                    row[name] = float(row[name])
+                except ValueError:
+                    raise MedianError(f"{path} line {number}: {name} {row[name]!r} is not a number") from None
+                if not math.isfinite(row[name]):
+                    raise MedianError(f"{path} line {number}: {name} is {row[name]}")
+            rows.append(row)
+    return rows
+
+
+def cell_medians(rows):
+    """{cell: (median error in %, entries)} of each cell's delays and slews against the kit's tables."""
+    errors = {}
+    for row in rows:
+        if row["table"] not in DELAY_TABLES:
+            continue
+        if row["kit_ps"] == 0:
+            raise MedianError(f"{row['cell']} {row['arc']} {row['table']} at {row['index']}: the kit's value is 0")
+        errors.setdefault(row["cell"], []).append(100 * abs(row["own_ps"] - row["kit_ps"]) / abs(row["kit_ps"]))
+    return {cell: (statistics.median(values), len(values)) for cell, values in errors.items()}
 
 
 def median_met(median_pct):
@@ -30,7 +65,39 @@ def worst_cell(medians):
     """The cell whose own median error is largest."""
     if not medians:
         raise ValueError("no cell medians to compare")
+    for name, value in medians.items():
+        if not math.isfinite(value):
+            raise ValueError(f"the median of {name} is {value}")
     return max(medians, key=lambda name: medians[name])
+
+
+def median_verdicts(medians, cells, pending):
+    """Messages, exit status and the cells to leave out of the library. A cell whose own median misses the bar
+    must stand on the list under signoff's key of a missing cell, and a listed cell must miss."""
+    messages, status, leave = [], 0, []
+    for cell in cells:
+        key = f"tiskew:liberty:{cell}/tt/present"
+        if cell not in medians:
+            messages.append(f"{cell} has no delay or slew rows in signoff's reference comparison")
+            status = 1
+            continue
+        median, entries = medians[cell]
+        figure = f"{cell}: {median:.2f} % over {entries} delay and slew entries against a bar of {KIT_MEDIAN_PCT:g} %"
+        if median_met(median):
+            messages.append(figure)
+            if key in pending:
+                messages.append(f"{cell} meets the bar, so {key} must leave signoff/pending")
+                status = 1
+        elif key in pending:
+            messages.append(f"{figure}, missed, so the cell is left out of the library as {key}")
+            leave.append(cell)
+        else:
+            messages.append(f"{figure}, missed, and {key} is not on signoff/pending")
+            status = 1
+    if medians:
+        furthest = worst_cell({cell: value[0] for cell, value in medians.items()})
+        messages.append(f"furthest from the kit: {furthest} at {medians[furthest][0]:.2f} %")
+    return messages, status, leave
 
 
 def pulse_rows(setup, bench, pulse_arcs, shipped):
@@ -49,16 +116,30 @@ def pulse_rows(setup, bench, pulse_arcs, shipped):
     return rows
 
 
-def results(setup, bench, delays, delay_failures, capacitance, constraint_arcs, contours, pulse_arcs=None):
+def knee_row(setup, found):
+    """The knee of one contour in ns, or the status that left it without a value."""
+    if found is None:
+        return {"status": "not searched"}
+    unit = setup.kit_conditions.time_unit
+    far_setup, far_hold = found.search.corner
+    row = {"status": found.status, "far_setup_ns": far_setup / unit, "far_hold_ns": far_hold / unit,
+           "ramp_ns": setup.conditions.ramp(found.search.slew_data) / unit}
+    if found.status == "ok":
+        knee_setup, knee_hold = contour.knee_point(found)
+        row |= {"setup_ns": knee_setup / unit, "hold_ns": knee_hold / unit, "window_ns": (knee_setup + knee_hold) / unit,
+                "excess_ns": found.value / unit}
+    elif found.status == "shortest complete pulse passes":
+        row |= {"shortest_setup_ns": (far_setup + found.search.narrow) / unit,
+                "shortest_hold_ns": (far_hold + found.search.narrow) / unit}
+    elif found.status == "corner passes":
+        row |= {"setup_ns": far_setup / unit, "hold_ns": far_hold / unit, "window_ns": (far_setup + far_hold) / unit,
+                "excess_ns": 0.0}
+    return row
+
+
+def results(setup, bench, delay_failures, capacitance, constraint_arcs, contours, pulse_arcs=None):
     cell = setup.cell.name
     shipped = kit.read_kit_tables(setup.paths.liberty, cell)
-    delay_arc = next(arc for arc in setup.cell.arcs if arc.timing_type in ("rising_edge", "falling_edge"))
-    errors = []
-    for name, table in delays.items():
-        theirs = shipped.get((delay_arc.pin, delay_arc.related_pin, delay_arc.timing_type, name))
-        if theirs and not delay_failures:
-            errors += kit_errors(table, theirs)
-    median = 100 * statistics.median(errors) if errors else math.nan
     constraint_rows = []
     for (kind, edge), result in constraint_arcs.items():
         theirs = shipped.get((bench.pin, bench.related, result.timing_type, result.table))
@@ -74,18 +155,17 @@ def results(setup, bench, delays, delay_failures, capacitance, constraint_arcs, 
             "misses": [list(miss) for miss in result.misses], "kit_corner": kit_value,
         })
     contour_rows = {}
+    unit = setup.kit_conditions.time_unit
     for edge, entry in contours.items():
         ends = entry["ends"]
         contour_rows[edge] = {
-            "setup_end_ns": ends["setup"].value / setup.kit_conditions.time_unit if ends["setup"].status == "ok" else None,
-            "hold_end_ns": ends["hold"].value / setup.kit_conditions.time_unit if ends["hold"].status == "ok" else None,
+            "setup_end_ns": ends["setup"].value / unit if ends["setup"].status == "ok" else None,
+            "hold_end_ns": ends["hold"].value / unit if ends["hold"].status == "ok" else None,
             "branches": entry.get("branches", {}),
+            "knee": knee_row(setup, entry.get("knee")),
         }
     return {
         "cell": cell,
-        "kit_median_pct": median,
-        "kit_median_entries": len(errors),
-        "kit_median_met": median_met(median),
         "delay_failures": [list(failure) for failure in delay_failures],
         "capacitance_pf": {name: value / setup.kit_conditions.capacitive_load_unit for name, value in capacitance.items()},
         "constraints": constraint_rows,
@@ -111,7 +191,10 @@ def _ps(value_ns):
 
 
 def render(found, command):
-    lines = [f"# {found['cell']}", "", f"Made by `{command}` at {source_revision()}.", ""]
+    made = f"`{command}`"
+    if found.get("kit_median") is not None:
+        made += " and `tiskew median`"
+    lines = [f"# {found['cell']}", "", f"Made by {made} at {source_revision()}.", ""]
     lines += ["## Constraints", "",
               "Values are the far ends of the contour in ps, rows by clock slew and columns by data slew (ns).", ""]
     for row in found["constraints"]:
@@ -143,6 +226,24 @@ def render(found, command):
         lines.append(f"| {edge} first | {_ps(row['setup_end_ns'])} | {_ps(row['hold_end_ns'])} | "
                      f"{len(setup_branch.get('points', []))} | {setup_branch.get('end', 'n/a')} | {setup_branch.get('converged', False)} | "
                      f"{len(hold_branch.get('points', []))} | {hold_branch.get('end', 'n/a')} | {hold_branch.get('converged', False)} |")
+    lines += ["", "The knee is where the contour crosses the diagonal through the corner of the two far ends, found by one "
+              "search along that diagonal. Both skews of the knee pass together. The excess is the distance of each "
+              "knee coordinate from its far end, which is the same on both axes along the diagonal. The knee is not "
+              "written into the Liberty.", "",
+              "| pulse | knee setup (ps) | knee hold (ps) | window (ps) | excess (ps) | data ramp (ps) | note |",
+              "|---|---|---|---|---|---|---|"]
+    for edge, row in found["contours"].items():
+        knee = row.get("knee", {"status": "not searched"})
+        if "setup_ns" in knee:
+            note = "the corner itself passes" if knee["status"] == "corner passes" else ""
+            lines.append(f"| {edge} first | {_ps(knee['setup_ns'])} | {_ps(knee['hold_ns'])} | {_ps(knee['window_ns'])} | "
+                         f"{_ps(knee['excess_ns'])} | {_ps(knee['ramp_ns'])} | {note} |")
+        elif "shortest_setup_ns" in knee:
+            lines.append(f"| {edge} first | n/a | n/a | n/a | n/a | {_ps(knee['ramp_ns'])} | the knee lies where the pulse "
+                         f"is incomplete: the shortest complete pulse on the diagonal ({_ps(knee['shortest_setup_ns'])} ps, "
+                         f"{_ps(knee['shortest_hold_ns'])} ps) already passes |")
+        else:
+            lines.append(f"| {edge} first | n/a | n/a | n/a | n/a | {_ps(knee.get('ramp_ns'))} | no value: {knee['status']} |")
     for edge, row in found["contours"].items():
         for kind, other in (("setup", "hold"), ("hold", "setup")):
             points = row["branches"].get(kind, {}).get("points", [])
@@ -170,11 +271,19 @@ def render(found, command):
             lines.append(f"Interpolation lies within 5 % or 2 ps of the direct search at all {len(row['checks'])} midpoints.")
         lines.append("")
     lines += ["## Clock to output", ""]
+    median = found.get("kit_median")
     if found["delay_failures"]:
         lines.append(f"{len(found['delay_failures'])} delay entries have no value, so the delay tables are not written.")
+    elif median is None:
+        lines.append("The kit median is taken by `tiskew median` from signoff's reference comparison, "
+                     "which has not run on this report.")
     else:
-        lines.append(f"The median error of the {found['kit_median_entries']} delay and slew entries against the kit's tt tables "
-                     f"is {found['kit_median_pct']:.1f} %, against a bar of {KIT_MEDIAN_PCT:g} %.")
+        lines.append(f"The median error of the {median['entries']} delay and slew entries of this cell against the kit's "
+                     f"tt tables is {median['median_pct']:.2f} %, against a bar of {KIT_MEDIAN_PCT:g} %, "
+                     f"taken from the rows of signoff's reference comparison of the written library. "
+                     f"signoff's median over the whole library is {median['library_pct']:.2f} %.")
+        if not median_met(median["median_pct"]):
+            lines.append("The cell misses the bar and is left out of the written library.")
     lines += ["", "## Pin capacitance", "", "| measurement | pF |", "|---|---|"]
     for name, value in found["capacitance_pf"].items():
         lines.append(f"| {name} | {value:.6f} |")
