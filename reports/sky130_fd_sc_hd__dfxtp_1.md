@@ -1,6 +1,6 @@
 # sky130_fd_sc_hd__dfxtp_1
 
-Made by `tiskew characterise sky130_fd_sc_hd__dfxtp_1` at commit 28b2428a8a41.
+Made by `tiskew characterise sky130_fd_sc_hd__dfxtp_1` and `tiskew median` at commit d9cf4c135fb3.
 
 ## Constraints
 
@@ -89,6 +89,13 @@ Interpolation lies within 5 % or 2 ps of the direct search at all 13 off-grid po
 | rise first | 38.28 | -43.06 | 5 | shortest complete pulse passes | True | 5 | shortest complete pulse passes | False |
 | fall first | 85.47 | -25.91 | 12 | count limit | True | 12 | count limit | True |
 
+The knee is where the contour crosses the diagonal through the corner of the two far ends, found by one search along that diagonal. Both skews of the knee pass together. The excess is the distance of each knee coordinate from its far end, which is the same on both axes along the diagonal. The knee is not written into the Liberty.
+
+| pulse | knee setup (ps) | knee hold (ps) | window (ps) | excess (ps) | data ramp (ps) | note |
+|---|---|---|---|---|---|---|
+| rise first | n/a | n/a | n/a | n/a | 83.33 | the knee lies where the pulse is incomplete: the shortest complete pulse on the diagonal (82.84 ps, 1.49 ps) already passes |
+| fall first | 120.15 | 8.78 | 128.93 | 34.69 | 83.33 |  |
+
 Rise-first pulse, setup branch (ps):
 
 | hold skew | setup skew | window |
@@ -173,7 +180,7 @@ Interpolation lies within 5 % or 2 ps of the direct search at all 4 midpoints.
 
 ## Clock to output
 
-The median error of the 196 delay and slew entries against the kit's tt tables is 24.6 %, against a bar of 25 %.
+The median error of the 196 delay and slew entries of this cell against the kit's tt tables is 24.56 %, against a bar of 25 %, taken from the rows of signoff's reference comparison of the written library. signoff's median over the whole library is 24.56 %.
 
 ## Pin capacitance
 
