@@ -3,7 +3,7 @@ CI and budgets
 
 ``.ci/run`` installs what it uses, runs ``make run`` and ``make test`` in a clean clone from an empty cache, prints ``signoff/pending`` and runs ``signoff run signoff/tiskew.toml``. It must end within 60 minutes on 2 cores. The constraint grids and pulse-width axes in ``tiskew/grids`` are frozen in the repository, so CI measures them and never grows them, and every search of the grid starts from a warm bracket about the committed value.
 
-Each search stage prints the mean and worst count of transients a search, as counted by the control script, and the time of the stage comes from its last progress line. The figures below are from the clean-clone run of ``.ci/run`` at commit 28b2428 under ``taskset -c 0,1`` with an empty HOME, which took 1705 s.
+Each search stage prints the mean and worst count of transients a search, as counted by the control script, and the time of the stage comes from its last progress line. The figures below are from the clean-clone run of ``.ci/run`` at commit f069090 under ``taskset -c 0,1`` with an empty HOME, which took 1898 s. The contour stage holds the two knee searches beside the branch points, and the tests hold the direct runs of the knees and the far ends searched again with half the time step.
 
 .. list-table::
    :header-rows: 1
@@ -15,39 +15,39 @@ Each search stage prints the mean and worst count of transients a search, as cou
    * - dfxtp_1 delay tables, 49 points
      -
      -
-     - 33
+     - 36
    * - dfxtp_1 D constraint grid, 11 by 9, and its off-grid sample
      - 444
      - 5.97 (worst 15)
-     - 616
+     - 673
    * - CLK pulse widths, trapezoids then triangles
      - 36 and 32
      - 4.61 and 17.16
-     - 207
-   * - contour of D at the study slews
-     - 44
-     - 15.09
-     - 123
+     - 190
+   * - contour of D at the study slews, with the knees
+     - 46
+     - 14.87
+     - 152
    * - timed paths, arrival runs and search groups
      - 24 groups
      - 12.71 a group
-     - 361
+     - 347
    * - tests
      -
      -
-     - 178
-   * - sign-off with its planted fault
+     - 243
+   * - sign-off with its planted fault, and the reference comparison of ``make run``
      -
      -
-     - about 131
-   * - set-up, reading after the kit and mapping
+     - about 200
+   * - set-up, kit median, reading after the kit and mapping
      -
      -
-     - about 56
+     - about 57
    * - total
      -
      -
-     - 1705
+     - 1898
 
 The grid searches are cheap because a warm search proves its seed first: a seed that is the committed value needs the reference, both bracket ends and two proof trials. The pulse triangles, the contour branches and the cold retries start without a seed and halve until a trial captures late enough to be interpolated. ``tiskew searches`` (``make study``) runs the bisection of the first build and the Illinois search over the same grid from an empty cache, and ``reports/searches.md`` gives both counts and wall times side by side. It is not part of CI.
 

@@ -458,7 +458,7 @@ def cell_names(text: str) -> list[str]:
 def without_cells(text: str, names) -> str:
     """The library text with the groups of the named cells cut out, blank line before each included."""
     for name in names:
-        found = re.search(rf'\n\n?([ \t]*)cell \("?{re.escape(name)}"?\) \{{', text)
+        found = re.search(rf'\n\n?[ \t]*cell \("?{re.escape(name)}"?\) \{{', text)
         if found is None:
             raise ValueError(f"the library has no cell {name}")
         end = kit.closing_brace(text, found.end() - 1)
