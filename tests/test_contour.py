@@ -149,7 +149,7 @@ def test_knee_passing_at_its_narrow_end_is_named():
     assert found.status == "bad bracket"
 
 
-def test_knee_control_moves_both_skews():
+def test_knee_control_sets_both_skews_from_one_offset():
     search = contour.knee(CONDITIONS, "fall", 50 * PS, 50 * PS, 85 * PS, -26 * PS)
     lines = contour.control(BENCH, CONDITIONS, search)
     assert "let setup_knee = ($trial_0_whole) + ($trial_0_part) + 85.0" in lines

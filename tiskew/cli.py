@@ -1,5 +1,4 @@
 import argparse
-import hashlib
 import json
 import math
 import sys
@@ -133,26 +132,10 @@ def run_characterise(arguments):
     return 1 if unlisted else 0
 
 
-def reference_report(folder, library):
-    """signoff's pooled median from the report.json of its reference comparison, which must be of this library."""
-    path = folder / "report.json"
-    if not path.exists():
-        raise report.MedianError(f"{path} is missing, so signoff's reference comparison did not run")
-    try:
-        found = json.loads(path.read_text())
-        digest = found["inputs"][str(library)]
-        pooled = float(found["figures"]["kit_median_error_tt_plain_pct"])
-    except (ValueError, KeyError, TypeError) as error:
-        raise report.MedianError(f"{path} does not give the digest of {library} and the pooled median ({error})") from None
-    if digest != hashlib.sha256(library.read_bytes()).hexdigest():
-        raise report.MedianError(f"{path} judged another {library} than the one now written")
-    return pooled
-
-
 def run_median(arguments):
     library, folder, build = Path(arguments.library), Path(arguments.signoff), Path(arguments.build)
     try:
-        pooled = reference_report(folder, library)
+        pooled = report.reference_report(folder, library)
         medians = report.cell_medians(report.reference_rows(folder / "models" / "reference.tt.csv"))
         cells = liberty.cell_names(library.read_text())
         messages, status, leave = report.median_verdicts(medians, cells, listed())

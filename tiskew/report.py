@@ -1,4 +1,6 @@
 import csv
+import hashlib
+import json
 import math
 import statistics
 import subprocess
@@ -42,6 +44,22 @@ def reference_rows(path):
                     raise MedianError(f"{path} line {number}: {name} is {row[name]}")
             rows.append(row)
     return rows
+
+
+def reference_report(folder, library):
+    """signoff's pooled median from the report.json of its reference comparison, which must be of this library."""
+    path = folder / "report.json"
+    if not path.exists():
+        raise MedianError(f"{path} is missing, so signoff's reference comparison did not run")
+    try:
+        found = json.loads(path.read_text())
+        digest = found["inputs"][str(library)]
+        pooled = float(found["figures"]["kit_median_error_tt_plain_pct"])
+    except (ValueError, KeyError, TypeError) as error:
+        raise MedianError(f"{path} does not give the digest of {library} and the pooled median ({error})") from None
+    if digest != hashlib.sha256(library.read_bytes()).hexdigest():
+        raise MedianError(f"{path} judged another {library} than the one now written")
+    return pooled
 
 
 def cell_medians(rows):
