@@ -16,6 +16,7 @@ $(VENV)/.installed: pyproject.toml
 # missing or of another library, so a miss of the pooled median does not stop the run before it
 run: setup
 	$(BIN)/python -m tiskew characterise $(CELL)
+	$(BIN)/python -m tiskew surface $(CELL)
 	-signoff run signoff/tiskew.toml --only reference
 	$(BIN)/python -m tiskew median
 	$(BIN)/python -m tiskew read
@@ -26,6 +27,8 @@ test: setup
 	$(BIN)/python -m pytest -q
 
 study: setup
+	$(BIN)/python -m tiskew surface $(CELL) --arcs all --report reports/$(CELL).surface.md
+	$(BIN)/python -m tiskew table-ii tests/fixtures/variance_paper/coefficients.json --report reports/table_ii.md
 	$(BIN)/python -m tiskew searches $(CELL)
 
 clean:

@@ -45,8 +45,8 @@ Each finding below is a failing case of the plan, shown before any design work b
    * - DR-7
      - PMOS shortening leaves the range the models were fitted for long before ngspice stops.
      - high
-     - A DC model-range step per corner, with the PMOS shortening side listed.
-     - ``spec:stage:model-range``
+     - A DC model-range step per corner before every surface, with the PMOS shortening side listed. At tt the saturation current of pfet_01v8_hvt at W 0.42 µm already falls from 0 nm to -10 nm, so PMOS offsets run from 0 nm to +30 nm and NMOS offsets over the whole grid.
+     - ``tests/test_models.py`` (the interval rule on made-up currents, a step just past it, a fatal point); ``tests/test_offsets.py`` (the offset at which ngspice stops lies outside the interval); ``spec:range:tt/pmos-shortening``
    * - DR-8
      - A cache key of the deck's own include lines misses an edit two includes deep.
      - high
@@ -85,8 +85,8 @@ Each finding below is a failing case of the plan, shown before any design work b
    * - DR-15
      - Re-finding the knee at each process point costs too much.
      - medium
-     - Each arc's surface is its own far-end search.
-     - ``spec:stage:process-surface``
+     - Each arc's surface is its own far-end search with the partner skew at the far skew, one search per process point.
+     - ``tiskew surface`` in ``make run`` (D setup rise_constraint) and in ``make study`` (the four arcs of D); ``tests/test_surface.py``
    * - DR-16
      - Regula falsi runs past its trial count. On a pushout ``k / (s - s_c)`` with k of 0.1 ps the plain Illinois trials creep in from one side and need 11 trials inside a 20 ps bracket against a limit of 10, and a pushout that steps from 3 % to 40 % needs 14, so a point that bisection converges would get no value and leave the library.
      - high

@@ -136,6 +136,21 @@ Mapping and reading
 
 ``tiskew read`` then links a one-flop design (``tests/cases/read/one_flop.v``) after both libraries with ``tcl/capacitance.tcl`` and loads Q with 1.5 times and with half its written ``max_capacitance``. ``report_check_types -max_capacitance -violators`` must name the flop's Q, at the written limit, for the first load and nothing for the second, or ``make run`` fails.
 
+Process surface
+---------------
+
+The two process inputs are the drawn channel-length offsets of every NMOS (nfet_01v8 and special_nfet_01v8) and of every PMOS (pfet_01v8_hvt) of the cell, each with a sigma of 10 nm, stepped from -30 nm to +30 nm in 10 nm steps. An offset is applied as the BSIM4 length offset ``XL`` of every bin of the three device models, because the kit's bins start at the drawn minimum of 0.15 µm and special_nfet_01v8 has bins only up to 0.18 µm. ``XL`` moves the effective and the binning length as a drawn change does, while the device stays in its nominal bin. The surface decks include a copy of the kit's model section made at run time under ``build/runs/models/``, in which the ``xl = 0`` of those models reads ``tiskew_dl_nmos`` or ``tiskew_dl_pmos``, and every search sets both with ``alterparam``. The copies are never committed.
+
+Before a surface is measured, ``tiskew surface`` finds the valid offsets of each polarity at the corner in use. A DC operating point of every distinct model and width of the cell, with gate and drain at the full supply, is run at each grid offset of one polarity with the other at zero. An offset is valid when ngspice runs it and the saturation current of every geometry is higher than at the neighbouring offset nearer zero as the channel shortens, and lower as it lengthens. The valid offsets form one interval for each polarity, and the report lists every other offset with its reason. A side of a polarity that stops short of the grid must stand on ``signoff/pending`` as ``spec:range:CORNER/POLARITY-SIDE``.
+
+At every grid point inside both intervals the arc's far end is searched again, with the partner skew at the far skew, from a warm bracket about the nominal far end, and from the cold bracket where that misses. The response is the far end less its value at zero offset, in ps over offsets in nm, fitted with the nine terms of equation 3 of the variance-equation paper ("Derivation of a Nonlinear Variance Equation and Its Application to SOI Technology", section II). The fit is made with numpy's least squares and with scikit-learn's ``LinearRegression(fit_intercept=False)``, and the two coefficient sets must agree within 1e-9 relative. The report gives r² and the worst error over the grid points each left out of its own fit.
+
+Twelve fixed off-grid points at odd multiples of 5 nm inside both intervals, picked by farthest-point order from the first, are searched the same way and never fitted. The fit must lie within 2 ps of each of them. This is an accuracy gate, so it never stands on ``signoff/pending``. An arc whose surface misses, or lacks a value at any point, is left out of the variance results and fails ``make run`` unless it stands on the list by name (``spec:surface:CELL/PIN/TIMING_TYPE/TABLE``) with its measured error. ``make run`` measures the D setup ``rise_constraint`` of the CI sample, and ``make study`` all four arcs of D.
+
+Equation 2 of the paper is applied as printed, with both sigmas at 10 nm, and split as its Table II splits the variance: the first-order terms, the equation truncated after the terms of second order in the input variances (which takes in the ``σx² σy²`` mixed term), the complete equation, every mixed term, and the complete equation with the other input at zero. Beside it stands the exact variance of the same cubic in independent Gaussian inputs, which is higher by ``(E² σx⁶ + F² σy⁶) / 12``, because the exact weight of the pure cubic term is 5/12 and not 1/3. An arc is flagged when its first-order sigma is smaller than its third-order sigma. Where the PMOS interval stops at zero, the PMOS terms are fitted on one side of the nominal point, while both variance figures integrate over the whole Gaussian.
+
+Table II itself is recomputed from the coefficients printed in section III of the paper (``tiskew table-ii``), in m, µm, nm and Å. Only the first-order term reproduces, with the offsets in Å, and the report states the gap for the rest and the paper's two readings of the nonlinear and the mixed share. Nothing gates on it.
+
 Checks
 ------
 
@@ -166,5 +181,13 @@ Checks
      - bilinear interpolation of the written tables at the loaded design's own slew and load, within 0.1 ps
    * - register paths
      - within 10 % of the ngspice path delay, at every capture D, edge and clock slew
+   * - ``XL`` as a length offset
+     - the D setup searched at +10 nm of each polarity lies within 0.2 ps of a search on the netlist drawn 10 nm longer, and a search through the copies at zero offset gives exactly the nominal result
+   * - model range
+     - the interval rule on made-up currents, with a step just past it for each geometry in either place; the offset at which ngspice stops for dfxtp_1 lies outside the interval
+   * - fitted surface
+     - within 2 ps of a direct search at each of the 12 unseen points; both fits recover a made-up cubic, and a design matrix with a missing column fails
+   * - equation 2 and the exact variance
+     - the exact moments of the cubic derived with sympy, with unequal sigmas in both orders; the first-order flag just below and at the third-order sigma
    * - Liberty as a whole
      - ``signoff run signoff/tiskew.toml``

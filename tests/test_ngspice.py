@@ -74,3 +74,18 @@ def test_abort_lines_outside_an_abort_fail():
     text = text.replace('doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with node "x"\n', "")
     with pytest.raises(ngspice.SessionError, match="cannot place 'tran simulation"):
         ngspice.parse(text, [SETUP])
+
+
+def test_fatal_parameter_check_voids_its_point_only():
+    # an operating point of pfet_01v8_hvt at -30 nm, as ngspice 45 printed it, and the next point
+    found = parse("fatal_op", ("range/pmos/-30", "range/pmos/-20"))
+    assert found["range/pmos/-30"].void and not found["range/pmos/-20"].void
+    assert any(note.startswith("Fatal: Vsat") for note in found["range/pmos/-30"].notes)
+    assert found["range/pmos/-20"].fields["i7"] == "5.68706E-05"
+
+
+def test_fatal_detail_outside_a_fatal_fails():
+    lines = (CASES / "fatal_op.out").read_text().splitlines()
+    text = "\n".join(line for line in lines if "Fatal" not in line and "not positive" not in line)
+    with pytest.raises(ngspice.SessionError, match="cannot place 'model xdevice7"):
+        ngspice.parse(text, ["range/pmos/-30", "range/pmos/-20"])

@@ -6,6 +6,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import contour, delay, jobs, kit, pulse, tables
+from .variation import models, surface
 from .contour import PS
 
 STUDY_SLEWS = (50 * PS, 50 * PS)
@@ -77,11 +78,11 @@ def without_value(groups, read):
     return count
 
 
-def run_searches(setup, bench, searches, build, label, load, max_step=contour.MAX_STEP):
+def run_searches(setup, bench, searches, build, label, load, max_step=contour.MAX_STEP, models=None):
     deck_jobs = []
     groups = jobs.chunks(searches)
     for number, chunk in enumerate(groups):
-        text = contour.session_deck(bench, setup.conditions, chunk, str(setup.paths.models), setup.paths.section,
+        text = contour.session_deck(bench, setup.conditions, chunk, str(models or setup.paths.models), setup.paths.section,
                                     str(setup.paths.spice), load, max_step)
         deck_jobs.append(jobs.Job(f"{label}-{number:03d}", text, [search.key for search in chunk]))
     results = jobs.run(deck_jobs, build, empty=without_value(groups, contour.read))
@@ -582,3 +583,39 @@ def contours(setup, bench, build, operating):
             summary[kind] = {"points": traced, "end": end_reason, "converged": settled}
         entry["branches"] = summary
     return found
+
+
+def model_range(setup, build):
+    """The length-offset model library of the corner in use and the valid offset interval of each polarity, from
+    a DC operating point of every device geometry of the cell at each grid offset."""
+    library = models.offset_library(setup.paths.models, setup.paths.section, Path(build) / "runs" / "models")
+    geometries = models.geometries(kit.devices(setup.paths.spice, setup.cell.name))
+    text, keys = models.range_deck(setup.cell.name, geometries, setup.conditions, library, setup.paths.section)
+    found = jobs.run([jobs.Job(f"{setup.cell.name}-range-{setup.paths.section}", text, keys)], build)[0]
+    return library, geometries, models.read_range(geometries, found)
+
+
+def surfaces(setup, bench, build, operating, arcs):
+    """The surface of each arc at the study slews, each point searched warm about the arc's nominal far end."""
+    library, geometries, intervals = model_range(setup, build)
+    pair = study_pair(operating.unit)
+    operating.measure([pair], f"{setup.cell.name}-{bench.pin}-study")
+    slew_clock, slew_data = operating.key("setup", "rise", *pair)[2:]
+    plans, wanted = {}, {}
+    for kind, edge in arcs:
+        nominal = operating.measured[operating.key(kind, edge, *pair)]
+        plans[(kind, edge)] = surface.plan(setup.cell.name, bench.pin, kind, edge, slew_clock, slew_data, intervals)
+        seed = nominal.value if nominal.status == "ok" else math.nan
+        for point, search in surface.searches(plans[(kind, edge)], setup.conditions, operating.pct, seed).items():
+            wanted[(kind, edge, point)] = search
+
+    def run(searches, label):
+        return run_searches(setup, bench, searches, build, label, operating.load, models=library)
+
+    def again(search, result):
+        return surface.again(setup.conditions, search, result, operating.pct)
+
+    found = two_rounds(wanted, run, again, f"{setup.cell.name}-{bench.pin}-surface", "cold")
+    for (kind, edge, point), result in found.items():
+        plans[(kind, edge)].measured[point] = result
+    return geometries, intervals, {arc: surface.evaluate(plan) for arc, plan in plans.items()}

@@ -5,6 +5,7 @@ import sys
 from pathlib import Path
 
 from . import characterise, kit, liberty, mapping, paths, report, study, tables
+from .variation import surface, variance
 
 LIBRARY = "tiskew__tt_025C_1v80"
 BUILT = Path("build") / "lib" / "tt" / f"{LIBRARY}.lib"
@@ -130,6 +131,44 @@ def run_characterise(arguments):
     for key, reason in unlisted.items():
         print(f"tiskew: left out and not on signoff/pending: {key} ({reason})")
     return 1 if unlisted else 0
+
+
+def run_surface(arguments):
+    build = Path(arguments.build)
+    setup = characterise.prepare(arguments.cell)
+    bench = characterise.flip_flop_bench(setup)
+    operating = characterise.Operating(setup, bench, build)
+    arcs = surface.CI_ARCS if arguments.arcs == "ci" else surface.ARCS
+    geometries, intervals, found = characterise.surfaces(setup, bench, build, operating, arcs)
+    record, messages, status = report.surface_results(setup.cell.name, setup.paths.section, geometries, intervals,
+                                                      found, listed())
+    command = f"tiskew surface {arguments.cell} --arcs {arguments.arcs}"
+    record["command"] = command
+    folder = build / "results"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{arguments.cell}.surface.json").write_text(json.dumps(record, indent=1, default=_json_number))
+    text = report.render_surfaces(record, command, report.source_revision())
+    (folder / f"{arguments.cell}.surface.md").write_text(text)
+    if arguments.report:
+        Path(arguments.report).write_text(text)
+    print(text)
+    for message in messages:
+        print(f"tiskew: {message}")
+    return status
+
+
+def run_table_two(arguments):
+    try:
+        table = variance.table_two(variance.load_paper(Path(arguments.paper)))
+    except (variance.VarianceError, OSError) as error:
+        print(f"tiskew: Table II cannot be recomputed: {error}")
+        return 1
+    command = f"tiskew table-ii {arguments.paper}"
+    text = f"{variance.table_two_markdown(table)}\nWritten by `{command}` at {report.source_revision()}.\n"
+    if arguments.report:
+        Path(arguments.report).write_text(text)
+    print(text)
+    return 0
 
 
 def run_median(arguments):
@@ -336,6 +375,19 @@ def main(argv=None):
     command.add_argument("--build", default="build")
     command.add_argument("--report", default="reports/searches.md")
     command.set_defaults(run=run_searches)
+    command = commands.add_parser("surface", help="measure the process surface of a cell's arcs, fit it and apply "
+                                                   "equation 2")
+    command.add_argument("cell", nargs="?", default="sky130_fd_sc_hd__dfxtp_1")
+    command.add_argument("--arcs", choices=("ci", "all"), default="ci",
+                         help="ci: D setup rise_constraint alone; all: the four constraint arcs of D")
+    command.add_argument("--build", default="build")
+    command.add_argument("--report", help="also write the report to this path")
+    command.set_defaults(run=run_surface)
+    command = commands.add_parser("table-ii", help="recompute Table II of the variance-equation paper from its printed "
+                                                    "coefficients")
+    command.add_argument("paper", help="the printed coefficients, sigmas and Table II values (JSON)")
+    command.add_argument("--report", help="also write the section to this path")
+    command.set_defaults(run=run_table_two)
     command = commands.add_parser("median", help="read each cell's kit median from signoff's reference comparison, "
                                                   "and leave a listed cell that misses out of the library")
     command.add_argument("--library", default=str(BUILT), help=f"the written library (default: {BUILT})")

@@ -75,6 +75,7 @@ class Search:
     method: str = "illinois"
     seed: float = math.nan     # a warm bracket's centre before clipping, proved first
     corner: tuple = ()         # knee only: the far setup and hold, which the searched offset is added to
+    parameters: tuple = ()     # (name, value) of deck parameters altered for the whole search, such as process offsets
 
     @property
     def key(self):
@@ -89,6 +90,8 @@ class Search:
             parts.append("warm")
         if self.method != "illinois":
             parts.append(self.method)
+        if self.parameters:
+            parts.append(",".join(f"{name.removeprefix('tiskew_')}{value:.6g}" for name, value in self.parameters))
         return "/".join(parts)
 
 
@@ -303,6 +306,7 @@ def control(bench, conditions, search, max_step=MAX_STEP):
     far = far_skew(conditions, search.slew_data)
     level_before, level_pulse = (0.0, conditions.voltage) if search.edge == "rise" else (conditions.voltage, 0.0)
     lines = [f"* {key}", f'echo "tiskew {key} begin=1"', "set tiskew_void = 0"]
+    lines += [f"alterparam {name} = {number(value)}" for name, value in search.parameters]
     for name in ("ramp_clock", "ramp_data", "t_store", "t_fall", "t_clock"):
         lines.append(f"alterparam {name} = {number(values[name])}")
     lines += [f"alterparam level_before = {number(level_before)}", f"alterparam level_pulse = {number(level_pulse)}"]
@@ -538,6 +542,9 @@ def session_deck(bench, conditions, searches, models, section, netlist, load, ma
     """One deck whose control section runs every search of the list in turn."""
     if not searches:
         raise DeckError("a session needs at least one search")
+    # an altered parameter stays altered for the rest of the session, so every search must set the same ones
+    if len({tuple(name for name, _ in search.parameters) for search in searches}) > 1:
+        raise DeckError("the searches of one session alter different deck parameters")
     first = timing(conditions, searches[0]).values
     far_whole, far_part = split_ps(far_skew(conditions, searches[0].slew_data))
     measurements = []

@@ -610,6 +610,51 @@ def _cards(text: str, path):
         yield card
 
 
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+SPICE_NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?", re.I)
+
+
+def spice_number(text: str, where: str) -> float:
+    match = SPICE_NUMBER.fullmatch(text.strip())
+    if not match:
+        raise KitError(f"{where}: {text!r} is not a SPICE number")
+    return float(match[1]) * SUFFIXES.get((match[2] or "").lower(), 1.0)
+
+
+@dataclass(frozen=True)
+class Device:
+    instance: str
+    model: str
+    width: float       # as the netlist states it, in the units of the kit's scale option (µm)
+    length: float
+
+
+def devices(spice_path: Path, name: str) -> list[Device]:
+    """The transistors of one cell's subcircuit, each with its model, width and drawn length."""
+    found, inside = [], False
+    for card in _cards(_read(spice_path), spice_path):
+        words = card.split()
+        head = words[0].lower()
+        if head == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == name.lower()
+            continue
+        if head == ".ends":
+            if inside:
+                break
+            continue
+        if not inside or head[0] not in "xm":
+            continue
+        where = f"{spice_path}: {words[0]} of {name}"
+        values = dict(word.split("=", 1) for word in words if "=" in word)
+        models = [word for word in words[1:] if "=" not in word]
+        if len(models) < 5 or "w" not in values or "l" not in values:
+            raise KitError(f"{where} has no model, width or length: {card}")
+        found.append(Device(words[0], models[4], spice_number(values["w"], where), spice_number(values["l"], where)))
+    if not found:
+        raise KitError(f"{spice_path}: no transistors in .subckt {name}")
+    return found
+
+
 def subcircuit(spice_path: Path, name: str) -> tuple[str, ...]:
     for card in _cards(_read(spice_path), spice_path):
         words = card.split()

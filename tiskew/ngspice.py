@@ -76,8 +76,15 @@ AFTER_ABORT = _either([
     r'Error: RHS "length\(time\)" invalid',
 ])
 # BSIM4 parameter checks, kept with the measurement in progress
-NOTE = re.compile(r"^\s*Warning: .*(is negative|may be too small|is too small|too large|is smaller|is greater|is less than).*", re.I)
-FATAL = re.compile(r"^\s*Fatal: .*|.*is not positive.*")
+NOTE = re.compile(r"^\s*Warning: .*(is negative|may be too small|is too small|too large|is smaller|is greater|is less than).*"
+                  r"|^Checking parameters for BSIM .*", re.I)
+FATAL = re.compile(r"^\s*Fatal( error)?: .*|.*is not positive.*")
+# what BSIM4 and ngspice print after a fatal parameter check, before the control script voids the point
+AFTER_FATAL = _either([
+    r"\s+model \S+ of device instance \S+",
+    r"doAnalyses: .*",
+    r"(op|tran) simulation\(s\) aborted",
+])
 
 
 def parse(text: str, keys: list[str]) -> dict[str, Measurement]:
@@ -135,6 +142,8 @@ def parse(text: str, keys: list[str]) -> dict[str, Measurement]:
                 raise SessionError(f"line {number}: {line.strip()}")
             current.notes.append(line.strip())
             current.void = True
+            continue
+        if current is not None and current.void and AFTER_FATAL.fullmatch(line):
             continue
         if ACCEPTED.fullmatch(line):
             continue

@@ -307,3 +307,142 @@ def render(found, command):
         lines.append(f"| {name} | {value:.6f} |")
     lines.append("")
     return "\n".join(lines)
+
+
+def _nm(offset):
+    return f"{offset:+d} nm" if offset else "0 nm"
+
+
+def surface_results(cell, section, geometries, intervals, surfaces, pending):
+    """The record of one cell's surfaces, with each verdict against the list of unmet figures."""
+    from .variation import surface as surfaces_module, variance
+
+    messages, status = [], 0
+    ranges = {}
+    for polarity, interval in intervals.items():
+        ranges[polarity] = {"low_nm": interval.low, "high_nm": interval.high,
+                            "outside": {str(offset): reason for offset, reason in sorted(interval.outside.items())}}
+        for side, covered in (("shortening", interval.low == min(surfaces_module.GRID_NM)),
+                              ("lengthening", interval.high == max(surfaces_module.GRID_NM))):
+            key = f"spec:range:{section}/{polarity}-{side}"
+            if not covered and key not in pending:
+                messages.append(f"the {polarity.upper()} {side} side ends at {_nm(interval.low if side == 'shortening' else interval.high)} "
+                                f"and {key} is not on signoff/pending")
+                status = 1
+            elif covered and key in pending:
+                messages.append(f"the {polarity.upper()} {side} side covers the grid, so {key} must leave signoff/pending")
+                status = 1
+    arcs = []
+    for (kind, edge), found in surfaces.items():
+        timing_type, table = found.arc
+        point, worst = found.worst
+        record = {"kind": kind, "edge": edge, "timing_type": timing_type, "table": table, "key": found.key,
+                  "slew_clock_ps": found.slew_clock / contour.PS, "slew_data_ps": found.slew_data / contour.PS,
+                  "problems": found.problems,
+                  "grid": [{"nmos_nm": n, "pmos_nm": p, "value_ps": found.measured[(n, p)].value / contour.PS,
+                            "status": found.measured[(n, p)].status, "transients": found.measured[(n, p)].transients}
+                           for n, p in found.valid if (n, p) in found.measured],
+                  "outside": [{"nmos_nm": n, "pmos_nm": p, "reason": reason} for (n, p), reason in found.outside.items()],
+                  "unseen": [{"nmos_nm": n, "pmos_nm": p, "value_ps": found.measured[(n, p)].value / contour.PS,
+                              "error_ps": found.errors.get((n, p))} for n, p in found.unseen if (n, p) in found.measured],
+                  "worst_unseen": {"point_nm": list(point) if point else None, "error_ps": worst}}
+        if found.fit is not None:
+            record["fit"] = {"coefficients": found.fit.coefficients, "r_squared": found.fit.r_squared,
+                             "held_out_ps": found.fit.held_out_error, "held_out_point_nm": list(found.fit.held_out_point)}
+        if found.split is not None:
+            record["variance"] = {name: getattr(found.split, name) for name in variance.COMPONENTS}
+            record["variance"]["exact"] = found.exact
+            record["flagged"] = variance.flagged(found.split)
+        if found.missed and found.key in pending:
+            record["left_out"] = True
+            messages.append(f"{found.key}: {_surface_miss(found)}, listed, so the arc is left out of the variance results")
+        elif found.missed:
+            messages.append(f"{found.key}: {_surface_miss(found)}, and it is not on signoff/pending")
+            status = 1
+        elif found.key in pending:
+            messages.append(f"{found.key}: the fit is within {surfaces_module.UNSEEN_PS:g} ps at every unseen point "
+                            f"(worst {worst:.3f} ps), so it must leave signoff/pending")
+            status = 1
+        else:
+            messages.append(f"{found.key}: the fit is within {surfaces_module.UNSEEN_PS:g} ps at every unseen point "
+                            f"(worst {worst:.3f} ps at NMOS {_nm(point[0])}, PMOS {_nm(point[1])})")
+        arcs.append(record)
+    record = {"cell": cell, "section": section,
+              "geometries": [{"model": geometry.model, "width_um": geometry.width, "length_um": geometry.length}
+                             for geometry in geometries],
+              "range": ranges, "arcs": arcs}
+    return record, messages, status
+
+
+def _surface_miss(found):
+    if found.problems:
+        return "; ".join(found.problems)
+    point, worst = found.worst
+    return f"the fit misses the direct run by {worst:.3f} ps at NMOS {_nm(point[0])}, PMOS {_nm(point[1])}"
+
+
+def _number(value, digits=4):
+    return "n/a" if value is None or not math.isfinite(value) else f"{value:.{digits}g}"
+
+
+def render_surfaces(record, command, revision):
+    from .variation import surface as surfaces_module
+
+    lines = [f"# {record['cell']} process surfaces", "",
+             f"Written by `{command}` at {revision}, at the {record['section']} corner. Each arc's far end is searched "
+             f"again at every valid point of the 7 by 7 grid of drawn-length offsets (NMOS and PMOS, -30 nm to +30 nm in "
+             f"10 nm steps, applied as the BSIM4 XL of every bin) with the partner skew at the far skew, fitted with the "
+             f"nine-term polynomial of equation 3 of the variance-equation paper, and checked against direct searches at "
+             f"{surfaces_module.UNSEEN_COUNT} off-grid points that the fit never saw. Offsets are in nm and responses in ps.",
+             "", "## Model range", "",
+             "A DC operating point of every device geometry of the cell, with gate and drain at the full supply, at "
+             "each grid offset of one polarity with the other at zero. An offset is valid when ngspice runs it and the "
+             "saturation current of every geometry rises at each step as the channel shortens and falls as it lengthens.",
+             "", "| polarity | valid offsets | left out |", "|---|---|---|"]
+    for polarity, entry in record["range"].items():
+        outside = "; ".join(f"{int(offset):+d} nm: {reason}" for offset, reason in entry["outside"].items()) or "none"
+        lines.append(f"| {polarity.upper()} | {_nm(entry['low_nm'])} to {_nm(entry['high_nm'])} | {outside} |")
+    widths = ", ".join(f"{geometry['model'].removeprefix('sky130_fd_pr__')} W {geometry['width_um']:g} µm"
+                       for geometry in record["geometries"])
+    lines += ["", f"Geometries checked (drawn length 0.15 µm): {widths}.", "",
+              "## Surfaces", "",
+              "| arc | slews (ps) | grid points | r² | worst held-out grid point | worst unseen point | verdict |",
+              "|---|---|---|---|---|---|---|"]
+    for arc in record["arcs"]:
+        name = f"{arc['timing_type']} {arc['table']}"
+        fitted = arc.get("fit")
+        held = f"{fitted['held_out_ps']:.3f} ps at ({fitted['held_out_point_nm'][0]:g}, {fitted['held_out_point_nm'][1]:g})" if fitted else "n/a"
+        worst = arc["worst_unseen"]
+        unseen = (f"{abs(worst['error_ps']):.3f} ps at ({worst['point_nm'][0]:+d}, {worst['point_nm'][1]:+d})"
+                  if worst["point_nm"] else "n/a")
+        verdict = "left out" if arc.get("left_out") else ("missed" if arc["problems"] or not worst["point_nm"]
+                                                           or abs(worst["error_ps"]) > surfaces_module.UNSEEN_PS else "within 2 ps")
+        lines.append(f"| {name} | {arc['slew_clock_ps']:g}, {arc['slew_data_ps']:g} | {len(arc['grid'])} | "
+                     f"{_number(fitted['r_squared'], 6) if fitted else 'n/a'} | {held} | {unseen} | {verdict} |")
+        for problem in arc["problems"]:
+            lines.append(f"| | | {problem} | | | | |")
+    lines += ["", "## Coefficients", "", "Units are ps per nm to the power of each term's order.", "",
+              "| arc | " + " | ".join("ABCDEFGHI") + " |", "|---|" + "---|" * 9]
+    for arc in record["arcs"]:
+        if "fit" in arc:
+            lines.append(f"| {arc['timing_type']} {arc['table']} | "
+                         + " | ".join(f"{arc['fit']['coefficients'][name]:.4g}" for name in "ABCDEFGHI") + " |")
+    lines += ["", "## Variance", "",
+              "Equation 2 as printed with σ = 10 nm for both inputs, split as Table II of the paper splits it (ps², with "
+              "the share of the complete equation), beside the exact variance of the same cubic in Gaussian inputs. An "
+              "arc is flagged when its first-order sigma is smaller than its third-order sigma.", "",
+              "| arc | first order | second order | complete | mixed | NMOS alone | PMOS alone | exact | σ first, complete (ps) | flag |",
+              "|---|---|---|---|---|---|---|---|---|---|"]
+    for arc in record["arcs"]:
+        found = arc.get("variance")
+        if not found:
+            continue
+        third = found["third"]
+        cells = [f"{found[name]:.4g} ({100 * found[name] / third:.2f} %)"
+                 for name in ("first", "second", "third", "mixed", "x_alone", "y_alone")]
+        lines.append(f"| {arc['timing_type']} {arc['table']} | " + " | ".join(cells) + f" | {found['exact']:.4g} | "
+                     f"{math.sqrt(found['first']):.3f}, {math.sqrt(third):.3f} | {'flagged' if arc['flagged'] else 'no'} |")
+    lines += ["", "The fit sees the PMOS offsets of the valid interval only, so where that interval stops at zero the "
+              "PMOS terms are fitted on one side of the nominal point, and equation 2 and the exact figure integrate the "
+              "cubic over the whole Gaussian, including offsets that the kit's models do not cover.", ""]
+    return "\n".join(lines)
