@@ -406,8 +406,8 @@ def render_surfaces(record, command, revision):
                        for geometry in record["geometries"])
     lines += ["", f"Geometries checked (drawn length 0.15 µm): {widths}.", "",
               "## Surfaces", "",
-              "| arc | slews (ps) | grid points | r² | worst held-out grid point | worst unseen point | verdict |",
-              "|---|---|---|---|---|---|---|"]
+              "| arc | slews (ps) | nominal far end (ps) | grid points | r² | worst held-out grid point | worst unseen point | verdict |",
+              "|---|---|---|---|---|---|---|---|"]
     for arc in record["arcs"]:
         name = f"{arc['timing_type']} {arc['table']}"
         fitted = arc.get("fit")
@@ -417,10 +417,11 @@ def render_surfaces(record, command, revision):
                   if worst["point_nm"] else "n/a")
         verdict = "left out" if arc.get("left_out") else ("missed" if arc["problems"] or not worst["point_nm"]
                                                            or abs(worst["error_ps"]) > surfaces_module.UNSEEN_PS else "within 2 ps")
-        lines.append(f"| {name} | {arc['slew_clock_ps']:g}, {arc['slew_data_ps']:g} | {len(arc['grid'])} | "
+        nominal = next((point["value_ps"] for point in arc["grid"] if point["nmos_nm"] == point["pmos_nm"] == 0), None)
+        lines.append(f"| {name} | {arc['slew_clock_ps']:g}, {arc['slew_data_ps']:g} | {_number(nominal, 5)} | {len(arc['grid'])} | "
                      f"{_number(fitted['r_squared'], 6) if fitted else 'n/a'} | {held} | {unseen} | {verdict} |")
         for problem in arc["problems"]:
-            lines.append(f"| | | {problem} | | | | |")
+            lines.append(f"| | | | {problem} | | | | |")
     lines += ["", "## Coefficients", "", "Units are ps per nm to the power of each term's order.", "",
               "| arc | " + " | ".join("ABCDEFGHI") + " |", "|---|" + "---|" * 9]
     for arc in record["arcs"]:

@@ -269,7 +269,7 @@ def _step_reason(polarity, geometries_, members, results, offset, previous, dire
         if (direction < 0 and not now > before) or (direction > 0 and not now < before):
             sense = "does not rise as the channel shortens" if direction < 0 else "does not fall as the channel lengthens"
             return (f"the saturation current of {geometries_[number_].label} {sense} "
-                    f"({now * 1e6:.2f} µA at {offset:+d} nm against {before * 1e6:.2f} µA at {previous:+d} nm)")
+                    f"({now * 1e6:.2f} µA at {offset:+d} nm against {before * 1e6:.2f} µA at {previous:+d} nm)").replace("+0 nm", "0 nm")
     return None
 
 
