@@ -1,6 +1,6 @@
 # sky130_fd_sc_hd__dfxtp_1 process surfaces
 
-Written by `tiskew surface sky130_fd_sc_hd__dfxtp_1 --arcs all` at commit 585aef8272f8, at the tt corner. Each arc's far end is searched again at every valid point of the 7 by 7 grid of drawn-length offsets (NMOS and PMOS, -30 nm to +30 nm in 10 nm steps, applied as the BSIM4 XL of every bin) with the partner skew at the far skew, fitted with the nine-term polynomial of equation 3 of the variance-equation paper, and checked against direct searches at 12 off-grid points that the fit never saw. Offsets are in nm and responses in ps.
+Written by `tiskew surface sky130_fd_sc_hd__dfxtp_1 --arcs all` at commit 8aba6ccaed16, at the tt corner. Each arc's far end is searched again at every valid point of the 7 by 7 grid of drawn-length offsets (NMOS and PMOS, -30 nm to +30 nm in 10 nm steps, applied as the BSIM4 XL of every bin) with the partner skew at the far skew, fitted with the nine-term polynomial of equation 3 of the variance-equation paper, and checked against direct searches at 12 off-grid points that the fit never saw. Offsets are in nm and responses in ps.
 
 ## Model range
 
@@ -9,18 +9,18 @@ A DC operating point of every device geometry of the cell, with gate and drain a
 | polarity | valid offsets | left out |
 |---|---|---|
 | NMOS | -30 nm to +30 nm | none |
-| PMOS | 0 nm to +30 nm | -30 nm: ngspice stops (Fatal: Vsat at current temperature = -32780 is not positive.); -20 nm: the saturation current of pfet_01v8_hvt W 0.42 µm does not rise as the channel shortens (46.53 µA at -20 nm against 54.28 µA at -10 nm); -10 nm: the saturation current of pfet_01v8_hvt W 0.42 µm does not rise as the channel shortens (54.28 µA at -10 nm against 55.44 µA at +0 nm) |
+| PMOS | 0 nm to +30 nm | -30 nm: ngspice stops (Fatal: Vsat at current temperature = -32780 is not positive.); -20 nm: the saturation current of pfet_01v8_hvt W 0.42 µm does not rise as the channel shortens (46.53 µA at -20 nm against 54.28 µA at -10 nm); -10 nm: the saturation current of pfet_01v8_hvt W 0.42 µm does not rise as the channel shortens (54.28 µA at -10 nm against 55.44 µA at 0 nm) |
 
 Geometries checked (drawn length 0.15 µm): nfet_01v8 W 0.42 µm, nfet_01v8 W 0.64 µm, nfet_01v8 W 0.65 µm, special_nfet_01v8 W 0.36 µm, pfet_01v8_hvt W 0.42 µm, pfet_01v8_hvt W 0.64 µm, pfet_01v8_hvt W 0.75 µm, pfet_01v8_hvt W 1 µm.
 
 ## Surfaces
 
-| arc | slews (ps) | grid points | r² | worst held-out grid point | worst unseen point | verdict |
-|---|---|---|---|---|---|---|
-| setup_rising rise_constraint | 50, 50 | 28 | 0.999993 | 0.047 ps at (30, 20) | 0.043 ps at (+15, +15) | within 2 ps |
-| setup_rising fall_constraint | 50, 50 | 28 | 0.99866 | 0.332 ps at (0, 30) | 0.162 ps at (-15, +5) | within 2 ps |
-| hold_rising fall_constraint | 50, 50 | 28 | 0.999659 | 0.248 ps at (30, 0) | 0.107 ps at (+15, +15) | within 2 ps |
-| hold_rising rise_constraint | 50, 50 | 28 | 0.999984 | 0.056 ps at (-20, 30) | 0.039 ps at (-25, +25) | within 2 ps |
+| arc | slews (ps) | nominal far end (ps) | grid points | r² | worst held-out grid point | worst unseen point | verdict |
+|---|---|---|---|---|---|---|---|
+| setup_rising rise_constraint | 50, 50 | 38.269 | 28 | 0.999993 | 0.047 ps at (30, 20) | 0.043 ps at (+15, +15) | within 2 ps |
+| setup_rising fall_constraint | 50, 50 | 85.464 | 28 | 0.99866 | 0.332 ps at (0, 30) | 0.162 ps at (-15, +5) | within 2 ps |
+| hold_rising fall_constraint | 50, 50 | -43.074 | 28 | 0.999659 | 0.248 ps at (30, 0) | 0.107 ps at (+15, +15) | within 2 ps |
+| hold_rising rise_constraint | 50, 50 | -25.89 | 28 | 0.999984 | 0.056 ps at (-20, 30) | 0.039 ps at (-25, +25) | within 2 ps |
 
 ## Coefficients
 
