@@ -143,7 +143,7 @@ The two process inputs are the drawn channel-length offsets of every NMOS (nfet_
 
 Before a surface is measured, ``tiskew surface`` finds the valid offsets of each polarity at the corner in use. A DC operating point of every distinct model and width of the cell, with gate and drain at the full supply, is run at each grid offset of one polarity with the other at zero. An offset is valid when ngspice runs it and the saturation current of every geometry is higher than at the neighbouring offset nearer zero as the channel shortens, and lower as it lengthens. The valid offsets form one interval for each polarity, and the report lists every other offset with its reason. A side of a polarity that stops short of the grid must stand on ``signoff/pending`` as ``spec:range:CORNER/POLARITY-SIDE``.
 
-At every grid point inside both intervals the arc's far end is searched again, with the partner skew at the far skew, from a warm bracket about the nominal far end, and from the cold bracket where that misses. The response is the far end less its value at zero offset, in ps over offsets in nm, fitted with the nine terms of equation 3 of the variance-equation paper ("Derivation of a Nonlinear Variance Equation and Its Application to SOI Technology", section II). The fit is made with numpy's least squares and with scikit-learn's ``LinearRegression(fit_intercept=False)``, and the two coefficient sets must agree within 1e-9 relative. The report gives r² and the worst error over the grid points each left out of its own fit.
+At every grid point inside both intervals the arc's far end is searched again, with the partner skew at the far skew, from a warm bracket 20 ps either side of the nominal far end that the committed grid gives at the study slews, and from the cold bracket where that misses. The far ends of dfxtp_1 D move by up to 14 ps over the grid, so the 10 ps bracket of the grid searches would miss at its edges. The response is the far end less its value at zero offset, in ps over offsets in nm, fitted with the nine terms of equation 3 of the variance-equation paper ("Derivation of a Nonlinear Variance Equation and Its Application to SOI Technology", section II). The fit is made with numpy's least squares and with scikit-learn's ``LinearRegression(fit_intercept=False)``, and the two coefficient sets must agree within 1e-9 relative. The report gives r² and the worst error over the grid points each left out of its own fit.
 
 Twelve fixed off-grid points at odd multiples of 5 nm inside both intervals, picked by farthest-point order from the first, are searched the same way and never fitted. The fit must lie within 2 ps of each of them. This is an accuracy gate, so it never stands on ``signoff/pending``. An arc whose surface misses, or lacks a value at any point, is left out of the variance results and fails ``make run`` unless it stands on the list by name (``spec:surface:CELL/PIN/TIMING_TYPE/TABLE``) with its measured error. ``make run`` measures the D setup ``rise_constraint`` of the CI sample, and ``make study`` all four arcs of D.
 

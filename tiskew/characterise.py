@@ -596,16 +596,22 @@ def model_range(setup, build):
 
 
 def surfaces(setup, bench, build, operating, arcs):
-    """The surface of each arc at the study slews, each point searched warm about the arc's nominal far end."""
+    """The surface of each arc at the study slews, each point searched warm about the arc's nominal far end as the
+    committed grid gives it, or as measured where the grid gives none."""
     library, geometries, intervals = model_range(setup, build)
     pair = study_pair(operating.unit)
-    operating.measure([pair], f"{setup.cell.name}-{bench.pin}-study")
+    committed = grid_seeds(setup, bench)
     slew_clock, slew_data = operating.key("setup", "rise", *pair)[2:]
     plans, wanted = {}, {}
     for kind, edge in arcs:
-        nominal = operating.measured[operating.key(kind, edge, *pair)]
+        seed = committed(kind, edge, *pair) if committed else None
+        if seed is None:
+            operating.measure([pair], f"{setup.cell.name}-{bench.pin}-study")
+            nominal = operating.measured[operating.key(kind, edge, *pair)]
+            seed = nominal.value if nominal.status == "ok" else math.nan
+        else:
+            seed *= operating.unit
         plans[(kind, edge)] = surface.plan(setup.cell.name, bench.pin, kind, edge, slew_clock, slew_data, intervals)
-        seed = nominal.value if nominal.status == "ok" else math.nan
         for point, search in surface.searches(plans[(kind, edge)], setup.conditions, operating.pct, seed).items():
             wanted[(kind, edge, point)] = search
 

@@ -126,13 +126,13 @@ def cold(conditions, kind, edge, slew_clock, slew_data, partner=None, pct=10.0, 
                   shortest=shortest >= limit, method=method)
 
 
-def warm(conditions, kind, edge, slew_clock, slew_data, seed, pct=10.0, method="illinois"):
+def warm(conditions, kind, edge, slew_clock, slew_data, seed, pct=10.0, method="illinois", half=WARM_HALF):
     """A far-end search in a narrow bracket about a seed, which the bracket check proves or rejects."""
     far = far_skew(conditions, slew_data)
     ramp_data = conditions.ramp(slew_data)
-    narrow = max(seed - WARM_HALF, ramp_data - far + COMPLETE_MARGIN)
-    wide = min(seed + WARM_HALF, far)
-    if wide - narrow < WARM_HALF:
+    narrow = max(seed - half, ramp_data - far + COMPLETE_MARGIN)
+    wide = min(seed + half, far)
+    if wide - narrow < half:
         return cold(conditions, kind, edge, slew_clock, slew_data, pct=pct, method=method)
     return Search(kind, edge, slew_clock, slew_data, far, narrow, wide, trials_for(wide - narrow, method), pct, True,
                   method=method, seed=seed)

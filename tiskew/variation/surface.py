@@ -13,6 +13,8 @@ PS = contour.PS
 SIGMA_NM = 10.0
 UNSEEN_COUNT = 12
 UNSEEN_PS = 2.0
+# a warm bracket about the nominal far end that holds the whole grid of dfxtp_1 D, whose far ends move by up to 14 ps
+SURFACE_HALF = 20 * PS
 ARCS = (("setup", "rise"), ("setup", "fall"), ("hold", "rise"), ("hold", "fall"))
 CI_ARCS = (("setup", "rise"),)
 
@@ -114,7 +116,7 @@ def searches(surface, conditions, pct, seed):
     for point in surface.valid + surface.unseen:
         if math.isfinite(seed):
             search = contour.warm(conditions, surface.kind, surface.edge, surface.slew_clock, surface.slew_data, seed,
-                                  pct=pct)
+                                  pct=pct, half=SURFACE_HALF)
         else:
             search = contour.cold(conditions, surface.kind, surface.edge, surface.slew_clock, surface.slew_data, pct=pct)
         found[point] = replace(search, parameters=offsets(point))
