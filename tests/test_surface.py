@@ -98,7 +98,7 @@ def test_non_finite_value_fails_the_surface():
     found = planned()
     found.measured[(10, 10)].value = math.nan
     found = surface.evaluate(found)
-    assert found.missed and "the fit failed" in found.problems[0]
+    assert found.missed and found.fit is None and "NMOS +10 nm, PMOS +10 nm (not finite)" in found.problems[0]
 
 
 def verdicts(found, pending):
@@ -143,3 +143,27 @@ def test_one_session_cannot_mix_altered_parameters():
         contour.session_deck(bench, conditions, [plain, offset], "models.lib", "tt", "cell.spice", 1e-15)
     deck = contour.session_deck(bench, conditions, [offset], "models.lib", "tt", "cell.spice", 1e-15)
     assert "alterparam tiskew_dl_nmos = 1e-08" in deck and "alterparam tiskew_dl_pmos = 0.0" in deck
+
+
+@pytest.mark.parametrize("place", [0, 11])
+def test_unseen_point_without_a_finite_value_fails_in_either_place(place):
+    found = planned()
+    found.measured[found.unseen[place]].value = math.nan
+    found = surface.evaluate(found)
+    assert found.missed and "not finite" in found.problems[0]
+
+
+@pytest.mark.parametrize("errors", [{(5, 5): math.nan, (15, 15): 0.1}, {(15, 15): 0.1, (5, 5): math.nan}])
+def test_error_that_is_not_finite_is_the_worst_in_both_orders(errors):
+    found = planned()
+    found.errors = errors
+    assert found.worst[0] == (5, 5) and math.isnan(found.worst[1]) and found.missed
+
+
+def test_warm_search_that_missed_is_searched_cold_with_its_offsets():
+    conditions = contour.Conditions(1.8, 25.0, 0.5, 0.5, 1.0, 0.2, 0.8)
+    search = contour.warm(conditions, "setup", "rise", 50 * PS, 50 * PS, 38 * PS, half=surface.SURFACE_HALF)
+    search = contour.Search(**{**search.__dict__, "parameters": surface.offsets((-30, 20))})
+    cold = contour.cold_again(conditions, search, contour.Found(search, status="bad bracket"))
+    assert not cold.warm and cold.parameters == search.parameters and cold.narrow < search.narrow
+    assert contour.cold_again(conditions, search, contour.Found(search, status="void")) is None

@@ -207,10 +207,7 @@ class Operating:
             return found
 
         def again(search, result):
-            if search.warm and result.status == "bad bracket":
-                return contour.cold(self.setup.conditions, search.kind, search.edge, search.slew_clock, search.slew_data,
-                                    pct=self.pct, method=self.method)
-            return None
+            return contour.cold_again(self.setup.conditions, search, result)
 
         self.measured |= two_rounds(wanted, run, again, label, "cold")
 
@@ -619,7 +616,7 @@ def surfaces(setup, bench, build, operating, arcs):
         return run_searches(setup, bench, searches, build, label, operating.load, models=library)
 
     def again(search, result):
-        return surface.again(setup.conditions, search, result, operating.pct)
+        return contour.cold_again(setup.conditions, search, result)
 
     found = two_rounds(wanted, run, again, f"{setup.cell.name}-{bench.pin}-surface", "cold")
     for (kind, edge, point), result in found.items():

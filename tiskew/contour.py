@@ -1,5 +1,5 @@
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 from . import deck as decks
 from .deck import DeckError, Waveform, number, split_ps
@@ -136,6 +136,15 @@ def warm(conditions, kind, edge, slew_clock, slew_data, seed, pct=10.0, method="
         return cold(conditions, kind, edge, slew_clock, slew_data, pct=pct, method=method)
     return Search(kind, edge, slew_clock, slew_data, far, narrow, wide, trials_for(wide - narrow, method), pct, True,
                   method=method, seed=seed)
+
+
+def cold_again(conditions, search, result):
+    """The cold search, with the same parameters, that replaces a warm one whose bracket missed, or None."""
+    if search.warm and result.status == "bad bracket":
+        found = cold(conditions, search.kind, search.edge, search.slew_clock, search.slew_data, pct=search.pct,
+                     method=search.method)
+        return replace(found, parameters=search.parameters)
+    return None
 
 
 def knee(conditions, edge, slew_clock, slew_data, far_setup, far_hold, pct=10.0):

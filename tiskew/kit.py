@@ -645,7 +645,7 @@ def devices(spice_path: Path, name: str) -> list[Device]:
         if not inside or head[0] not in "xm":
             continue
         where = f"{spice_path}: {words[0]} of {name}"
-        values = dict(word.split("=", 1) for word in words if "=" in word)
+        values = {key.lower(): value for key, value in (word.split("=", 1) for word in words if "=" in word)}
         models = [word for word in words[1:] if "=" not in word]
         if len(models) < 5 or "w" not in values or "l" not in values:
             raise KitError(f"{where} has no model, width or length: {card}")

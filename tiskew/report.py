@@ -7,6 +7,7 @@ import subprocess
 from pathlib import Path
 
 from . import contour, kit
+from .variation import surface as surfaces_module, variance
 
 KIT_MEDIAN_PCT = 25.0
 
@@ -315,8 +316,6 @@ def _nm(offset):
 
 def surface_results(cell, section, geometries, intervals, surfaces, pending):
     """The record of one cell's surfaces, with each verdict against the list of unmet figures."""
-    from .variation import surface as surfaces_module, variance
-
     messages, status = [], 0
     ranges = {}
     for polarity, interval in intervals.items():
@@ -386,8 +385,6 @@ def _number(value, digits=4):
 
 
 def render_surfaces(record, command, revision):
-    from .variation import surface as surfaces_module
-
     lines = [f"# {record['cell']} process surfaces", "",
              f"Written by `{command}` at {revision}, at the {record['section']} corner. Each arc's far end is searched "
              f"again at every valid point of the 7 by 7 grid of drawn-length offsets (NMOS and PMOS, -30 nm to +30 nm in "

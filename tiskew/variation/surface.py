@@ -94,6 +94,9 @@ class Surface:
         """The unseen point whose fit lies furthest from its direct run, and that distance in ps."""
         if not self.errors:
             return None, math.nan
+        unknown = [point for point, error in self.errors.items() if not math.isfinite(error)]
+        if unknown:
+            return unknown[0], math.nan
         point = max(self.errors, key=lambda item: abs(self.errors[item]))
         return point, abs(self.errors[point])
 
@@ -123,20 +126,13 @@ def searches(surface, conditions, pct, seed):
     return found
 
 
-def again(conditions, search, result, pct):
-    """The cold search that replaces a warm one whose bracket missed, or None."""
-    if search.warm and result.status == "bad bracket":
-        cold = contour.cold(conditions, search.kind, search.edge, search.slew_clock, search.slew_data, pct=pct)
-        return replace(cold, parameters=search.parameters)
-    return None
-
-
 def evaluate(surface, sigma_nm=SIGMA_NM):
     """Fit the valid grid, check it at the unseen points and apply equation 2."""
-    missing = [point for point in surface.valid + surface.unseen
-               if point not in surface.measured or surface.measured[point].status != "ok"]
+    missing = [point for point in surface.valid + surface.unseen if point not in surface.measured
+               or surface.measured[point].status != "ok" or not math.isfinite(surface.measured[point].value)]
     for point in missing:
         status = surface.measured[point].status if point in surface.measured else "not run"
+        status = "not finite" if status == "ok" else status
         surface.problems.append(f"no value at NMOS {point[0]:+d} nm, PMOS {point[1]:+d} nm ({status})")
     if missing:
         return surface
@@ -150,7 +146,7 @@ def evaluate(surface, sigma_nm=SIGMA_NM):
         return surface
     for point in surface.unseen:
         direct = (surface.measured[point].value - nominal) / PS
-        surface.errors[point] = float(surface.fit.predict(np.array([point[0]]), np.array([point[1]]))[0]) - direct
+        surface.errors[point] = surface.fit.predict(*point) - direct
     surface.split = variance.eq2(surface.fit.coefficients, sigma_nm, sigma_nm)
     surface.exact = variance.exact(surface.fit.coefficients, sigma_nm, sigma_nm)
     return surface
