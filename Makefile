@@ -2,6 +2,7 @@ PYTHON ?= python3
 VENV := build/venv
 BIN := $(VENV)/bin
 CELL ?= sky130_fd_sc_hd__dfxtp_1
+CELLS ?= $(CELL)
 
 .PHONY: run test study setup clean
 
@@ -17,6 +18,7 @@ $(VENV)/.installed: pyproject.toml
 run: setup
 	$(BIN)/python -m tiskew characterise $(CELL)
 	$(BIN)/python -m tiskew surface $(CELL)
+	$(BIN)/python -m tiskew montecarlo $(CELL)
 	-signoff run signoff/tiskew.toml --only reference
 	$(BIN)/python -m tiskew median
 	$(BIN)/python -m tiskew read
@@ -26,8 +28,9 @@ run: setup
 test: setup
 	$(BIN)/python -m pytest -q
 
-study: setup
-	$(BIN)/python -m tiskew surface $(CELL) --arcs all --report reports/$(CELL).surface.md
+# the study reads the written library and signoff's reference rows of the run before it
+study: run
+	$(BIN)/python -m tiskew study $(CELLS)
 	$(BIN)/python -m tiskew table-ii tests/fixtures/variance_paper/coefficients.json --report reports/table_ii.md
 	$(BIN)/python -m tiskew searches $(CELL)
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each finding below is a failing case of the plan, shown before any design work by readers who had only the specification and the plan, with the fix taken into the design and the test or run that covers it. A finding whose part is not built yet names its row in ``signoff/pending``. The findings DR-16 to DR-21 came from a later reading of the plan, and DR-21 from a bench run of ngspice rather than from reading. Cases 2-1 and 2-2 come from a second reading of the plan. Case 2-1 was shown by the constraint grid run of dfxtp_1. Case 2-2 concerns a rule for a cell that misses the kit median, and no cell misses it yet, so it was not simulated.
+Each finding below is a failing case of the plan, shown before any design work by readers who had only the specification and the plan, with the fix taken into the design and the test or run that covers it. A finding whose part is not built yet names its row in ``signoff/pending``. The findings DR-16 to DR-21 came from a later reading of the plan, and DR-21 from a bench run of ngspice rather than from reading. Cases 2-1 and 2-2 come from a second reading of the plan. Case 2-1 was shown by the constraint grid run of dfxtp_1. Case 2-2 concerns a rule for a cell that misses the kit median, and no cell misses it yet, so it was not simulated. DR-29 and DR-30 came from a reading of the planned findings report.
 
 .. list-table::
    :header-rows: 1
@@ -71,17 +71,17 @@ Each finding below is a failing case of the plan, shown before any design work b
      - Monte Carlo at about 200 draws cannot resolve a nonlinear share of 1 %.
      - medium
      - The interval width is reported as the resolution, and each draw is also an unseen point.
-     - ``spec:proof:monte-carlo``
+     - ``tiskew montecarlo`` in ``make run`` (every valid draw within 2 ps of the fit, and the interval's width in its report); ``tests/test_montecarlo.py``, ``tests/test_montecarlo_record.py``
    * - DR-13
      - About half of the draws fall where the PMOS models do not hold.
      - high
      - Such draws are counted and not simulated, and the truncated variance is compared.
-     - ``spec:proof:monte-carlo``
+     - ``tiskew montecarlo`` in ``make run`` (97 of the 200 draws outside at tt, and the truncated figure inside the interval); ``tests/test_montecarlo.py`` (the truncated variance against a numerical integration); equation 2 against the draws stays on the list as ``spec:proof:tt/eq2-against-monte-carlo``
    * - DR-14
      - Device sums against A and B fail a third of the time at the bisection step of 0.015 ps.
      - medium
-     - Device searches and their baseline run to 0.001 ps.
-     - ``spec:stage:devices``
+     - Device searches and their baseline run to 0.001 ps. Measured on dfxtp_1 D, the sums miss their bound in 5 of 8 cases, up to 0.33 ps, because the transistors of one polarity do not act independently: all 12 NMOS drawn 5 nm longer at once move the hold of the rising pulse by 0.69 ps, while the 12 single shifts sum to 0.43 ps. The bound has no term for that interaction, so those cases stand on the list with their figures.
+     - ``tiskew study`` (the sums and the shift of each polarity at once); ``tests/test_devices.py``; the ``spec:devices:`` rows of ``signoff/pending``
    * - DR-15
      - Re-finding the knee at each process point costs too much.
      - medium
@@ -127,3 +127,13 @@ Each finding below is a failing case of the plan, shown before any design work b
      - high
      - Such a cell leaves the written library whole, so that its use fails at link. No second Liberty is written for its constraints, because every written library must load in OpenSTA and map in Yosys, and its constraint tables stay in its cell report.
      - ``tests/test_median.py``
+   * - DR-29
+     - The sigma ratio mixes slews. The surface exists at 50 ps slews, while the worst optimistic entry of dfxtp_1 D setup rise lies at a 1.5 ns clock, so a ratio of one to the other reads tens of sigma from a sigma that says nothing about that slew.
+     - high
+     - Optimism is ranked in ps at the worst grid entry, and a ratio to the third-order sigma is given only at the slews of the arc's own surface.
+     - ``tests/test_findings.py`` (an arc whose worst entry lies off the study slews gets no ratio)
+   * - DR-30
+     - A common shift of the capture window is ranked as table defects, because a shipped hold optimistic by some amount and a setup of the same pulse pessimistic by as much differ only in where the window lies.
+     - medium
+     - The report compares shipped and measured windows per pulse, ranks narrower shipped windows first, and gives each arc's difference beside the cell's median shift.
+     - ``tests/test_findings.py`` (a shifted window and a narrowed one, in both orders)

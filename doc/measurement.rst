@@ -151,6 +151,29 @@ Equation 2 of the paper is applied as printed, with both sigmas at 10 nm, and sp
 
 Table II itself is recomputed from the coefficients printed in section III of the paper (``tiskew table-ii``), in m, µm, nm and Å. Only the first-order term reproduces, with the offsets in Å, and the report states the gap for the rest and the paper's two readings of the nonlinear and the mixed share. Nothing gates on it.
 
+Monte Carlo
+-----------
+
+``tiskew montecarlo`` draws 200 pairs of offsets from ``numpy.random.default_rng(20001224)``, each from N(0, (10 nm)²), NMOS first, and rounds them to 0.001 nm. A draw outside the valid intervals of the model range is counted and not simulated, which at tt is every draw with a negative PMOS offset (97 of the 200). The valid draws are written into the control sections of one deck body in fixed chunks of 25 draws by index, so that the sessions do not depend on the machine. Each is a far-end search of the arc from a warm bracket 4 ps either side of the value that the fitted surface gives at the draw. The bracket check decides the value, so the fit only places the bracket, and a bracket that misses is searched again from the cold bracket.
+
+The sample variance of the valid draws is set against its two-sided 95 % chi-square interval, ``[(n-1)s²/χ²(0.975, n-1), (n-1)s²/χ²(0.025, n-1)]``, and two figures are placed inside or outside it: equation 2, which integrates the fitted cubic over the whole Gaussian, and the exact variance of the same cubic when both inputs are Gaussians truncated to the valid intervals, from the raw moments of the truncated normal up to the sixth. The truncated figure is the one that the draws test. It must lie inside the interval, or stand on ``signoff/pending`` as ``spec:montecarlo:CELL/PIN/TIMING_TYPE/TABLE``. Equation 2 is tested only where the valid region covers the whole grid, so at tt it stands on the list as ``spec:proof:tt/eq2-against-monte-carlo``. At about 100 draws the interval spans about -23 % to +35 % of the sample variance, far wider than the nonlinear share of equation 2, and the report gives that width as what the test can resolve.
+
+Every valid draw is also an unseen point, and the fit must lie within 2 ps of it. This is an accuracy gate. ``make run`` runs the D setup ``rise_constraint`` of dfxtp_1, and ``make study`` the arc of each cell with the largest third-order variance.
+
+Device sensitivities
+--------------------
+
+The sensitivity of an arc to one transistor is a forward difference with that transistor's drawn length raised by 5 nm, which keeps it in its bin. The device decks include a copy of the cell's subcircuit in which the length of transistor ``k`` reads ``l={L+0.005*((tiskew_device==k)+(tiskew_device==P))}``, with ``P`` -2 for every NMOS and -3 for every PMOS, so that one deck body serves the baseline (-1), every transistor and each polarity at once. These searches halve a bracket 4 ps either side of the nominal far end down to 0.001 ps, and the baseline is searched the same way.
+
+The shifts of the N transistors of one polarity are summed and held against the fitted A (NMOS) or B (PMOS) times the 5 nm step, within ``|C| h² / 2 + (N + 1) × 0.001 ps`` (``|D|`` for PMOS). The same polarity drawn 5 nm longer at once is reported beside the sum as a second simulation. A sum that misses must stand on ``signoff/pending`` as ``spec:devices:CELL/PIN/TIMING_TYPE/TABLE/POLARITY`` with its figures. Devices are ranked by the magnitude of their sensitivity times 10 nm.
+
+Findings report
+---------------
+
+``tiskew study`` runs the constraint grid, the contours, the surfaces of the four arcs of each constrained pin, one Monte Carlo arc and the device sensitivities for a list of cells, and writes the findings report (``reports/findings.md``) with a short report of the surfaces, the Monte Carlo run and the devices of each cell. It reads the written library, to mark a cell left out of it, and the rows of signoff's reference comparison, so it runs after ``make run`` (``make study`` runs both).
+
+A shipped constraint is optimistic where it is smaller than the one measured on the plain netlist and pessimistic where it is larger, at every slew pair of both grids. The kit's tables come from extracted layouts, so a difference can come from parasitics as well as from the table, and the report claims no more than the difference. Because many differences are one shift of the whole capture window, the report also compares the shipped and measured windows (setup plus hold) of each pulse, and gives the shift of each entry, ``((hold_kit - hold) - (setup_kit - setup)) / 2``, and its median over the cell. The ranking at the top of the report is, in order: pulses whose shipped window is narrower than the measured one, by the narrowing at the worst entry; arcs whose shipped value is optimistic, by the difference at the worst entry, beside the cell's median shift; arcs by their third-order sigma, with the first-order flag; and devices by sensitivity times 10 nm, with the arcs they lead. A difference is given in units of the third-order sigma only at the slews of the arc's surface. The report ends with histograms of the constraint differences and of the delay and slew differences from signoff's reference rows, as text and as PNG files beside it.
+
 Checks
 ------
 
@@ -189,5 +212,11 @@ Checks
      - within 2 ps of a direct search at each of the 12 unseen points; both fits recover a made-up cubic, and a design matrix with a missing column fails
    * - equation 2 and the exact variance
      - the exact moments of the cubic derived with sympy, with unequal sigmas in both orders; the first-order flag just below and at the third-order sigma
+   * - Monte Carlo
+     - every valid draw within 2 ps of the fit; the chi-square interval against scipy's quantiles for two sample sizes and against printed table values, with variances just outside it on both sides; the truncated-Gaussian variance of a cubic whose coefficients all differ against a numerical integration over an uneven box, and against the exact variance with no truncation
+   * - device sensitivities
+     - the NMOS and PMOS sums against A and B within their bound, with all of one polarity at once beside them; ngspice shows the chosen transistor alone drawn 5 nm longer in the device copy; the ranking with unequal sensitivities in both orders, and a device list without a transistor fails
+   * - findings ranking
+     - two arcs of unequal sigma, a shifted window and a narrowed one, and unequal device figures, each in both orders; no sigma ratio away from the surface's slews, and a hand ratio at them
    * - Liberty as a whole
      - ``signoff run signoff/tiskew.toml``

@@ -2,11 +2,11 @@ import json
 import math
 import re
 import sys
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from . import contour, delay, jobs, kit, pulse, tables
-from .variation import models, surface
+from .variation import devices, models, montecarlo, surface
 from .contour import PS
 
 STUDY_SLEWS = (50 * PS, 50 * PS)
@@ -78,12 +78,14 @@ def without_value(groups, read):
     return count
 
 
-def run_searches(setup, bench, searches, build, label, load, max_step=contour.MAX_STEP, models=None):
+def run_searches(setup, bench, searches, build, label, load, max_step=contour.MAX_STEP, models=None, netlist=None,
+                 groups=None):
+    """Every search's result by key, in sessions of jobs.CHUNK searches unless the groups are given."""
     deck_jobs = []
-    groups = jobs.chunks(searches)
+    groups = jobs.chunks(searches) if groups is None else groups
     for number, chunk in enumerate(groups):
         text = contour.session_deck(bench, setup.conditions, chunk, str(models or setup.paths.models), setup.paths.section,
-                                    str(setup.paths.spice), load, max_step)
+                                    str(netlist or setup.paths.spice), load, max_step)
         deck_jobs.append(jobs.Job(f"{label}-{number:03d}", text, [search.key for search in chunk]))
     results = jobs.run(deck_jobs, build, empty=without_value(groups, contour.read))
     found = {}
@@ -622,3 +624,72 @@ def surfaces(setup, bench, build, operating, arcs):
     for (kind, edge, point), result in found.items():
         plans[(kind, edge)].measured[point] = result
     return geometries, intervals, {arc: surface.evaluate(plan) for arc, plan in plans.items()}
+
+
+# draws are rounded before they reach a deck, so that the deck text and the prediction use one value
+DRAW_DIGITS = 3
+# a Monte Carlo bracket either side of the fitted value, twice the bound on the fit
+DRAW_HALF = 4 * PS
+
+
+def monte_carlo(setup, bench, build, operating, found, library):
+    """Every valid draw of one arc searched warm about its fitted value, in sessions of the fixed chunks of draws."""
+    if found.fit is None or (0, 0) not in found.measured:
+        raise CharacteriseError(f"{found.key} has no fitted surface to draw against")
+    nominal = found.measured[(0, 0)].value
+    box = {polarity: (found.intervals[polarity].low, found.intervals[polarity].high) for polarity in models.POLARITIES}
+    points = montecarlo.draws()
+    groups, outside = montecarlo.chunks(points, box)
+    wanted, chunked = {}, []
+    for chunk in groups:
+        group = []
+        for index, point in chunk:
+            point = tuple(round(float(offset), DRAW_DIGITS) for offset in point)
+            seed = nominal + found.fit.predict(*point) * PS
+            search = contour.warm(setup.conditions, found.kind, found.edge, found.slew_clock, found.slew_data, seed,
+                                  pct=operating.pct, half=DRAW_HALF)
+            search = replace(search, parameters=surface.offsets(point))
+            wanted[index] = (point, search)
+            group.append(search)
+        chunked.append(group)
+    label = f"{setup.cell.name}-{bench.pin}-montecarlo"
+    results = run_searches(setup, bench, [search for group in chunked for search in group], build, label,
+                           operating.load, models=library, groups=chunked)
+    retries = {}
+    for index, (point, search) in wanted.items():
+        again = contour.cold_again(setup.conditions, search, results[search.key])
+        if again is not None:
+            retries[index] = again
+    if retries:
+        second = run_searches(setup, bench, list(retries.values()), build, f"{label}-cold", operating.load,
+                              models=library)
+        results |= {wanted[index][1].key: second[search.key] for index, search in retries.items()}
+    measured = {index: (point, results[search.key]) for index, (point, search) in wanted.items()}
+    return points, outside, measured
+
+
+def device_shifts(setup, bench, build, operating, surfaces_found):
+    """Each arc's baseline and one search for each transistor drawn 5 nm longer, all halving to 0.001 ps about
+    the arc's nominal far end."""
+    listed = kit.devices(setup.paths.spice, setup.cell.name)
+    netlist = devices.netlist(setup.paths.spice, setup.cell.name, listed, Path(build).resolve() / "runs" / "devices")
+    wanted = {}
+    for arc, found in surfaces_found.items():
+        nominal = found.measured.get((0, 0))
+        if nominal is None or nominal.status != "ok" or not math.isfinite(nominal.value):
+            raise CharacteriseError(f"{found.key} has no nominal value to centre the device searches on")
+        for index, search in devices.searches(setup.conditions, found.kind, found.edge, found.slew_clock,
+                                              found.slew_data, operating.pct, nominal.value, len(listed)).items():
+            wanted[(arc, index)] = search
+
+    def run(searches, label):
+        return run_searches(setup, bench, searches, build, label, operating.load, netlist=netlist)
+
+    def again(search, result):
+        return contour.cold_again(setup.conditions, search, result)
+
+    found = two_rounds(wanted, run, again, f"{setup.cell.name}-{bench.pin}-devices", "cold")
+    measured = {arc: {} for arc in surfaces_found}
+    for (arc, index), result in found.items():
+        measured[arc][index] = result
+    return listed, measured

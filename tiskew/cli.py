@@ -5,6 +5,7 @@ import sys
 from pathlib import Path
 
 from . import characterise, kit, liberty, mapping, paths, report, study, tables
+from .report import findings, histograms, variation as variation_report
 from .variation import surface, variance
 
 LIBRARY = "tiskew__tt_025C_1v80"
@@ -154,6 +155,82 @@ def run_surface(arguments):
     print(text)
     for message in messages:
         print(f"tiskew: {message}")
+    return status
+
+
+def _arc(text):
+    arc = tuple(text.split("/"))
+    if arc not in surface.ARCS:
+        raise argparse.ArgumentTypeError(f"{text} is not one of {', '.join('/'.join(arc) for arc in surface.ARCS)}")
+    return arc
+
+
+def run_montecarlo(arguments):
+    build = Path(arguments.build)
+    setup = characterise.prepare(arguments.cell)
+    bench = characterise.flip_flop_bench(setup)
+    operating = characterise.Operating(setup, bench, build)
+    _, _, found = characterise.surfaces(setup, bench, build, operating, (arguments.arc,))
+    found = found[arguments.arc]
+    if found.missed:
+        print(f"tiskew: {found.key}: the surface has no fit to draw against ({report.surface_miss(found)})")
+        return 1
+    library, _, _ = characterise.model_range(setup, build)
+    points, outside, measured = characterise.monte_carlo(setup, bench, build, operating, found, library)
+    record, messages, status = variation_report.montecarlo_record(found, setup.paths.section, points, outside,
+                                                                  measured, listed())
+    command = f"tiskew montecarlo {arguments.cell} --arc {'/'.join(arguments.arc)}"
+    record["command"] = command
+    text = variation_report.render_montecarlo(record, command, report.source_revision())
+    folder = build / "results"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{arguments.cell}.montecarlo.json").write_text(json.dumps(record, indent=1, default=_json_number))
+    (folder / f"{arguments.cell}.montecarlo.md").write_text(text)
+    if arguments.report:
+        Path(arguments.report).write_text(text)
+    print(text)
+    for message in messages:
+        print(f"tiskew: {message}")
+    return status
+
+
+def run_study(arguments):
+    build, folder, library = Path(arguments.build), Path(arguments.reports), Path(arguments.library)
+    if not library.exists():
+        print(f"tiskew: {library} is missing, so no cell can be marked in or out of the timing library")
+        return 1
+    in_library = set(liberty.cell_names(library.read_text()))
+    reference = Path(arguments.signoff) / "models" / "reference.tt.csv"
+    if not reference.exists():
+        print(f"tiskew: {reference} is missing, so the delay and slew histograms cannot be drawn")
+        return 1
+    pending = listed()
+    command = f"tiskew study {' '.join(arguments.cells)}"
+    revision = report.source_revision()
+    folder.mkdir(parents=True, exist_ok=True)
+    results = build / "results"
+    results.mkdir(parents=True, exist_ok=True)
+    studies, status = [], 0
+    for name in arguments.cells:
+        found = study.study_cell(name, build, pending, name in in_library)
+        studies.append(found)
+        status |= found.status
+        pin = found.findings["pin"]
+        (folder / f"{name}.surface.md").write_text(report.render_surfaces(found.surfaces, command, revision))
+        (folder / f"{name}.montecarlo.md").write_text(variation_report.render_montecarlo(found.montecarlo, command,
+                                                                                         revision))
+        (folder / f"{name}.devices.md").write_text(variation_report.render_devices(name, pin, found.devices, command,
+                                                                                   revision))
+        record = {"command": command, "surfaces": found.surfaces, "montecarlo": found.montecarlo,
+                  "devices": found.devices, "findings": found.findings}
+        (results / f"{name}.study.json").write_text(json.dumps(record, indent=1, default=_json_number))
+    cells = [found.findings for found in studies]
+    text = findings.render(cells, command, revision) + "\n" + histograms.section(cells, reference, folder, constraint_width_ps=10.0)
+    (folder / "findings.md").write_text(text)
+    print(text)
+    for found in studies:
+        for message in found.messages:
+            print(f"tiskew: {message}")
     return status
 
 
@@ -383,6 +460,22 @@ def main(argv=None):
     command.add_argument("--build", default="build")
     command.add_argument("--report", help="also write the report to this path")
     command.set_defaults(run=run_surface)
+    command = commands.add_parser("montecarlo", help="draw 200 process points of one arc, simulate the valid ones and "
+                                                      "hold the variance figures against their chi-square interval")
+    command.add_argument("cell", nargs="?", default="sky130_fd_sc_hd__dfxtp_1")
+    command.add_argument("--arc", type=_arc, default=surface.CI_ARCS[0], help="kind/edge of the far-end search "
+                                                                             "(default: setup/rise)")
+    command.add_argument("--build", default="build")
+    command.add_argument("--report", help="also write the report to this path")
+    command.set_defaults(run=run_montecarlo)
+    command = commands.add_parser("study", help="run the surfaces, one Monte Carlo arc, the device sensitivities and "
+                                                 "the findings report for a list of cells")
+    command.add_argument("cells", nargs="*", default=["sky130_fd_sc_hd__dfxtp_1"])
+    command.add_argument("--library", default=str(BUILT))
+    command.add_argument("--signoff", default=str(SIGNOFF), help=f"signoff's folder of this run (default: {SIGNOFF})")
+    command.add_argument("--build", default="build")
+    command.add_argument("--reports", default="reports", help="the folder of the short reports (default: reports)")
+    command.set_defaults(run=run_study)
     command = commands.add_parser("table-ii", help="recompute Table II of the variance-equation paper from its printed "
                                                     "coefficients")
     command.add_argument("paper", help="the printed coefficients, sigmas and Table II values (JSON)")

@@ -13,6 +13,7 @@ NARROW_BASE = 1 * NS           # narrow end of a cold bracket, plus half the clo
 PROOF = 0.01 * PS              # an interpolated trial sits this far beside its estimate
 SETTLED = 2 * PROOF            # a search stops once its bracket is this narrow
 FINAL_STEP = 0.015 * PS        # the first build's bisection halved down to this
+FINE_STEP = 0.001 * PS         # device sensitivities and their baseline halve down to this
 CONVERGED = 0.05 * PS          # widest final bracket that counts as converged
 EXTRA_TRIALS = 3               # trials allowed beyond the halvings down to CONVERGED
 CONTOUR_SETTLED = 0.1 * PS     # far end against its neighbour
@@ -25,7 +26,8 @@ WARM_HALF = 10 * PS            # a warm bracket spans this either side of its se
 ROUNDING = 1e-6                # ps; skews pass through control variables of six digits
 FIRST_OFFSET = 4               # the first interpolated trial goes this share of the bracket past its estimate
 # interpolate, stop width, and whether the count is the first build's
-METHODS = {"illinois": (True, SETTLED), "halving": (False, SETTLED), "bisection": (False, FINAL_STEP)}
+METHODS = {"illinois": (True, SETTLED), "halving": (False, SETTLED), "bisection": (False, FINAL_STEP),
+           "fine": (False, FINE_STEP)}
 
 # partner offsets of a contour branch from the far end of the other arc, halving toward the bend
 BRANCH_OFFSETS = (1000, 500, 250, 125, 64, 32, 16, 8, 4, 2, 1)
@@ -108,8 +110,8 @@ def trials_for(width, method="illinois"):
     bound and three more."""
     if method not in METHODS:
         raise DeckError(f"unknown search method {method!r}")
-    if method == "bisection":
-        return halvings(width, FINAL_STEP)
+    if method in ("bisection", "fine"):
+        return halvings(width, METHODS[method][1])
     return halvings(width, CONVERGED) + EXTRA_TRIALS
 
 

@@ -629,27 +629,43 @@ class Device:
     length: float
 
 
-def devices(spice_path: Path, name: str) -> list[Device]:
-    """The transistors of one cell's subcircuit, each with its model, width and drawn length."""
-    found, inside = [], False
+def cell_cards(spice_path: Path, name: str) -> list[str]:
+    """The cards of one cell's subcircuit, from its .subckt card to its .ends, continuation lines joined."""
+    found = None
     for card in _cards(_read(spice_path), spice_path):
         words = card.split()
         head = words[0].lower()
-        if head == ".subckt":
-            inside = len(words) > 1 and words[1].lower() == name.lower()
-            continue
-        if head == ".ends":
-            if inside:
-                break
-            continue
-        if not inside or head[0] not in "xm":
+        if head == ".subckt" and len(words) > 1 and words[1].lower() == name.lower():
+            found = [card]
+        elif found is not None:
+            found.append(card)
+            if head == ".ends":
+                return found
+    if found is None:
+        raise KitError(f"{spice_path}: no .subckt {name}")
+    raise KitError(f"{spice_path}: .subckt {name} has no .ends")
+
+
+def device_card(card: str, where: str):
+    """(instance, model, {parameter: text}) of one transistor card."""
+    words = card.split()
+    values = {key.lower(): value for key, value in (word.split("=", 1) for word in words if "=" in word)}
+    models = [word for word in words[1:] if "=" not in word]
+    if len(models) < 5 or "w" not in values or "l" not in values:
+        raise KitError(f"{where} has no model, width or length: {card}")
+    return words[0], models[4], values
+
+
+def devices(spice_path: Path, name: str) -> list[Device]:
+    """The transistors of one cell's subcircuit, each with its model, width and drawn length."""
+    found = []
+    for card in cell_cards(spice_path, name)[1:-1]:
+        words = card.split()
+        if words[0][0].lower() not in "xm":
             continue
         where = f"{spice_path}: {words[0]} of {name}"
-        values = {key.lower(): value for key, value in (word.split("=", 1) for word in words if "=" in word)}
-        models = [word for word in words[1:] if "=" not in word]
-        if len(models) < 5 or "w" not in values or "l" not in values:
-            raise KitError(f"{where} has no model, width or length: {card}")
-        found.append(Device(words[0], models[4], spice_number(values["w"], where), spice_number(values["l"], where)))
+        instance, model, values = device_card(card, where)
+        found.append(Device(instance, model, spice_number(values["w"], where), spice_number(values["l"], where)))
     if not found:
         raise KitError(f"{spice_path}: no transistors in .subckt {name}")
     return found

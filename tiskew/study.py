@@ -1,10 +1,14 @@
+import math
 import os
 import shutil
 import statistics
 import time
+from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import characterise, contour, jobs
+from . import characterise, contour, jobs, kit, report
+from .report import variation as variation_report
+from .variation import models, surface
 
 METHODS = ("bisection", "illinois")
 NAMES = {"bisection": "bisection of the first build", "illinois": "Illinois regula falsi"}
@@ -84,3 +88,118 @@ def render(figures, cell, pin, command, revision):
         for key, status in sorted(figures["methods"][method]["without_value"].items()):
             lines.append(f"- {NAMES[method]} gave no value at {key}: {status}")
     return "\n".join(lines) + "\n"
+
+
+# the study over a list of cells
+
+@dataclass
+class CellStudy:
+    name: str
+    findings: dict                  # the cell as the findings report reads it
+    surfaces: dict                  # the record of report.surface_results
+    montecarlo: dict
+    devices: list
+    messages: list = field(default_factory=list)
+    status: int = 0
+
+
+def montecarlo_arc(surfaces):
+    """The arc whose complete third-order variance is largest, ties to the earlier arc of surface.ARCS."""
+    fitted = [arc for arc in surface.ARCS if arc in surfaces and not surfaces[arc].missed]
+    if not fitted:
+        raise ValueError("no arc of the cell has a fitted surface")
+    for arc in fitted:
+        if not math.isfinite(surfaces[arc].split.third):
+            raise ValueError(f"{surfaces[arc].key} has a variance of {surfaces[arc].split.third}")
+    return max(fitted, key=lambda arc: (surfaces[arc].split.third, -surface.ARCS.index(arc)))
+
+
+def _table(index_1, index_2, values):
+    return {"clock_ns": list(index_1), "data_ns": list(index_2),
+            "values_ns": [[value if value is not None and math.isfinite(value) else None for value in row] for row in values]}
+
+
+def _holes(intervals):
+    return [f"{polarity.upper()} {offset:+d} nm: {reason}" for polarity in models.POLARITIES
+            for offset, reason in sorted(intervals[polarity].outside.items())]
+
+
+def _knee(contours, edge, unit):
+    """The knee of one pulse in ns, or None with the status that left it without one."""
+    knee = (contours.get(edge) or {}).get("knee")
+    if knee is None:
+        return None, "not searched"
+    if knee.status == "ok":
+        return [value / unit for value in contour.knee_point(knee)], None
+    if knee.status == "corner passes":
+        return [value / unit for value in knee.search.corner], None
+    return None, knee.status
+
+
+def cell_findings(setup, bench, constraint_arcs, contours, intervals, surfaces, montecarlo_record, device_records, unit,
+                  in_library):
+    shipped = kit.read_kit_tables(setup.paths.liberty, setup.cell.name)
+    arcs = []
+    for (kind, edge), result in constraint_arcs.items():
+        theirs = shipped.get((bench.pin, bench.related, result.timing_type, result.table))
+        knee, knee_status = _knee(contours, edge, unit)
+        entry = {"kind": kind, "edge": edge, "timing_type": result.timing_type, "table": result.table,
+                 "measured": _table(result.index_1, result.index_2, result.values),
+                 "kit": _table(*theirs) if theirs else None, "knee_ns": knee, "knee_status": knee_status,
+                 "surface": None, "montecarlo": None, "devices": None}
+        found = surfaces.get((kind, edge))
+        if found is not None and not found.missed:
+            entry["surface"] = {"slews_ns": [found.slew_clock / unit, found.slew_data / unit],
+                                "nominal_ns": found.measured[(0, 0)].value / unit,
+                                "variance_ps2": {name: getattr(found.split, name) for name in
+                                                 ("first", "second", "third", "mixed", "x_alone", "y_alone")},
+                                "exact_ps2": found.exact, "flagged": variation_report.flagged(found),
+                                "worst_unseen_ps": found.worst[1]}
+        if montecarlo_record and (montecarlo_record["kind"], montecarlo_record["edge"]) == (kind, edge) \
+                and "sample_ps2" in montecarlo_record:
+            record = montecarlo_record
+            entry["montecarlo"] = {"valid": record["valid"], "outside": record["outside"],
+                                   "sample_ps2": record["sample_ps2"], "interval_ps2": record["interval_ps2"],
+                                   "eq2_ps2": record["eq2_ps2"], "eq2_inside": record["eq2_inside"],
+                                   "truncated_ps2": record["truncated_ps2"],
+                                   "truncated_inside": record["truncated_inside"],
+                                   "resolution": record["resolution"], "worst_draw_ps": record["worst_draw"]["error_ps"]}
+        devices = device_records.get((kind, edge))
+        if devices is not None:
+            entry["devices"] = [{key: item[key] for key in ("device", "model", "polarity", "width_um",
+                                                            "sensitivity_ps_per_nm")} for item in devices["devices"]]
+        arcs.append(entry)
+    return {"cell": setup.cell.name, "in_library": in_library, "pin": bench.pin, "related": bench.related,
+            "study_slews_ns": list(characterise.study_pair(unit)), "range_holes": _holes(intervals), "arcs": arcs}
+
+
+def study_cell(name, build, pending, in_library=True):
+    """Nominal tables, contours, surfaces, one Monte Carlo arc and the device sensitivities of one cell."""
+    setup = characterise.prepare(name)
+    bench = characterise.flip_flop_bench(setup)
+    unit = setup.kit_conditions.time_unit
+    constraint_arcs, operating = characterise.constraint_tables(setup, bench, build)
+    contours = characterise.contours(setup, bench, build, operating)
+    geometries, intervals, surfaces = characterise.surfaces(setup, bench, build, operating, surface.ARCS)
+    surface_record, messages, status = report.surface_results(name, setup.paths.section, geometries, intervals,
+                                                              surfaces, pending)
+
+    arc = montecarlo_arc(surfaces)
+    library, _, _ = characterise.model_range(setup, build)
+    points, outside, measured = characterise.monte_carlo(setup, bench, build, operating, surfaces[arc], library)
+    montecarlo_record, said, failed = variation_report.montecarlo_record(surfaces[arc], setup.paths.section, points,
+                                                                         outside, measured, pending)
+    messages += said
+    status |= failed
+
+    fitted = {arc: found for arc, found in surfaces.items() if not found.missed}
+    listed, shifts = characterise.device_shifts(setup, bench, build, operating, fitted)
+    device_records = {}
+    for arc, found in fitted.items():
+        device_records[arc], said, failed = variation_report.devices_record(found, listed, shifts[arc], pending)
+        messages += said
+        status |= failed
+
+    findings = cell_findings(setup, bench, constraint_arcs, contours, intervals, surfaces, montecarlo_record,
+                             device_records, unit, in_library)
+    return CellStudy(name, findings, surface_record, montecarlo_record, list(device_records.values()), messages, status)

@@ -6,8 +6,8 @@ import statistics
 import subprocess
 from pathlib import Path
 
-from . import contour, kit
-from .variation import surface as surfaces_module, variance
+from .. import contour, kit
+from ..variation import surface as surfaces_module, variance
 
 KIT_MEDIAN_PCT = 25.0
 
@@ -195,7 +195,7 @@ def results(setup, bench, delay_failures, capacitance, constraint_arcs, contours
 
 def source_revision():
     """The commit of the sources that ran, marked when the work tree differs from it."""
-    root = Path(__file__).resolve().parent.parent
+    root = Path(__file__).resolve().parents[2]
     try:
         commit = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], cwd=root, capture_output=True, text=True, check=True).stdout.strip()
         changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", "tiskew"], cwd=root,
@@ -354,9 +354,9 @@ def surface_results(cell, section, geometries, intervals, surfaces, pending):
             record["flagged"] = variance.flagged(found.split)
         if found.missed and found.key in pending:
             record["left_out"] = True
-            messages.append(f"{found.key}: {_surface_miss(found)}, listed, so the arc is left out of the variance results")
+            messages.append(f"{found.key}: {surface_miss(found)}, listed, so the arc is left out of the variance results")
         elif found.missed:
-            messages.append(f"{found.key}: {_surface_miss(found)}, and it is not on signoff/pending")
+            messages.append(f"{found.key}: {surface_miss(found)}, and it is not on signoff/pending")
             status = 1
         elif found.key in pending:
             messages.append(f"{found.key}: the fit is within {surfaces_module.UNSEEN_PS:g} ps at every unseen point "
@@ -373,7 +373,7 @@ def surface_results(cell, section, geometries, intervals, surfaces, pending):
     return record, messages, status
 
 
-def _surface_miss(found):
+def surface_miss(found):
     if found.problems:
         return "; ".join(found.problems)
     point, worst = found.worst

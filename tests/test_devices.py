@@ -1,0 +1,136 @@
+import math
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from tiskew import contour, kit
+from tiskew.variation import devices
+
+PS = 1e-12
+PAIR = Path(__file__).parent / "cases" / "devices" / "inverter_pair.spice"
+FIT = {"A": 0.28, "B": 0.11, "C": 0.0046, "D": -0.0008}
+
+
+def found(value_ps, status="ok"):
+    search = contour.Search("setup", "rise", 50 * PS, 50 * PS)
+    return contour.Found(search, value=value_ps * PS, status=status)
+
+
+def measured(shifts, baseline=38.0):
+    results = {devices.BASELINE: found(baseline)}
+    results |= {index: found(baseline + shift) for index, shift in enumerate(shifts)}
+    return results
+
+
+def test_copy_raises_one_transistor_chosen_by_its_number(tmp_path):
+    listed = kit.devices(PAIR, "pair")
+    path = devices.netlist(PAIR, "pair", listed, tmp_path)
+    text = path.read_text()
+    assert ".param tiskew_device=-1" in text
+    lengths = re.findall(r"^(X\d) .* l=\{(.*)\}$", text, re.M)
+    assert lengths == [("X0", "0.15+0.005*((tiskew_device==0)+(tiskew_device==-2))"),
+                       ("X1", "0.15+0.005*((tiskew_device==1)+(tiskew_device==-3))"),
+                       ("X2", "0.18+0.005*((tiskew_device==2)+(tiskew_device==-2))"),
+                       ("X3", "0.15+0.005*((tiskew_device==3)+(tiskew_device==-3))")]
+    assert "other" not in text
+
+
+def test_a_device_list_without_one_transistor_fails(tmp_path):
+    listed = kit.devices(PAIR, "pair")
+    with pytest.raises(devices.DevicesError, match="X3 of pair is not transistor 3"):
+        devices.netlist(PAIR, "pair", listed[:3], tmp_path)
+    with pytest.raises(devices.DevicesError, match="has 4 transistors and the device list 5"):
+        devices.netlist(PAIR, "pair", [*listed, listed[0]], tmp_path)
+    with pytest.raises(devices.DevicesError, match="X1 of pair is not transistor 1"):
+        devices.netlist(PAIR, "pair", [listed[0], *listed[2:]], tmp_path)
+
+
+def test_a_missing_or_void_transistor_fails():
+    listed = kit.devices(PAIR, "pair")
+    results = measured([0.1, -0.2, 0.3, 0.05])
+    del results[2]
+    with pytest.raises(devices.DevicesError, match="X2 was not measured"):
+        devices.sensitivities(listed, results)
+    results = measured([0.1, -0.2, 0.3, 0.05]) | {1: found(math.nan)}
+    with pytest.raises(devices.DevicesError, match="X1 has no value"):
+        devices.sensitivities(listed, results)
+    results = measured([0.1, -0.2, 0.3, 0.05]) | {devices.BASELINE: found(38.0, "bad bracket")}
+    with pytest.raises(devices.DevicesError, match="baseline has no value"):
+        devices.sensitivities(listed, results)
+
+
+def test_shift_sensitivity_and_rank_by_hand():
+    listed = kit.devices(PAIR, "pair")
+    entry = devices.sensitivities(listed, measured([0.1, -0.25, 0.3, 0.05]))[1]
+    assert entry.polarity == "pmos"
+    assert math.isclose(entry.shift, -0.25, abs_tol=1e-9)
+    assert math.isclose(entry.per_nm, -0.05, abs_tol=1e-9)
+    assert math.isclose(entry.ranked, 0.5, abs_tol=1e-9)
+
+
+@pytest.mark.parametrize("shifts", [[0.1, -0.25, 0.3, 0.05], [0.3, 0.05, 0.1, -0.25]])
+def test_ranking_does_not_depend_on_the_order(shifts):
+    listed = kit.devices(PAIR, "pair")
+    ranked = devices.ranking(devices.sensitivities(listed, measured(shifts)))
+    assert [round(entry.shift, 6) for entry in ranked] == [0.3, -0.25, 0.1, 0.05]
+    ranked_again = devices.ranking(list(reversed(devices.sensitivities(listed, measured(shifts)))))
+    assert [entry.device.instance for entry in ranked_again] == [entry.device.instance for entry in ranked]
+
+
+def sums_for(nmos_total, pmos_total):
+    listed = kit.devices(PAIR, "pair")
+    # X0 and X2 are NMOS, X1 and X3 PMOS
+    shifts = [nmos_total / 2, pmos_total / 2, nmos_total / 2, pmos_total / 2]
+    return devices.sums(devices.sensitivities(listed, measured(shifts)), FIT)
+
+
+def test_sums_within_the_curvature_and_resolution_bound():
+    nmos_bound = 0.0046 * 25 / 2 + 3 * 0.001
+    pmos_bound = 0.0008 * 25 / 2 + 3 * 0.001
+    inside = sums_for(0.28 * 5 + nmos_bound - 1e-6, 0.11 * 5 - pmos_bound + 1e-6)
+    assert inside["nmos"].met and inside["pmos"].met
+    assert math.isclose(inside["nmos"].tolerance, nmos_bound, rel_tol=1e-12)
+    outside = sums_for(0.28 * 5 + nmos_bound + 1e-4, 0.11 * 5 - pmos_bound - 1e-4)
+    assert not outside["nmos"].met and not outside["pmos"].met
+
+
+def test_sums_need_both_coefficients():
+    listed = kit.devices(PAIR, "pair")
+    found_ = devices.sensitivities(listed, measured([0.1, 0.2, 0.3, 0.4]))
+    with pytest.raises(devices.DevicesError, match="coefficient D"):
+        devices.sums(found_, {"A": 0.28, "B": 0.11, "C": 0.0046})
+    with pytest.raises(devices.DevicesError, match="coefficient A"):
+        devices.sums(found_, FIT | {"A": math.nan})
+
+
+@pytest.mark.ngspice
+def test_the_chosen_transistor_alone_is_drawn_longer_in_ngspice(tmp_path):
+    paths = kit.kit_paths()
+    cell = "sky130_fd_sc_hd__dfxtp_1"
+    listed = kit.devices(paths.spice, cell)
+    copy = devices.netlist(paths.spice, cell, listed, tmp_path)
+    shown = [f"show m.xcell.{device.instance.lower()}.m{device.model.lower()} : l" for device in listed[11:14]]
+    deck = "\n".join([
+        "* drawn lengths of the device copy", f'.lib "{paths.models}" {paths.section}', f'.include "{copy}"',
+        "vpwr vpwr 0 1.8", "vgnd vgnd 0 0", "vclk clk 0 0", "vd d 0 0",
+        f"xcell clk d vgnd vgnd vpwr vpwr q {cell}",
+        ".control", f"alterparam {devices.PARAMETER}=12", "reset", "op", *shown,
+        f"alterparam {devices.PARAMETER}={devices.TOGETHER['nmos']}", "reset", "op", *shown, ".endc", ".end", ""])
+    (tmp_path / "show.sp").write_text(deck)
+    run = subprocess.run(["ngspice", "-b", "-n", "show.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    lengths = [float(value) for value in re.findall(r"^\s+l\s+(\S+)\s*$", run.stdout + run.stderr, re.M)]
+    # X11 is a PMOS, X12 and X13 are NMOS
+    assert lengths == pytest.approx([0.15e-6, 0.155e-6, 0.15e-6, 0.15e-6, 0.155e-6, 0.155e-6], rel=1e-9)
+
+
+def test_the_shift_of_a_polarity_together_is_read_beside_the_sum():
+    listed = kit.devices(PAIR, "pair")
+    results = measured([0.1, 0.2, 0.3, 0.4]) | {devices.TOGETHER["nmos"]: found(38.35), devices.TOGETHER["pmos"]: found(38.7)}
+    found_ = devices.sums(devices.sensitivities(listed, results), FIT, results)
+    assert math.isclose(found_["nmos"].together, 0.35, abs_tol=1e-9) and math.isclose(found_["nmos"].total, 0.4, abs_tol=1e-9)
+    assert math.isclose(found_["pmos"].together, 0.7, abs_tol=1e-9)
+    del results[devices.TOGETHER["pmos"]]
+    with pytest.raises(devices.DevicesError, match="every PMOS drawn longer together has no value"):
+        devices.sums(devices.sensitivities(listed, results), FIT, results)
