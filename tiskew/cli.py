@@ -145,17 +145,21 @@ def run_surface(arguments):
                                                       found, listed())
     command = f"tiskew surface {arguments.cell} --arcs {arguments.arcs}"
     record["command"] = command
-    folder = build / "results"
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / f"{arguments.cell}.surface.json").write_text(json.dumps(record, indent=1, default=_json_number))
-    text = report.render_surfaces(record, command, report.source_revision())
-    (folder / f"{arguments.cell}.surface.md").write_text(text)
-    if arguments.report:
-        Path(arguments.report).write_text(text)
+    _results(build / "results" / f"{arguments.cell}.surface", record,
+             report.render_surfaces(record, command, report.source_revision()), arguments.report, messages)
+    return status
+
+
+def _results(stem, record, text, copy, messages):
+    """Write a stage's record and report under build/results, and the report again where asked, and print both."""
+    stem.parent.mkdir(parents=True, exist_ok=True)
+    Path(f"{stem}.json").write_text(json.dumps(record, indent=1, default=_json_number))
+    Path(f"{stem}.md").write_text(text)
+    if copy:
+        Path(copy).write_text(text)
     print(text)
     for message in messages:
         print(f"tiskew: {message}")
-    return status
 
 
 def _arc(text):
@@ -181,16 +185,8 @@ def run_montecarlo(arguments):
                                                                   measured, listed())
     command = f"tiskew montecarlo {arguments.cell} --arc {'/'.join(arguments.arc)}"
     record["command"] = command
-    text = variation_report.render_montecarlo(record, command, report.source_revision())
-    folder = build / "results"
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / f"{arguments.cell}.montecarlo.json").write_text(json.dumps(record, indent=1, default=_json_number))
-    (folder / f"{arguments.cell}.montecarlo.md").write_text(text)
-    if arguments.report:
-        Path(arguments.report).write_text(text)
-    print(text)
-    for message in messages:
-        print(f"tiskew: {message}")
+    _results(build / "results" / f"{arguments.cell}.montecarlo", record,
+             variation_report.render_montecarlo(record, command, report.source_revision()), arguments.report, messages)
     return status
 
 

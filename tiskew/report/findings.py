@@ -394,38 +394,33 @@ def study_point(cell, arc):
     return found
 
 
+def _listed(title, header, rows, empty):
+    lines = ["", f"### {title}", ""]
+    if not rows:
+        return lines + [empty]
+    return lines + [header, "|---" * header.count(" | ") + "|---|", *rows]
+
+
 def _ranking_lines(found):
-    lines = ["### Narrowed windows", ""]
-    if found["narrowed"]:
-        lines += ["| cell | pulse | narrowing (ps) | slews (ns) |", "|---|---|---|---|"]
-        lines += [f"| {_cell_label(entry)} | {entry['pulse']} | {entry['narrowing_ps']:.2f} | "
-                  f"{_slews(entry['clock_ns'], entry['data_ns'])} |" for entry in found["narrowed"]]
-    else:
-        lines.append("No shipped window is narrower than the measured one.")
-    lines += ["", "### Optimistic arcs", ""]
-    if found["optimistic"]:
-        lines += ["| cell | arc | measured − shipped (ps) | slews (ns) | in third-order σ | cell's median shift (ps) |",
-                  "|---|---|---|---|---|---|"]
-        lines += [f"| {_cell_label(entry)} | {entry['arc']} | {entry['optimistic_ps']:.2f} | "
-                  f"{_slews(entry['clock_ns'], entry['data_ns'])} | {_fixed(entry['sigma_ratio'])} | "
-                  f"{_signed(entry['median_shift_ps'])} |" for entry in found["optimistic"]]
-    else:
-        lines.append("No shipped value is smaller than the measured one.")
-    lines += ["", "### Third-order sigma", ""]
-    if found["sigmas"]:
-        lines += ["| cell | arc | σ complete (ps) | slews (ns) | first-order flag |", "|---|---|---|---|---|"]
-        lines += [f"| {_cell_label(entry)} | {entry['arc']} | {entry['sigma_ps']:.3f} | {_slews(*entry['slews_ns'])} | "
-                  f"{'flagged' if entry['flagged'] else 'no'} |" for entry in found["sigmas"]]
-    else:
-        lines.append("No arc has a process surface.")
-    lines += ["", "### Devices", ""]
-    if found["devices"]:
-        lines += ["| cell | device | model | W (µm) | at 10 nm (ps) | largest in | leads |", "|---|---|---|---|---|---|---|"]
-        lines += [f"| {_cell_label(entry)} | {entry['device']} | {entry['model'] or 'n/a'} | {_general(entry['width_um'], 3)} | "
-                  f"{entry['figure_ps']:.3f} | {entry['arc']} | {', '.join(entry['leads']) or 'none'} |"
-                  for entry in found["devices"]]
-    else:
-        lines.append("No arc has device sensitivities.")
+    lines = _listed("Narrowed windows", "| cell | pulse | narrowing (ps) | slews (ns) |",
+                    [f"| {_cell_label(entry)} | {entry['pulse']} | {entry['narrowing_ps']:.2f} | "
+                     f"{_slews(entry['clock_ns'], entry['data_ns'])} |" for entry in found["narrowed"]],
+                    "No shipped window is narrower than the measured one.")[1:]
+    lines += _listed("Optimistic arcs",
+                     "| cell | arc | measured − shipped (ps) | slews (ns) | in third-order σ | cell's median shift (ps) |",
+                     [f"| {_cell_label(entry)} | {entry['arc']} | {entry['optimistic_ps']:.2f} | "
+                      f"{_slews(entry['clock_ns'], entry['data_ns'])} | {_fixed(entry['sigma_ratio'])} | "
+                      f"{_signed(entry['median_shift_ps'])} |" for entry in found["optimistic"]],
+                     "No shipped value is smaller than the measured one.")
+    lines += _listed("Third-order sigma", "| cell | arc | σ complete (ps) | slews (ns) | first-order flag |",
+                     [f"| {_cell_label(entry)} | {entry['arc']} | {entry['sigma_ps']:.3f} | {_slews(*entry['slews_ns'])} | "
+                      f"{'flagged' if entry['flagged'] else 'no'} |" for entry in found["sigmas"]],
+                     "No arc has a process surface.")
+    lines += _listed("Devices", "| cell | device | model | W (µm) | at 10 nm (ps) | largest in | leads |",
+                     [f"| {_cell_label(entry)} | {entry['device']} | {entry['model'] or 'n/a'} | "
+                      f"{_general(entry['width_um'], 3)} | {entry['figure_ps']:.3f} | {entry['arc']} | "
+                      f"{', '.join(entry['leads']) or 'none'} |" for entry in found["devices"]],
+                     "No arc has device sensitivities.")
     skipped = found["skipped"]
     notes = [(SKIPPED[name], count) for name, count in skipped.items() if count]
     if notes:
