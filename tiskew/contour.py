@@ -25,7 +25,7 @@ WARM_HALF = 10 * PS            # a warm bracket spans this either side of its se
 
 ROUNDING = 1e-6                # ps; skews pass through control variables of six digits
 FIRST_OFFSET = 4               # the first interpolated trial goes this share of the bracket past its estimate
-# interpolate, stop width, and whether the count is the first build's
+# whether a method interpolates, and the bracket width at which it stops
 METHODS = {"illinois": (True, SETTLED), "halving": (False, SETTLED), "bisection": (False, FINAL_STEP),
            "fine": (False, FINE_STEP)}
 
@@ -106,8 +106,8 @@ def halvings(width, final):
 
 
 def trials_for(width, method="illinois"):
-    """Trials allowed inside a bracket: the first build's halvings, or the halvings down to the convergence
-    bound and three more."""
+    """Trials allowed inside a bracket: the halvings of the first build's bisection or of the fine search, or the
+    halvings down to the convergence bound and three more."""
     if method not in METHODS:
         raise DeckError(f"unknown search method {method!r}")
     if method in ("bisection", "fine"):
