@@ -595,8 +595,9 @@ def model_range(setup, build):
 
 
 def surfaces(setup, bench, build, operating, arcs):
-    """The surface of each arc at the study slews, each point searched warm about the arc's nominal far end as the
-    committed grid gives it, or as measured where the grid gives none."""
+    """The model library of the offsets, the model range and the surface of each arc at the study slews, each point
+    searched warm about the arc's nominal far end as the committed grid gives it, or as measured where the grid
+    gives none."""
     library, geometries, intervals = model_range(setup, build)
     pair = study_pair(operating.unit)
     committed = grid_seeds(setup, bench)
@@ -623,7 +624,7 @@ def surfaces(setup, bench, build, operating, arcs):
     found = two_rounds(wanted, run, again, f"{setup.cell.name}-{bench.pin}-surface", "cold")
     for (kind, edge, point), result in found.items():
         plans[(kind, edge)].measured[point] = result
-    return geometries, intervals, {arc: surface.evaluate(plan) for arc, plan in plans.items()}
+    return library, geometries, intervals, {arc: surface.evaluate(plan) for arc, plan in plans.items()}
 
 
 # draws are rounded before they reach a deck, so that the deck text and the prediction use one value
@@ -669,8 +670,8 @@ def monte_carlo(setup, bench, build, operating, found, library):
 
 
 def device_shifts(setup, bench, build, operating, surfaces_found):
-    """Each arc's baseline and one search for each transistor drawn 5 nm longer, all halving to 0.001 ps about
-    the arc's nominal far end."""
+    """Each arc's baseline, one search for each transistor drawn 5 nm longer and one for each polarity drawn longer
+    at once, all halving to 0.001 ps about the arc's nominal far end."""
     listed = kit.devices(setup.paths.spice, setup.cell.name)
     netlist = devices.netlist(setup.paths.spice, setup.cell.name, listed, Path(build).resolve() / "runs" / "devices")
     wanted = {}

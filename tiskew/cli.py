@@ -140,7 +140,7 @@ def run_surface(arguments):
     bench = characterise.flip_flop_bench(setup)
     operating = characterise.Operating(setup, bench, build)
     arcs = surface.CI_ARCS if arguments.arcs == "ci" else surface.ARCS
-    geometries, intervals, found = characterise.surfaces(setup, bench, build, operating, arcs)
+    _, geometries, intervals, found = characterise.surfaces(setup, bench, build, operating, arcs)
     record, messages, status = report.surface_results(setup.cell.name, setup.paths.section, geometries, intervals,
                                                       found, listed())
     command = f"tiskew surface {arguments.cell} --arcs {arguments.arcs}"
@@ -174,12 +174,11 @@ def run_montecarlo(arguments):
     setup = characterise.prepare(arguments.cell)
     bench = characterise.flip_flop_bench(setup)
     operating = characterise.Operating(setup, bench, build)
-    _, _, found = characterise.surfaces(setup, bench, build, operating, (arguments.arc,))
+    library, _, _, found = characterise.surfaces(setup, bench, build, operating, (arguments.arc,))
     found = found[arguments.arc]
     if found.missed:
         print(f"tiskew: {found.key}: the surface has no fit to draw against ({report.surface_miss(found)})")
         return 1
-    library, _, _ = characterise.model_range(setup, build)
     points, outside, measured = characterise.monte_carlo(setup, bench, build, operating, found, library)
     record, messages, status = variation_report.montecarlo_record(found, setup.paths.section, points, outside,
                                                                   measured, listed())

@@ -8,7 +8,7 @@ from pathlib import Path
 
 from . import characterise, contour, jobs, kit, report
 from .report import variation as variation_report
-from .variation import models, surface
+from .variation import models, surface, variance
 
 METHODS = ("bisection", "illinois")
 NAMES = {"bisection": "bisection of the first build", "illinois": "Illinois regula falsi"}
@@ -124,16 +124,12 @@ def _holes(intervals):
             for offset, reason in sorted(intervals[polarity].outside.items())]
 
 
-def _knee(contours, edge, unit):
+def _knee(setup, contours, edge):
     """The knee of one pulse in ns, or None with the status that left it without one."""
-    knee = (contours.get(edge) or {}).get("knee")
-    if knee is None:
-        return None, "not searched"
-    if knee.status == "ok":
-        return [value / unit for value in contour.knee_point(knee)], None
-    if knee.status == "corner passes":
-        return [value / unit for value in knee.search.corner], None
-    return None, knee.status
+    row = report.knee_row(setup, (contours.get(edge) or {}).get("knee"))
+    if "setup_ns" in row:
+        return [row["setup_ns"], row["hold_ns"]], None
+    return None, row["status"]
 
 
 def cell_findings(setup, bench, constraint_arcs, contours, intervals, surfaces, montecarlo_record, device_records, unit,
@@ -142,7 +138,7 @@ def cell_findings(setup, bench, constraint_arcs, contours, intervals, surfaces, 
     arcs = []
     for (kind, edge), result in constraint_arcs.items():
         theirs = shipped.get((bench.pin, bench.related, result.timing_type, result.table))
-        knee, knee_status = _knee(contours, edge, unit)
+        knee, knee_status = _knee(setup, contours, edge)
         entry = {"kind": kind, "edge": edge, "timing_type": result.timing_type, "table": result.table,
                  "measured": _table(result.index_1, result.index_2, result.values),
                  "kit": _table(*theirs) if theirs else None, "knee_ns": knee, "knee_status": knee_status,
@@ -153,7 +149,7 @@ def cell_findings(setup, bench, constraint_arcs, contours, intervals, surfaces, 
                                 "nominal_ns": found.measured[(0, 0)].value / unit,
                                 "variance_ps2": {name: getattr(found.split, name) for name in
                                                  ("first", "second", "third", "mixed", "x_alone", "y_alone")},
-                                "exact_ps2": found.exact, "flagged": variation_report.flagged(found),
+                                "exact_ps2": found.exact, "flagged": variance.flagged(found.split),
                                 "worst_unseen_ps": found.worst[1]}
         if montecarlo_record and (montecarlo_record["kind"], montecarlo_record["edge"]) == (kind, edge) \
                 and "sample_ps2" in montecarlo_record:
@@ -180,12 +176,11 @@ def study_cell(name, build, pending, in_library=True):
     unit = setup.kit_conditions.time_unit
     constraint_arcs, operating = characterise.constraint_tables(setup, bench, build)
     contours = characterise.contours(setup, bench, build, operating)
-    geometries, intervals, surfaces = characterise.surfaces(setup, bench, build, operating, surface.ARCS)
+    library, geometries, intervals, surfaces = characterise.surfaces(setup, bench, build, operating, surface.ARCS)
     surface_record, messages, status = report.surface_results(name, setup.paths.section, geometries, intervals,
                                                               surfaces, pending)
 
     arc = montecarlo_arc(surfaces)
-    library, _, _ = characterise.model_range(setup, build)
     points, outside, measured = characterise.monte_carlo(setup, bench, build, operating, surfaces[arc], library)
     montecarlo_record, said, failed = variation_report.montecarlo_record(surfaces[arc], setup.paths.section, points,
                                                                          outside, measured, pending)

@@ -2,13 +2,9 @@ import math
 import statistics
 
 from .. import contour
-from ..variation import devices as devices_module, models, montecarlo, variance
+from ..variation import devices as devices_module, models, montecarlo
 
 PS = contour.PS
-
-
-def flagged(found):
-    return variance.flagged(found.split)
 
 
 def eq2_key(section):
