@@ -101,7 +101,7 @@ Each finding below is a failing case of the plan, shown before any design work b
      - At a clock slew of 0.5 ns the full ramp is 0.833 ns and the cell works well inside it, so a search over complete pulses has a bad bracket, and writing the ramp (as the kit does) leaves signoff's trial 30 % short of the written width far above the cell's real limit.
      - high
      - Widths are taken between 50 % points, and a pulse narrower than its ramp is a triangle that stops short of the rail.
-     - ``tests/test_pulse_width.py``; signoff's pulse-width items
+     - ``tests/test_pulse_width.py`` (a second simulation at every slew of the axis); signoff's pulse-width items
    * - DR-19
      - The operating-point check fails on a correct interpolating search. At a slope of 10 points per ps, a passing end 0.03 ps from the root lies 0.31 points off the criterion, past the check's 0.2 points.
      - medium

@@ -93,6 +93,8 @@ For a high pulse the flop first stores the old level, D then takes the new level
 
 A search first tries trapezoids, with its bracket running from the ramp plus 1 ps to the reference width. Where the shortest trapezoid still passes, the search runs again over triangles from 1 ps to the ramp, with the reference delay that the trapezoid search measured. The search is the constraint search, with its bracket check and its convergence bound. Each width is searched for a pulse that stores a 1 and one that stores a 0, and the wider of the two is written. The high pulse is written as the ``rise_constraint`` and the low pulse as the ``fall_constraint`` of the ``min_pulse_width`` group on CLK.
 
+The written widths are checked by a second simulation (``direct.pulse_run``) with one cell copy per case in one transient, each copy on its own clock and data sources, judged in Python from the saved waveforms. Its reference pulse is 1.5 ns wider than the ramp, and it runs at a step of at most 5 ps. The low pulse at the slow clock slews sits on a cliff where Q goes from no capture to a delay below the reference within 0.5 ps of width. There the pushout at a given width still grows as the step falls from 50 ps to 1 ps, so the check does not run at the search's own step of 50 ps.
+
 The axis starts from the kit's three clock slews. ``tiskew grid --arcs pulse`` adds the midpoints at which linear interpolation misses a direct search by more than 5 % or 2 ps, and ``make run`` checks the committed axis at the midpoint of every interval. A table that misses, or that lacks a value, is left out on the same terms as a constraint table.
 
 Output limits
@@ -195,7 +197,7 @@ Checks
    * - constraint tables between grid points
      - within 5 % or 2 ps of a direct search at every sample pair
    * - pulse widths
-     - a direct run at the written width works at clock slews of 0.01 ns and 0.5 ns, for a pulse storing either level, and one 0.5 ps narrower fails for the level that sets the width
+     - a second simulation that shares no deck or judge with the search, at every slew of the committed axis and a 5 ps step: at the written width both levels are stored, kept and restored with a pushout at most 0.2 points past the criterion, and 0.5 ps narrower fails for at least one level; a slew that misses stands on ``signoff/pending`` as ``spec:pulse-width:CELL/PIN/KIND/SLEW`` with its pushout
    * - pulse shapes
      - a trapezoid narrower than its ramp, a triangle wider than its ramp and one whose 50 % points or time points do not increase are rejected, and the limits themselves are accepted
    * - ``max_capacitance``

@@ -2,6 +2,8 @@ import re
 from pathlib import Path
 from types import SimpleNamespace
 
+import pytest
+
 from tiskew import cli, kit
 from tiskew.characterise import ArcResult
 
@@ -52,6 +54,11 @@ def test_listed_reads_keys(tmp_path):
     assert cli.listed(pending) == {"spec:left-out:cell/D/setup_rising/fall_constraint"}
 
 
+def test_missing_pending_list_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        cli.listed(tmp_path / "pending")
+
+
 def test_reading_after_the_kit_must_be_clean_or_listed():
     warning = ["Warning 1111: width not found"]
     key = cli.READ_KEYS["opensta"]
@@ -81,6 +88,19 @@ def test_load_past_max_capacitance_must_violate_at_q_alone():
 def test_load_check_against_another_limit_fails():
     messages, status = cli.capacitance_verdicts(0.162058, {1.5: [("flop/Q", 0.16, 0.243087, -0.083087)], 0.5: []})
     assert status == 1 and "0.162058" in messages[0]
+
+
+@pytest.mark.parametrize("offset", [5.0e-7, -5.0e-7])
+def test_load_check_within_the_report_rounding_passes(offset):
+    found = {1.5: [("flop/Q", 0.162058, 0.243087, -0.081029)], 0.5: []}
+    assert cli.capacitance_verdicts(0.162058 + offset, found)[1] == 0
+
+
+@pytest.mark.parametrize("offset", [5.2e-7, -5.2e-7])
+def test_load_check_just_past_the_report_rounding_fails(offset):
+    found = {1.5: [("flop/Q", 0.162058, 0.243087, -0.081029)], 0.5: []}
+    messages, status = cli.capacitance_verdicts(0.162058 + offset, found)
+    assert status == 1 and "not the written max_capacitance" in messages[0]
 
 
 def test_missing_max_capacitance_fails():
@@ -132,6 +152,23 @@ def test_pulse_width_that_misses_is_left_out_and_named():
     found = cli.left_out(SETUP, BENCH, [], arcs(), widths([(0.255, None, 0.24, 0.25)]))
     assert found == {"spec:left-out:cell/CLK/min_pulse_width/fall_constraint":
                      "interpolation misses at 1 off-grid points, worst by 10.00 ps at 0.255 ns"}
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_two_arcs_that_miss_are_named_alike_in_either_order(reverse):
+    def ordered(items):
+        return list(reversed(items)) if reverse else list(items)
+
+    setup = ArcResult("setup_rising", "fall_constraint", [0.01, 0.5], [0.01, 0.5], [[0.06, 0.07], [0.05, 0.08]],
+                      misses=ordered([(0.2, 0.2, 0.05, 0.058), (0.3, 0.2, 0.05, 0.053)]))
+    hold = ArcResult("hold_rising", "fall_constraint", [0.01, 0.5], [0.01, 0.5], [[0.02, 0.03], [0.01, 0.04]],
+                     misses=ordered([(0.2, 0.3, 0.02, 0.0235), (0.3, 0.3, 0.02, 0.031)]))
+    found = cli.left_out(SETUP, BENCH, [], dict(ordered([(("setup", "fall"), setup), (("hold", "rise"), hold)])))
+    assert found == {
+        "spec:left-out:cell/D/setup_rising/fall_constraint": "interpolation misses at 2 off-grid points, worst by "
+                                                             "8.00 ps at (0.2, 0.2) ns",
+        "spec:left-out:cell/D/hold_rising/fall_constraint": "interpolation misses at 2 off-grid points, worst by "
+                                                            "11.00 ps at (0.3, 0.3) ns"}
 
 
 def test_limits_go_on_the_output_and_inputs_only():

@@ -2,7 +2,8 @@ import math
 
 import pytest
 
-from tiskew import contour, ngspice
+from tiskew import characterise, contour, ngspice
+from tiskew.deck import DeckError
 from tiskew.ngspice import Measurement
 
 CONDITIONS = contour.Conditions(1.8, 25.0, 0.5, 0.5, 1.0, 0.2, 0.8)
@@ -39,11 +40,15 @@ def test_bracket_just_past_limit_is_not_converged():
     assert not found.converged and found.status == "not converged"
 
 
-def test_bracket_at_limit_is_converged():
-    found = contour.read(search(), measurement(pass_whole=38, pass_part=0.049, fail_whole=38, fail_part=0.0,
+def test_bracket_at_limit_is_converged_and_just_past_is_not():
+    found = contour.read(search(), measurement(pass_whole=38, pass_part=0.05, fail_whole=38, fail_part=0.0,
                                                reference=1.8e-10))
     assert found.converged and found.status == "ok"
-    assert abs(found.value - 38.049 * PS) < 1e-18
+    assert abs(found.value - 38.05 * PS) < 1e-18
+    # the control variables carry six decimals of a picosecond
+    found = contour.read(search(), measurement(pass_whole=38, pass_part=0.050001, fail_whole=38, fail_part=0.0,
+                                               reference=1.8e-10))
+    assert not found.converged and found.status == "not converged"
 
 
 def test_pulses_name_their_arcs():
@@ -59,6 +64,43 @@ def test_cold_bracket_keeps_pulse_complete():
     assert found.narrow + hold >= CONDITIONS.ramp(1.5e-9)
     assert found.wide - found.narrow > 0
     assert found.trials == contour.halvings(found.wide - found.narrow, contour.CONVERGED) + contour.EXTRA_TRIALS
+
+
+FAR = contour.far_skew(CONDITIONS, 50 * PS)
+SHORTEST = CONDITIONS.ramp(50 * PS) - FAR + contour.COMPLETE_MARGIN
+
+
+def warm(seed):
+    return contour.warm(CONDITIONS, "setup", "rise", 50 * PS, 50 * PS, seed)
+
+
+def test_warm_bracket_is_clamped_at_the_shortest_complete_pulse():
+    found = warm(SHORTEST + 5 * PS)
+    assert found.warm and found.narrow == SHORTEST
+    assert math.isclose(found.wide, SHORTEST + 15 * PS, rel_tol=1e-12)
+
+
+def test_warm_bracket_is_clamped_at_the_far_skew():
+    found = warm(FAR - 5 * PS)
+    assert found.warm and found.wide == FAR
+    assert math.isclose(found.narrow, FAR - 15 * PS, rel_tol=1e-12)
+
+
+@pytest.mark.parametrize("seed", [SHORTEST + 0.01 * PS, FAR - 0.01 * PS])
+def test_clamped_warm_bracket_just_wider_than_half_stays_warm(seed):
+    found = warm(seed)
+    assert found.warm and found.seed == seed
+    assert math.isclose(found.wide - found.narrow, contour.WARM_HALF + 0.01 * PS, rel_tol=1e-9)
+
+
+@pytest.mark.parametrize("seed", [SHORTEST - 0.01 * PS, FAR + 0.01 * PS])
+def test_clamped_warm_bracket_just_narrower_than_half_falls_back_to_cold(seed):
+    assert warm(seed) == contour.cold(CONDITIONS, "setup", "rise", 50 * PS, 50 * PS)
+
+
+def test_warm_search_without_a_seed_fails():
+    with pytest.raises(DeckError):
+        warm(math.nan)
 
 
 def kept_level_deck(edge, stray):
@@ -156,3 +198,24 @@ def test_knee_control_sets_both_skews_from_one_offset():
     assert "let hold_knee = ($trial_0_whole) + ($trial_0_part) + -26.0" in lines
     assert "alterparam setup_whole = $setup_knee_whole" in lines
     assert "alterparam hold_part = $hold_knee_part" in lines
+
+
+@pytest.mark.parametrize("move", [0.0999e-3, -0.0999e-3])
+def test_branch_end_just_inside_a_tenth_of_a_picosecond_is_settled(move):
+    assert characterise.branch_settled([(2.0, 0.0383), (1.0, 0.0383 + move)], contour.NS)
+
+
+@pytest.mark.parametrize("move", [0.1001e-3, -0.1001e-3])
+def test_branch_end_just_past_a_tenth_of_a_picosecond_is_not_settled(move):
+    assert not characterise.branch_settled([(2.0, 0.0383), (1.0, 0.0383 + move)], contour.NS)
+
+
+def test_branch_of_fewer_than_two_points_is_not_settled():
+    assert not characterise.branch_settled([], contour.NS)
+    assert not characterise.branch_settled([(2.0, 0.0383)], contour.NS)
+
+
+@pytest.mark.parametrize("traced", [[(2.0, math.nan), (1.0, 0.0383)], [(2.0, 0.0383), (1.0, math.nan)]])
+def test_branch_point_without_a_value_fails(traced):
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.branch_settled(traced, contour.NS)

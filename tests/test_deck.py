@@ -8,7 +8,9 @@ CONDITIONS = contour.Conditions(1.8, 25.0, 0.5, 0.5, 1.0, 0.2, 0.8)
 
 def test_increasing_waveform_passes():
     wave = Waveform("vdata", "data").add("0", "0").add("t-r/2", "0").add("t+r/2", "vdd")
-    wave.check({"t": 1e-9, "r": 1e-10, "vdd": 1.8})
+    values = {"t": 1e-9, "r": 1e-10, "vdd": 1.8}
+    assert wave.times(values) == pytest.approx([0.0, 0.95e-9, 1.05e-9], abs=1e-21)
+    assert wave.check(values) is None
 
 
 def test_decreasing_time_point_fails():

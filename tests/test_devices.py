@@ -105,7 +105,6 @@ def test_sums_need_both_coefficients():
         devices.sums(found_, FIT | {"A": math.nan})
 
 
-@pytest.mark.ngspice
 def test_the_chosen_transistor_alone_is_drawn_longer_in_ngspice(tmp_path):
     paths = kit.kit_paths()
     cell = "sky130_fd_sc_hd__dfxtp_1"

@@ -1,3 +1,7 @@
+import math
+
+import pytest
+
 from tiskew import characterise
 
 AXIS_CLOCK = [0.01, 0.5, 1.5]
@@ -36,3 +40,22 @@ def test_sample_visits_every_interval_and_the_last():
             assert any(low < pair[position] < high for pair in pairs)
     assert (characterise.midpoints(clock)[-1], characterise.midpoints(data)[-1]) in pairs
     assert all(pair[0] not in clock and pair[1] not in data for pair in pairs)
+
+
+def test_five_percent_from_above_just_past_misses():
+    middle = estimate(1.0, 0.85)
+    assert middle > 0.04
+    assert characterise.interpolation_misses(AXIS_CLOCK, AXIS_DATA, VALUES, [(1.0, 0.85, middle / 0.9501)]) == []
+    assert len(characterise.interpolation_misses(AXIS_CLOCK, AXIS_DATA, VALUES, [(1.0, 0.85, middle / 0.9499)])) == 1
+
+
+def test_check_of_a_direct_value_that_is_not_finite_fails():
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.interpolation_misses(AXIS_CLOCK, AXIS_DATA, VALUES, [(1.0, 0.85, math.nan)])
+
+
+def test_check_of_a_table_entry_that_is_not_finite_fails():
+    values = [row[:] for row in VALUES]
+    values[2][2] = math.nan
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.interpolation_misses(AXIS_CLOCK, AXIS_DATA, values, [(1.0, 0.85, 0.1)])

@@ -27,6 +27,14 @@ def test_unreadable_comparison_fails(name):
         report.cell_medians(report.reference_rows(CASES / f"{name}.csv"))
 
 
+@pytest.mark.parametrize("name", ["own_ps", "kit_ps"])
+def test_row_without_a_finite_value_fails(name):
+    row = {"cell": "cell_a", "arc": "CLK-Q", "timing_type": "rising_edge", "table": "cell_rise", "index": "0 0",
+           "own_ps": 90.0, "kit_ps": 100.0}
+    with pytest.raises(report.MedianError):
+        report.cell_medians([row | {name: math.nan}])
+
+
 def medians():
     return report.cell_medians(report.reference_rows(CASES / "two_cells.csv"))
 

@@ -89,3 +89,13 @@ def test_fatal_detail_outside_a_fatal_fails():
     text = "\n".join(line for line in lines if "Fatal" not in line and "not positive" not in line)
     with pytest.raises(ngspice.SessionError, match="cannot place 'model xdevice7"):
         ngspice.parse(text, ["range/pmos/-30", "range/pmos/-20"])
+
+
+def test_missing_ngspice_fails(monkeypatch, tmp_path):
+    (tmp_path / "empty").mkdir()
+    monkeypatch.setenv("PATH", str(tmp_path / "empty"))
+    with pytest.raises(ngspice.SessionError, match="not on PATH"):
+        ngspice.executable()
+    with pytest.raises(ngspice.SessionError, match="not on PATH"):
+        ngspice.run("* empty\n.end\n", tmp_path / "run", [SETUP])
+    assert not (tmp_path / "run" / "session.log").exists()

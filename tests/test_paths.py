@@ -156,7 +156,7 @@ def test_deck_of_a_group_with_both_brackets(setup, slew, kind):
         paths.group_control(design, bench, conditions, group[:3] + [other], contour.MAX_STEP)
 
 
-def test_hand_calculation_of_one_loaded_path(tmp_path):
+def test_opensta_figures_of_one_loaded_path_against_the_written_tables(tmp_path):
     """OpenSTA's arrival, D slew and setup and hold at the capture D of the loaded design against
     bilinear interpolation of the written tables at the path's own slew and load."""
     bench = SimpleNamespace(related="CLK", pin="D", output="Q")

@@ -45,6 +45,18 @@ def test_workers_from_environment(monkeypatch):
         jobs.workers()
 
 
+def test_one_worker_from_environment(monkeypatch):
+    monkeypatch.setenv("TISKEW_JOBS", "1")
+    assert jobs.workers() == 1
+
+
+@pytest.mark.parametrize("text", ["three", "2.5"])
+def test_workers_not_a_whole_number_fail(monkeypatch, text):
+    monkeypatch.setenv("TISKEW_JOBS", text)
+    with pytest.raises(ValueError):
+        jobs.workers()
+
+
 def test_chunks_do_not_depend_on_workers(monkeypatch):
     items = list(range(19))
     monkeypatch.setenv("TISKEW_JOBS", "2")

@@ -1,9 +1,11 @@
 import math
+import string
+from pathlib import Path
 from types import SimpleNamespace
 
 import pytest
 
-from tiskew import characterise, contour, pulse
+from tiskew import characterise, contour, ngspice, pulse
 from tiskew.contour import Found
 from tiskew.deck import DeckError
 from tiskew.ngspice import Measurement
@@ -13,6 +15,7 @@ BENCH = contour.Bench("cell", ("CLK", "D", "Q"), "CLK", "D", "Q")
 PS = 1e-12
 SLOW = 500 * PS
 RAMP = CONDITIONS.ramp(SLOW)
+NEXT_EDGE = Path(__file__).parent / "cases" / "pulse" / "next_edge.sp"
 
 
 def measurement(**fields):
@@ -117,6 +120,11 @@ def test_worst_width_of_a_failed_search_is_none():
     assert characterise.worst_width([]) is None
 
 
+def test_worst_width_of_a_search_without_a_finite_value_is_none_in_either_order():
+    assert characterise.worst_width([ok(96 * PS), ok(math.nan)]) is None
+    assert characterise.worst_width([ok(math.nan), ok(96 * PS)]) is None
+
+
 def test_width_interpolation_just_past_the_bound_misses():
     axis, values = [0.01, 0.5, 1.5], [0.1, 0.2, 0.6]
     # 5 % of a direct 0.5 ns width is 25 ps, above 2 ps, in the last interval at 1.0 ns where the table gives 0.4 ns
@@ -125,6 +133,22 @@ def test_width_interpolation_just_past_the_bound_misses():
     # 2 ps dominates below 40 ps
     assert characterise.width_misses([0.01, 0.03], [0.010, 0.020], [(0.02, 0.0169)]) == []
     assert len(characterise.width_misses([0.01, 0.03], [0.010, 0.020], [(0.02, 0.0129)])) == 1
+
+
+def test_width_interpolation_just_past_the_bound_from_below_misses():
+    axis, values = [0.01, 0.5, 1.5], [0.1, 0.2, 0.6]
+    assert characterise.width_misses(axis, values, [(1.0, 0.4 / 1.0499)]) == []
+    assert len(characterise.width_misses(axis, values, [(1.0, 0.4 / 1.0501)])) == 1
+
+
+def test_width_check_of_a_direct_value_that_is_not_finite_fails():
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.width_misses([0.01, 0.5, 1.5], [0.1, 0.2, 0.6], [(1.0, math.nan)])
+
+
+def test_width_check_of_a_table_entry_that_is_not_finite_fails():
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.width_misses([0.01, 0.5, 1.5], [0.1, 0.2, math.nan], [(1.0, 0.4)])
 
 
 def test_width_interpolation_off_the_grid_in_the_last_interval():
@@ -149,3 +173,26 @@ def test_second_round_replaces_only_what_it_is_asked_to():
     assert calls == [("grid", ["warm", "plain"]), ("grid-cold", ["cold"])]
     assert found["a"].search is cold and found["b"].search is plain and found["a"].status == "ok"
     assert characterise.two_rounds({}, run, again, "grid", "cold") == {} and len(calls) == 2
+
+
+def next_edge_deck(edge, stray):
+    """The stand-in output captures the new level, goes back at the next clock edge near 1.2 ns and strays once at
+    2.05 ns by the given share of the swing, or never goes back where stray is None."""
+    vdd = CONDITIONS.voltage
+    old, new = (0.0, vdd) if edge == "rise" else (vdd, 0.0)
+    times = [0, 0.2e-9, 0.23e-9, 1.2e-9, 1.23e-9, 2e-9, 2.05e-9, 2.1e-9]
+    if stray is None:
+        levels = [old, old, new, new, new, new, new, new]
+    else:
+        peak = vdd * stray if edge == "rise" else vdd * (1 - stray)
+        levels = [old, old, new, new, old, old, peak, old]
+    points = " ".join(f"{time!r} {level!r}" for time, level in zip(times, levels))
+    lines = pulse._next_lines(CONDITIONS, "v(out)", edge, 1e-9, 3e-9)
+    return string.Template(NEXT_EDGE.read_text()).substitute(points=points, lines="\n".join(lines))
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+@pytest.mark.parametrize("stray, restored", [(0.098, "1"), (0.102, "0"), (None, "0")])
+def test_next_edge_band(tmp_path, edge, stray, restored):
+    found = ngspice.run(next_edge_deck(edge, stray), tmp_path, ["next"])
+    assert found["next"].fields["ok"] == restored

@@ -1,68 +1,94 @@
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
 import pytest
 
-from tiskew import characterise, pulse
+from tiskew import characterise, cli, direct, jobs, kit, pulse
 
 PS = 1e-12
-INSIDE = 0.5 * PS
-FASTEST, SLOW = 0.01, 0.5      # clock slews in ns; at 0.5 ns the pulse is a triangle
+CELL = "sky130_fd_sc_hd__dfxtp_1"
+ROOT = Path(__file__).parent.parent
+LIBRARY = ROOT / "liberty" / "tiskew__tt_025C_1v80.lib"
+PENDING = ROOT / "signoff" / "pending"
+NARROWER = 0.5 * PS
+CRITERION_POINTS = 0.2
+# at a 50 ps step the low pulses of the slow slews moved by up to 13 points at the written width
+STEP = 5 * PS
+
+
+def written_widths():
+    """{kind: (clock slews in ns, widths in ns)} of the committed library."""
+    tables = kit.read_kit_tables(LIBRARY, CELL)
+    found = {}
+    for kind, table in pulse.TABLES.items():
+        index_1, _, values = tables[("CLK", "CLK", "min_pulse_width", table)]
+        found[kind] = (list(index_1), list(values[0]))
+    return found
+
+
+def key(kind, slew):
+    return f"spec:pulse-width:dfxtp_1/CLK/{kind}/{slew:g}"
 
 
 @pytest.fixture(scope="module")
-def runs(tmp_path_factory):
-    setup = characterise.prepare("sky130_fd_sc_hd__dfxtp_1")
+def second(tmp_path_factory):
+    """The misses of every written width, from a bench that shares no deck or judge with the search."""
+    setup = characterise.prepare(CELL)
     bench = characterise.flip_flop_bench(setup)
-    pulses = characterise.Pulses(setup, bench, tmp_path_factory.mktemp("build"))
-    pulses.measure([FASTEST, SLOW], "pulse")
-    conditions, unit = setup.conditions, pulses.unit
+    _, _, load = characterise.constraint_setup(setup, bench)
+    pct = characterise.Pulses(setup, bench, tmp_path_factory.mktemp("unused")).pct
+    unit = setup.kit_conditions.time_unit
+    widths = written_widths()
+    slews = widths["high"][0]
+    assert widths["low"][0] == slews
+    folder = tmp_path_factory.mktemp("pulses")
 
-    # the reference of every direct run is a trapezoid of the widest width, run again here
-    references = {}
-    for kind in pulse.TABLES:
-        for edge in ("rise", "fall"):
-            for slew in (FASTEST, SLOW):
-                widest = pulse.widest(conditions, slew * unit)
-                references[(kind, edge, slew)] = pulse.probe(conditions, kind, edge, slew * unit, pulses.slew_data, widest,
-                                                             pulses.pct)
-    found = characterise.run_pulses(setup, bench, list(references.values()), pulses.build, "reference", pulses.load)
-    delays = {key: found[search.key] for key, search in references.items()}
-
-    probes = {}
-    for kind in pulse.TABLES:
-        for slew in (FASTEST, SLOW):
-            written = pulses.width(kind, slew)
-            assert written is not None, f"{kind} pulse at {slew} ns has no width"
+    def one(slew):
+        reference = setup.conditions.ramp(slew * unit) + direct.REFERENCE_BEYOND
+        cases = []
+        for kind, (_, values) in widths.items():
+            written = values[slews.index(slew)] * unit
             for edge in ("rise", "fall"):
-                reference = delays[(kind, edge, slew)]
-                assert reference.passed, f"the widest {kind} pulse fails to store {edge} at {slew} ns"
-                for name, width in (("written", written), ("inside", written - INSIDE)):
-                    probes[(kind, edge, slew, name)] = pulse.probe(conditions, kind, edge, slew * unit, pulses.slew_data,
-                                                                   width, pulses.pct, reference.delay)
-    found = characterise.run_pulses(setup, bench, list(probes.values()), pulses.build, "direct", pulses.load)
-    return pulses, {key: found[search.key] for key, search in probes.items()}
+                for name, width in (("reference", reference), ("written", written), ("narrower", written - NARROWER),
+                                    ("wider", written + NARROWER)):
+                    cases.append(direct.PulseCase(f"{kind}/{edge}/{name}", kind, edge, width))
+        outcomes = direct.pulse_run(bench, setup.conditions, cases, slew * unit, setup.paths.models, setup.paths.section,
+                                    setup.paths.spice, load, folder / f"c{slew:g}", max_step=STEP)
+        found = {}
+        for kind in widths:
+            by_name = {tuple(outcome.name.split("/")[1:]): outcome for outcome in outcomes
+                       if outcome.name.startswith(kind + "/")}
+            misses = direct.pulse_misses(by_name, pct, CRITERION_POINTS)
+            if misses:
+                # how far the miss reaches, for the pending row
+                wider = {edge: direct.pushout(by_name[(edge, "wider")], by_name[(edge, "reference")])
+                         for edge in ("rise", "fall")}
+                misses.append("0.5 ps wider: " + ", ".join(f"{edge} {value:.2f} %" for edge, value in wider.items()))
+            found[key(kind, slew)] = misses
+        return found
+
+    misses = {}
+    with ThreadPoolExecutor(max_workers=jobs.workers()) as pool:
+        for found in pool.map(one, slews):
+            misses |= found
+    return misses
 
 
-CASES = [(kind, slew) for kind in pulse.TABLES for slew in (FASTEST, SLOW)]
+def test_every_slew_of_the_axis_is_run(second):
+    slews = written_widths()["high"][0]
+    assert len(second) == 2 * len(slews) and len(slews) >= 3
 
 
-@pytest.mark.parametrize("kind, slew", CASES)
-def test_written_width_works_for_either_level(runs, kind, slew):
-    _, outcomes = runs
-    for edge in ("rise", "fall"):
-        outcome = outcomes[(kind, edge, slew, "written")]
-        assert outcome.status == "ok" and outcome.passed, f"{kind} pulse storing {edge} at {slew} ns"
+def test_written_widths_agree_with_a_second_simulation_or_stand_on_the_list(second):
+    listed = {name for name in cli.listed(PENDING) if name.startswith("spec:pulse-width:")}
+    missed = {name: reasons for name, reasons in second.items() if reasons}
+    print("", *(f"{name}: {'; '.join(reasons)}" for name, reasons in sorted(missed.items())), sep="\n")
+    assert set(missed) - listed == set(), f"misses not on signoff/pending: {missed}"
+    assert listed - set(missed) == set(), f"listed widths that now agree must leave signoff/pending: {listed - set(missed)}"
 
 
-@pytest.mark.parametrize("kind, slew", CASES)
-def test_half_picosecond_narrower_fails(runs, kind, slew):
-    pulses, outcomes = runs
-    setting = max(("rise", "fall"), key=lambda edge: pulses.measured[pulses.key(kind, edge, slew)].value)
-    outcome = outcomes[(kind, setting, slew, "inside")]
-    assert outcome.status == "ok" and not outcome.passed
-
-
-def test_slow_clock_pulse_is_a_triangle(runs):
-    pulses, _ = runs
-    for kind in pulse.TABLES:
-        ramp = pulses.setup.conditions.ramp(SLOW * pulses.unit)
-        assert pulses.width(kind, SLOW) < ramp
-        assert all(pulses.measured[pulses.key(kind, edge, SLOW)].search.shape == "triangle" for edge in ("rise", "fall"))
+def test_slow_clock_pulse_is_a_triangle():
+    setup = characterise.prepare(CELL)
+    unit = setup.kit_conditions.time_unit
+    for kind, (slews, values) in written_widths().items():
+        assert values[slews.index(0.5)] * unit < setup.conditions.ramp(0.5 * unit), kind

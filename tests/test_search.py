@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from tiskew import contour, ngspice
+from tiskew import contour, jobs, ngspice
 from tiskew.deck import number, split_ps
 
 PS = 1e-12
@@ -245,7 +245,7 @@ def test_lone_transient_runs_again_once(tmp_path, gain, aborts, ran):
     assert found.aborts == aborts and found.void == (not ran)
 
 
-def test_delay_and_arrival_transients_run_again():
+def test_delay_and_arrival_controls_include_the_retry():
     from tiskew import characterise, delay, paths
 
     setup = characterise.prepare("sky130_fd_sc_hd__dfxtp_1")
@@ -257,3 +257,19 @@ def test_delay_and_arrival_transients_run_again():
     assert 'echo "tiskew aborted retry=1"' in "\n".join(paths.arrival_control(
         paths.read_design(paths.CASES, "one", bench, 1e-12), bench, setup.conditions, "rise", 50 * PS,
         contour.MAX_STEP))
+
+
+def test_cached_session_reads_exactly_as_the_fresh_one(tmp_path):
+    narrow, wide = WARM
+    trials = contour.trials_for((wide - narrow) * PS)
+    curve = hyperbolic(1.0)
+    entries = [(key, search_lines(key, curve, narrow, wide, trials, abort_at=wide, gain=key)) for key in ("twice", "once")]
+    text = string.Template(BENCH.read_text()).substitute(
+        measurements="\n".join(line for _, lines in entries for line in lines))
+    job = jobs.Job("cached", text, [key for key, _ in entries])
+    fresh, = jobs.run([job], tmp_path)
+    cached, = jobs.run([job], tmp_path)
+    for key, _ in entries:
+        assert read(cached[key], narrow, wide, trials) == read(fresh[key], narrow, wide, trials)
+    assert read(cached["twice"], narrow, wide, trials).status == "aborted twice"
+    assert read(cached["once"], narrow, wide, trials).aborts == 1

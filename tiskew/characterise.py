@@ -118,11 +118,27 @@ def run_delays(setup, bench, points, build, label, capacitance_load, max_step=co
     return found, capacitance
 
 
-def interpolation_misses(index_1, index_2, values, checks):
-    """Check points (x, y, direct) whose interpolated value misses by more than 5 % or 2 ps; ns throughout."""
+def has_value(found):
+    return found.status == "ok" and math.isfinite(found.value)
+
+
+def _estimate(lookup, name, point, direct):
+    """The interpolated value at a check point; a table entry or direct value that is not finite fails."""
+    try:
+        estimate = lookup()
+    except ValueError as error:
+        raise CharacteriseError(f"{name} at {point}: {error}") from None
+    if not (math.isfinite(direct) and math.isfinite(estimate)):
+        raise CharacteriseError(f"{name} at {point}: the direct value is {direct} and the interpolated one {estimate}")
+    return estimate
+
+
+def interpolation_misses(index_1, index_2, values, checks, name="table"):
+    """Check points (x, y, direct) whose interpolated value misses by more than 5 % or 2 ps; ns throughout. A value
+    that is not finite fails the check."""
     misses = []
     for x, y, direct in checks:
-        estimate = tables.lookup(index_1, index_2, values, x, y)
+        estimate = _estimate(lambda: tables.lookup(index_1, index_2, values, x, y), name, (x, y), direct)
         bound = max(ACCURACY_PCT / 100 * abs(direct), ACCURACY_PS * 1e-3)
         if abs(estimate - direct) > bound:
             misses.append((x, y, direct, estimate))
@@ -219,7 +235,7 @@ class Operating:
             row = []
             for slew_data in axis_data:
                 found = self.measured[self.key(kind, edge, slew_clock, slew_data)]
-                if found.status != "ok":
+                if not has_value(found):
                     failures.append((slew_clock, slew_data, found.status))
                     row.append(math.nan)
                 else:
@@ -239,12 +255,13 @@ class Operating:
                     direct = []
                     for slew_clock, slew_data in checks:
                         search = self.measured[self.key(kind, edge, slew_clock, slew_data)]
-                        if search.status == "ok":
+                        if has_value(search):
                             direct.append((slew_clock, slew_data, search.value / self.unit))
                         else:
                             result.failures.append((slew_clock, slew_data, search.status))
                     result.checks = direct
-                    result.misses = interpolation_misses(axis_clock, axis_data, values, direct)
+                    result.misses = interpolation_misses(axis_clock, axis_data, values, direct,
+                                                         f"{self.bench.pin} {timing_type} {name}")
                 found[(kind, edge)] = result
         return found
 
@@ -372,8 +389,8 @@ def run_pulses(setup, bench, searches, build, label, load):
 
 
 def worst_width(found):
-    """The widest of the pulses that store either level, or None where one of them gave no value."""
-    if not found or any(result.status != "ok" for result in found):
+    """The widest of the pulses that store either level, or None where one of them gave no finite value."""
+    if not found or not all(has_value(result) for result in found):
         return None
     return max(result.value for result in found)
 
@@ -444,16 +461,17 @@ class Pulses:
                     else:
                         direct.append((slew, width / self.unit))
                 result.checks = direct
-                result.misses = width_misses(axis, values, direct)
+                result.misses = width_misses(axis, values, direct, f"{self.bench.related} {name}")
             found[kind] = result
         return found
 
 
-def width_misses(axis, values, checks):
-    """Check slews (slew, direct) whose interpolated width misses by more than 5 % or 2 ps; ns throughout."""
+def width_misses(axis, values, checks, name="pulse width"):
+    """Check slews (slew, direct) whose interpolated width misses by more than 5 % or 2 ps; ns throughout. A value
+    that is not finite fails the check."""
     misses = []
     for slew, direct in checks:
-        estimate = tables.lookup_1d(axis, values, slew)
+        estimate = _estimate(lambda: tables.lookup_1d(axis, values, slew), name, slew, direct)
         if abs(estimate - direct) > max(ACCURACY_PCT / 100 * abs(direct), ACCURACY_PS * 1e-3):
             misses.append((slew, None, direct, estimate))
     return misses
@@ -574,14 +592,24 @@ def contours(setup, bench, build, operating):
             points.sort(key=lambda item: -item[0])
             traced, end_reason = [], "count limit"
             for partner, result in points:
-                if result.status != "ok":
+                if not has_value(result):
                     end_reason = result.status
                     break
                 traced.append((partner / unit, result.value / unit))
-            settled = len(traced) >= 2 and abs(traced[0][1] - traced[1][1]) * unit <= contour.CONTOUR_SETTLED
-            summary[kind] = {"points": traced, "end": end_reason, "converged": settled}
+            summary[kind] = {"points": traced, "end": end_reason, "converged": branch_settled(traced, unit)}
         entry["branches"] = summary
     return found
+
+
+def branch_settled(traced, unit):
+    """Whether the far end of a branch, its first point, lies within 0.1 ps of its neighbour; (partner, value) in
+    library units."""
+    if len(traced) < 2:
+        return False
+    move = abs(traced[0][1] - traced[1][1]) * unit
+    if not math.isfinite(move):
+        raise CharacteriseError(f"the branch point at {traced[0][0]} or {traced[1][0]} has no finite value")
+    return move <= contour.CONTOUR_SETTLED
 
 
 def model_range(setup, build):

@@ -39,8 +39,9 @@ def left_out(setup, bench, delay_failures, constraint_arcs, pulse_arcs=None):
 
 
 def listed(path=PENDING):
+    """The keys of the pending list; a missing list fails, since every listed miss would then read as met."""
     if not path.exists():
-        return set()
+        raise FileNotFoundError(f"{path} is missing")
     return {line.split()[0] for line in path.read_text().splitlines() if line.strip() and not line.lstrip().startswith("#")}
 
 

@@ -130,6 +130,8 @@ def cold(conditions, kind, edge, slew_clock, slew_data, partner=None, pct=10.0, 
 
 def warm(conditions, kind, edge, slew_clock, slew_data, seed, pct=10.0, method="illinois", half=WARM_HALF):
     """A far-end search in a narrow bracket about a seed, which the bracket check proves or rejects."""
+    if not math.isfinite(seed):
+        raise DeckError(f"a warm {kind} search needs a finite seed, not {seed}")
     far = far_skew(conditions, slew_data)
     ramp_data = conditions.ramp(slew_data)
     narrow = max(seed - half, ramp_data - far + COMPLETE_MARGIN)

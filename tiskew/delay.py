@@ -133,11 +133,10 @@ def read(point, measurement):
     if measurement.void:
         return None
     fields = measurement.fields
-    found = {}
-    for edge in ("rise", "fall"):
-        if float(fields[f"{edge}_ok"]) != 1:
-            return None
-        found[edge] = (float(fields[f"{edge}_delay"]), float(fields[f"{edge}_slew"]))
+    ok = {edge: float(fields[f"{edge}_ok"]) for edge in ("rise", "fall")}
+    found = {edge: (float(fields[f"{edge}_delay"]), float(fields[f"{edge}_slew"])) for edge in ("rise", "fall")}
+    if any(value != 1 for value in ok.values()):
+        return None
     for delay, slew in found.values():
         if not (math.isfinite(delay) and math.isfinite(slew) and delay > 0 and slew > 0):
             return None

@@ -21,7 +21,10 @@ class Job:
 def workers() -> int:
     text = os.environ.get("TISKEW_JOBS", "")
     if text:
-        count = int(text)
+        try:
+            count = int(text)
+        except ValueError:
+            raise ValueError(f"TISKEW_JOBS is {text!r}, not a whole number") from None
         if count < 1:
             raise ValueError(f"TISKEW_JOBS is {text}, and must be at least 1")
         return count
@@ -35,12 +38,19 @@ def chunks(items, size=CHUNK):
     return [items[start:start + size] for start in range(0, len(items), size)]
 
 
+STORED = ("fields", "notes", "void", "aborts")
+
+
 def _from_cache(stored):
-    return {key: ngspice.Measurement(key, value["fields"], value["notes"], value["void"]) for key, value in stored.items()}
+    """The measurements of a stored session, or None where an entry lacks a field, so that the session runs again."""
+    if any(set(value) != set(STORED) for value in stored.values()):
+        return None
+    return {key: ngspice.Measurement(key, value["fields"], value["notes"], value["void"], aborts=value["aborts"])
+            for key, value in stored.items()}
 
 
 def _to_cache(found):
-    return {key: {"fields": value.fields, "notes": value.notes, "void": value.void} for key, value in found.items()}
+    return {key: {name: getattr(value, name) for name in STORED} for key, value in found.items()}
 
 
 def run(jobs: list[Job], build: Path, log=sys.stderr, empty=None) -> list[dict]:
@@ -59,7 +69,9 @@ def run(jobs: list[Job], build: Path, log=sys.stderr, empty=None) -> list[dict]:
         job, folder, key = entry
         stored = store.get(key)
         if stored is not None and set(stored) == set(job.keys):
-            return _from_cache(stored), True
+            found = _from_cache(stored)
+            if found is not None:
+                return found, True
         found = ngspice.run(job.deck, folder, job.keys)
         store.put(key, _to_cache(found))
         return found, False

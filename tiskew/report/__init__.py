@@ -69,6 +69,9 @@ def cell_medians(rows):
     for row in rows:
         if row["table"] not in DELAY_TABLES:
             continue
+        if not (math.isfinite(row["own_ps"]) and math.isfinite(row["kit_ps"])):
+            raise MedianError(f"{row['cell']} {row['arc']} {row['table']} at {row['index']}: own {row['own_ps']} ps "
+                              f"against the kit's {row['kit_ps']} ps")
         if row["kit_ps"] == 0:
             raise MedianError(f"{row['cell']} {row['arc']} {row['table']} at {row['index']}: the kit's value is 0")
         errors.setdefault(row["cell"], []).append(100 * abs(row["own_ps"] - row["kit_ps"]) / abs(row["kit_ps"]))
