@@ -3,7 +3,7 @@ CI and budgets
 
 ``.ci/run`` installs what it uses, runs ``make run`` and ``make test`` in a clean clone from an empty cache, prints ``signoff/pending`` and runs ``signoff run signoff/tiskew.toml``. It must end within 60 minutes on 2 cores. The constraint grids and pulse-width axes in ``tiskew/grids`` are frozen in the repository, so CI measures them and never grows them, and every search of the grid starts from a warm bracket about the committed value.
 
-Each search stage prints the mean and worst count of transients a search, as counted by the control script, and the time of the stage comes from its last progress line. The figures below are from the clean-clone run of ``.ci/run`` at commit 93ca875 under ``taskset -c 0,1`` with an empty HOME, which took 2212 s. The contour stage holds the two knee searches beside the branch points. The tests hold the direct runs of the knees, the far ends searched again with half the time step, and the searches through the length-offset model copies against the netlist drawn 10 nm longer.
+Each search stage prints the mean and worst count of transients a search, as counted by the control script, and the time of the stage comes from its last progress line. The figures below are from the clean-clone run of ``.ci/run`` at commit 93ca875 under ``taskset -c 0,1`` with an empty HOME, which took 2212 s. The contour stage holds the two knee searches beside the branch points. The tests hold the second simulation of the pulse widths at every slew of the axis, the direct runs of the knees, the far ends searched again with half the time step, and the searches through the length-offset model copies against the netlist drawn 10 nm longer.
 
 .. list-table::
    :header-rows: 1
