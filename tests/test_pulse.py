@@ -123,6 +123,7 @@ def test_worst_width_of_a_failed_search_is_none():
 def test_worst_width_of_a_search_without_a_finite_value_is_none_in_either_order():
     assert characterise.worst_width([ok(96 * PS), ok(math.nan)]) is None
     assert characterise.worst_width([ok(math.nan), ok(96 * PS)]) is None
+    assert characterise.state(ok(math.nan)) == "ok without a finite value" and characterise.state(ok(96 * PS)) == "ok"
 
 
 def test_width_interpolation_just_past_the_bound_misses():

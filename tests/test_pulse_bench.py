@@ -13,7 +13,7 @@ POINTS = 0.2
 
 
 def crossings(points, level):
-    """50 % times of a piecewise-linear wave, by hand from each segment."""
+    """50 % times of a piecewise-linear wave, solved on each segment."""
     times = []
     for (t0, v0), (t1, v1) in zip(points, points[1:]):
         if (v0 - level) * (v1 - level) < 0:

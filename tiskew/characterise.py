@@ -122,6 +122,11 @@ def has_value(found):
     return found.status == "ok" and math.isfinite(found.value)
 
 
+def state(found):
+    """The status of a search, told apart from an "ok" that carries no finite value."""
+    return "ok without a finite value" if found.status == "ok" and not has_value(found) else found.status
+
+
 def _estimate(lookup, name, point, direct):
     """The interpolated value at a check point; a table entry or direct value that is not finite fails."""
     try:
@@ -236,7 +241,7 @@ class Operating:
             for slew_data in axis_data:
                 found = self.measured[self.key(kind, edge, slew_clock, slew_data)]
                 if not has_value(found):
-                    failures.append((slew_clock, slew_data, found.status))
+                    failures.append((slew_clock, slew_data, state(found)))
                     row.append(math.nan)
                 else:
                     row.append(found.value / self.unit)
@@ -258,7 +263,7 @@ class Operating:
                         if has_value(search):
                             direct.append((slew_clock, slew_data, search.value / self.unit))
                         else:
-                            result.failures.append((slew_clock, slew_data, search.status))
+                            result.failures.append((slew_clock, slew_data, state(search)))
                     result.checks = direct
                     result.misses = interpolation_misses(axis_clock, axis_data, values, direct,
                                                          f"{self.bench.pin} {timing_type} {name}")
@@ -439,7 +444,7 @@ class Pulses:
         return worst_width([self.measured[self.key(kind, edge, slew)] for edge in ("rise", "fall")])
 
     def statuses(self, kind, slew):
-        return ", ".join(f"{edge}: {self.measured[self.key(kind, edge, slew)].status}" for edge in ("rise", "fall"))
+        return ", ".join(f"{edge}: {state(self.measured[self.key(kind, edge, slew)])}" for edge in ("rise", "fall"))
 
     def tables(self, axis, checks):
         """ArcResult of the high and low pulse, with the interpolation checked at the given off-grid slews."""
@@ -593,7 +598,7 @@ def contours(setup, bench, build, operating):
             traced, end_reason = [], "count limit"
             for partner, result in points:
                 if not has_value(result):
-                    end_reason = result.status
+                    end_reason = state(result)
                     break
                 traced.append((partner / unit, result.value / unit))
             summary[kind] = {"points": traced, "end": end_reason, "converged": branch_settled(traced, unit)}
