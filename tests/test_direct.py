@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from tiskew import contour, direct, ngspice
+from tiskew.deck import DeckError
 
 PS = 1e-12
 NS = 1e-9
@@ -74,3 +75,9 @@ def test_pulse_run_without_ngspice_fails(monkeypatch, tmp_path):
     cases = [direct.PulseCase("one", "high", "rise", 300 * PS)]
     with pytest.raises(ngspice.SessionError, match="not on PATH"):
         direct.pulse_run(BENCH, CONDITIONS, cases, 50 * PS, "models.lib", "tt", "cell.spice", 1e-15, tmp_path / "run")
+
+
+def test_data_pulse_shorter_than_its_ramp_fails_with_its_case_named():
+    cases = [direct.Case("short", "rise", 10 * PS, 10 * PS)]
+    with pytest.raises(DeckError, match="case short: the source has time points that do not increase"):
+        direct.deck(BENCH, CONDITIONS, cases, 50 * PS, 50 * PS, "models.lib", "tt", "cell.spice", 1e-15, 50 * PS)

@@ -36,7 +36,7 @@ def second(tmp_path_factory):
     setup = characterise.prepare(CELL)
     bench = characterise.flip_flop_bench(setup)
     _, _, load = characterise.constraint_setup(setup, bench)
-    pct = characterise.Pulses(setup, bench, tmp_path_factory.mktemp("unused")).pct
+    pct = characterise.pulse_pct(setup, bench)
     unit = setup.kit_conditions.time_unit
     widths = written_widths()
     slews = widths["high"][0]

@@ -374,6 +374,15 @@ def _pulse_arc(cell, pin):
     raise CharacteriseError(f"{cell.name} has no min_pulse_width arc on {pin} in the kit's Liberty")
 
 
+def pulse_pct(setup, bench):
+    """The pushout criterion of the clock pulse width, from the kit's min_pulse_width arc."""
+    pct = _pulse_arc(setup.cell, bench.related).violation_delay_degrade_pct
+    if pct is None:
+        raise CharacteriseError(f"{setup.cell.name} {bench.related}: the kit states no violation_delay_degrade_pct "
+                                "for its pulse width")
+    return pct
+
+
 def run_pulses(setup, bench, searches, build, label, load):
     groups = {}
     for search in searches:
@@ -407,10 +416,7 @@ class Pulses:
         self.setup, self.bench, self.build = setup, bench, build
         self.unit = setup.kit_conditions.time_unit
         self.arc = _pulse_arc(setup.cell, bench.related)
-        if self.arc.violation_delay_degrade_pct is None:
-            raise CharacteriseError(f"{setup.cell.name} {bench.related}: the kit states no violation_delay_degrade_pct "
-                                    "for its pulse width")
-        self.pct = self.arc.violation_delay_degrade_pct
+        self.pct = pulse_pct(setup, bench)
         _, _, self.load = constraint_setup(setup, bench)
         self.slew_data = STUDY_SLEWS[1]
         self.measured = {}

@@ -55,9 +55,9 @@ class PulseOutcome:
     recaptured: bool      # the next rising edge brought back the old level, which then held to the end
 
 
-def _pwl(points):
+def _pwl(points, where):
     if any(after <= before for (before, _), (after, _) in zip(points, points[1:])):
-        raise DeckError("a source has time points that do not increase")
+        raise DeckError(f"{where}: the source has time points that do not increase")
     return "pwl(" + " ".join(f"{number(time)} {number(level)}" for time, level in points) + ")"
 
 
@@ -66,10 +66,7 @@ def _pulse(conditions, case, t_clock, ramp_data):
     times = [0.0, t_clock - case.setup - ramp_data / 2, t_clock - case.setup + ramp_data / 2,
              t_clock + case.hold - ramp_data / 2, t_clock + case.hold + ramp_data / 2]
     levels = [low, low, high, high, low]
-    try:
-        return _pwl(list(zip(times, levels)))
-    except DeckError:
-        raise DeckError(f"case {case.name}: the pulse has time points that do not increase") from None
+    return _pwl(list(zip(times, levels)), f"case {case.name}")
 
 
 def _header(bench, conditions, models, section, netlist, title):
@@ -131,7 +128,7 @@ def deck(bench, conditions, cases, slew_clock, slew_data, models, section, netli
     vdd = conditions.voltage
     clock = [(0, 0), (t_store - ramp_clock / 2, 0), (t_store + ramp_clock / 2, vdd), (t_fall - ramp_clock / 2, vdd),
              (t_fall + ramp_clock / 2, 0), (t_clock - ramp_clock / 2, 0), (t_clock + ramp_clock / 2, vdd)]
-    lines = _header(bench, conditions, models, section, netlist, "direct runs") + [f"vclock clock 0 {_pwl(clock)}"]
+    lines = _header(bench, conditions, models, section, netlist, "direct runs") + [f"vclock clock 0 {_pwl(clock, 'the clock')}"]
     saved = ["v(clock)"]
     for index, case in enumerate(cases):
         lines.append(f"vdata{index} data{index} 0 {_pulse(conditions, case, t_clock, ramp_data)}")
@@ -244,11 +241,9 @@ def pulse_deck(bench, conditions, cases, slew_clock, models, section, netlist, l
     timelines, lines, saved = [], _header(bench, conditions, models, section, netlist, "clock pulse runs"), []
     for index, case in enumerate(cases):
         timeline = pulse_timeline(conditions, case.kind, slew_clock, widest)
-        try:
-            lines.append(f"vclock{index} clock{index} 0 {_pwl(pulse_clock(conditions, case, slew_clock, timeline))}")
-            lines.append(f"vdata{index} data{index} 0 {_pwl(pulse_data(conditions, case, timeline))}")
-        except DeckError as error:
-            raise DeckError(f"case {case.name}: {error}") from None
+        where = f"case {case.name}"
+        lines.append(f"vclock{index} clock{index} 0 {_pwl(pulse_clock(conditions, case, slew_clock, timeline), where)}")
+        lines.append(f"vdata{index} data{index} 0 {_pwl(pulse_data(conditions, case, timeline), where)}")
         lines += _copy(bench, index, f"clock{index}", f"data{index}", load)
         saved.append(f"v(out{index})")
         timelines.append(timeline)
