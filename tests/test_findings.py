@@ -175,3 +175,110 @@ def test_report_of_two_cells():
             "1.5, inside | 0.900 |") in lines
     assert "| D hold_rising fall_constraint | n/a | n/a | n/a | n/a | n/a | n/a | n/a | n/a | n/a |" in lines
     assert "| D setup_rising fall_constraint | n/a | n/a | the kit ships no table | n/a | n/a | n/a | n/a | n/a | n/a | n/a | n/a |" in lines
+
+
+@pytest.mark.parametrize("slews", [[0.05], [0.05, 0.05, 0.05]])
+def test_slews_that_are_not_a_pair_fail(slews):
+    process = flop("cell_a", setup_rise=arc("setup", "rise", grid(SETUP), grid(SETUP), surface(4.0, slews=slews)))
+    with pytest.raises(findings.FindingsError, match="the slews of the surface is .*, not a pair"):
+        findings.ranking([process])
+
+    study = flop("cell_a") | {"study_slews_ns": slews}
+    with pytest.raises(findings.FindingsError, match="the study slews is .*, not a pair"):
+        findings.study_point(study, study["arcs"][0])
+
+    knee = arc("setup", "rise", grid(SETUP), grid(SETUP)) | {"knee_ns": [0.04 + index / 1000 for index in range(len(slews))]}
+    with pytest.raises(findings.FindingsError, match="the knee is .*, not a pair"):
+        findings.render([flop("cell_a", setup_rise=knee)], "tiskew findings", "commit 0123456789ab")
+
+
+def split_surface(first, third):
+    found = surface(4.0)
+    found["variance_ps2"] |= {"first": first, "third": third}
+    return found
+
+
+@pytest.mark.parametrize("name", ["first", "third"])
+def test_variance_of_zero_has_a_sigma_and_the_smallest_negative_one_fails(name):
+    # 5e-324 is the smallest positive float
+    for value in (0.0, 5e-324):
+        variances = {"first": 1.0, "third": 1.0} | {name: value}
+        cell = flop("cell_a", setup_rise=arc("setup", "rise", grid(SETUP), grid(SETUP), split_surface(**variances)))
+        found = findings.surface(cell, cell["arcs"][0])
+        assert found[{"first": "sigma_first_ps", "third": "sigma_ps"}[name]] == math.sqrt(value)
+        assert findings.ranking([cell])["sigmas"][0]["sigma_ps"] == math.sqrt(variances["third"])
+
+    variances = {"first": 1.0, "third": 1.0} | {name: -5e-324}
+    cell = flop("cell_a", setup_rise=arc("setup", "rise", grid(SETUP), grid(SETUP), split_surface(**variances)))
+    with pytest.raises(findings.FindingsError, match=f"the {name} variance is -5e-324, so it has no sigma"):
+        findings.surface(cell, cell["arcs"][0])
+    with pytest.raises(findings.FindingsError, match=f"the {name} variance is -5e-324"):
+        findings.ranking([cell])
+
+
+def test_sigma_ratio_at_a_third_order_variance_of_zero_fails_and_just_above_it_is_given():
+    # kit setup 3 ps optimistic at the surface slews
+    def cell(third):
+        return flop("cell_a", setup_rise=arc("setup", "rise", grid(SETUP), grid(SETUP, {(1, 1): SETUP - 0.003}),
+                                             split_surface(1.0, third)))
+
+    zero = cell(0.0)
+    with pytest.raises(findings.FindingsError, match="the third-order sigma is 0"):
+        findings.sigma_ratio(zero, zero["arcs"][0], 0.05, 0.05, 3.0)
+    with pytest.raises(findings.FindingsError, match="the third-order sigma is 0"):
+        findings.ranking([zero])
+    # no ratio away from the surface slews
+    assert findings.sigma_ratio(zero, zero["arcs"][0], 0.5, 0.5, 3.0) is None
+
+    small = cell(5e-324)
+    ratio = 3.0 / math.sqrt(5e-324)
+    assert findings.sigma_ratio(small, small["arcs"][0], 0.05, 0.05, 3.0) == ratio
+    assert findings.ranking([small])["optimistic"][0]["sigma_ratio"] == pytest.approx(ratio, rel=1e-12)
+
+    unit = cell(1.0)
+    assert findings.sigma_ratio(unit, unit["arcs"][0], 0.05, 0.05, -3.0) == -3.0
+
+
+def test_share_of_a_complete_variance_of_zero_is_not_given():
+    # every part of the split is set to the complete variance, and the kit table is left out to avoid a sigma ratio
+    # at a sigma of 0
+    def variance_line(third):
+        process = surface(4.0)
+        process["variance_ps2"] = dict.fromkeys(findings.TABLE_II, third)
+        cell = flop("cell_a", setup_rise=arc("setup", "rise", grid(SETUP), None, process))
+        lines = findings.render([cell], "tiskew findings", "commit 0123456789ab").splitlines()
+        return next(line for line in lines if line.startswith("| D setup_rising rise_constraint | 0.05, 0.05 |"))
+
+    assert variance_line(0.0) == ("| D setup_rising rise_constraint | 0.05, 0.05 | " + "0 (n/a) | " * 6
+                                  + "0.000, 0.000 | no | 0.500 |")
+    assert variance_line(5e-324) == ("| D setup_rising rise_constraint | 0.05, 0.05 | " + "4.941e-324 (100.00 %) | " * 6
+                                     + "0.000, 0.000 | no | 0.500 |")
+
+
+@pytest.mark.parametrize("missing", [0, 1, 2])
+def test_devices_without_a_sensitivity_are_counted(missing):
+    def device(name, sensitivity):
+        return {"device": name, "model": "sky130_fd_pr__pfet_01v8", "polarity": "pmos", "width_um": 0.64,
+                "sensitivity_ps_per_nm": sensitivity}
+
+    listed = [device("X1", 0.2)] + [device(f"X{number}", None) for number in range(2, 2 + missing)] + [device("X9", -0.4)]
+    cell = flop("cell_a", hold_fall=arc("hold", "fall", grid(HOLD), grid(HOLD), devices=listed))
+    found, count = findings.devices(cell, cell["arcs"][-1])
+    assert count == missing
+    assert [(entry["device"], entry["figure_ps"]) for entry in found] == [("X9", 4.0), ("X1", 2.0)]
+
+    ranked = findings.ranking([cell])
+    assert ranked["skipped"]["devices"] == missing
+    assert [entry["device"] for entry in ranked["devices"]] == ["X9", "X1"]
+    text = findings.render([cell], "tiskew findings", "commit 0123456789ab")
+    if missing:
+        assert f"- devices without a sensitivity: {missing}" in text.splitlines()
+        assert f"Devices of D hold_rising rise_constraint without a sensitivity: {missing}." in text.splitlines()
+    else:
+        assert "without a sensitivity" not in text
+
+    # second arc and second cell
+    both = flop("cell_a", hold_fall=arc("hold", "fall", grid(HOLD), grid(HOLD), devices=listed),
+                setup_rise=arc("setup", "rise", grid(SETUP), grid(SETUP), devices=listed))
+    assert findings.ranking([both])["skipped"]["devices"] == 2 * missing
+    assert findings.ranking([both, both | {"cell": "cell_b"}])["skipped"]["devices"] == 4 * missing

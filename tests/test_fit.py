@@ -107,3 +107,12 @@ def test_agreement_with_a_missing_coefficient_fails():
         fit.agree(base, base[:8])
     with pytest.raises(fit.FitError, match="coefficient C"):
         fit.agree(base, base[:2] + [math.nan] + base[3:])
+
+
+def test_r_squared_of_a_fit_that_is_not_exact_against_hand_figures():
+    # total 2.25 + 0.25 + 0.25 + 2.25 = 5.0 about the mean of 2.5
+    # residuals -0.5, 0, 0, 1.0 give 1.25, r² = 1 - 1.25 / 5.0 = 0.75
+    assert fit.r_squared([1.0, 2.0, 3.0, 4.0], np.array([1.5, 2.0, 3.0, 3.0])) == 0.75
+
+    # residuals 2, -1, -1, 2 give 10, r² = 1 - 10 / 5.0 = -1
+    assert fit.r_squared([1.0, 2.0, 3.0, 4.0], np.array([-1.0, 3.0, 4.0, 2.0])) == -1.0

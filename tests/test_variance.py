@@ -128,3 +128,19 @@ def test_missing_or_garbled_paper_fails(tmp_path):
         path.write_text(text)
         with pytest.raises(variance.VarianceError):
             variance.load_paper(path)
+
+
+def test_flag_and_shares_at_a_variance_of_zero_and_just_past_it():
+    # 5e-324 is the smallest positive float
+    assert variance.flagged(variance.Split(0.0, 1.0, 1.0, 0.0, 1.0, 0.0))
+    assert not variance.flagged(variance.Split(0.0, 0.0, 0.0, 0.0, 0.0, 0.0))
+    assert variance.flagged(variance.Split(0.0, 5e-324, 5e-324, 0.0, 5e-324, 0.0))
+    assert not variance.flagged(variance.Split(5e-324, 0.0, 0.0, 0.0, 0.0, 0.0))
+    for first, third in ((-5e-324, 1.0), (1.0, -5e-324)):
+        with pytest.raises(variance.VarianceError, match="-5e-324, so it has no sigma"):
+            variance.flagged(variance.Split(first, 1.0, third, 0.0, 1.0, 0.0))
+
+    with pytest.raises(variance.VarianceError, match="the complete variance is 0.0"):
+        variance.Split(0.0, 0.0, 0.0, 0.0, 0.0, 0.0).shares
+    assert variance.Split(5e-324, 5e-324, 5e-324, 0.0, 5e-324, 0.0).shares == {
+        "third": 1.0, "second": 1.0, "first": 1.0, "mixed": 0.0, "x_alone": 1.0, "y_alone": 0.0}

@@ -5,7 +5,6 @@ from pathlib import Path
 
 from .fit import COLUMNS
 
-ORDER = {"A": 1, "B": 1, "C": 2, "D": 2, "E": 3, "F": 3, "G": 2, "H": 3, "I": 3}
 COMPONENTS = ("third", "second", "first", "mixed", "x_alone", "y_alone")
 NAMES = {"third": "complete", "second": "second order", "first": "first order", "mixed": "mixed terms",
          "x_alone": "thickness alone", "y_alone": "gate length alone"}
