@@ -98,6 +98,31 @@ def test_draws_and_chunks():
     assert outside[0] == "PMOS -9.26 nm: outside the valid interval [0, 30] nm"
 
 
+def test_draws_accept_seed_zero_and_refuse_a_negative_seed():
+    points = montecarlo.draws(seed=0)
+    assert np.array_equal(points, np.random.default_rng(0).normal(0.0, 10.0, size=(200, 2)))
+    with pytest.raises(montecarlo.MonteCarloError, match="the seed is -1, below 0"):
+        montecarlo.draws(seed=-1)
+
+
+def test_draws_accept_a_single_draw_and_refuse_none():
+    assert montecarlo.draws(count=1).shape == (1, 2)
+    with pytest.raises(montecarlo.MonteCarloError, match="the draw count is 0, below 1"):
+        montecarlo.draws(count=0)
+
+
+@pytest.mark.parametrize("sigma", [1e-300, 5e-324])
+def test_draws_accept_the_smallest_sigma(sigma):
+    points = montecarlo.draws(sigma_nm=sigma)
+    assert points.shape == (200, 2) and np.all(np.abs(points) <= 10 * sigma)
+
+
+@pytest.mark.parametrize("sigma", [0.0, -0.0, -5e-324])
+def test_draws_refuse_a_sigma_of_zero_or_below(sigma):
+    with pytest.raises(montecarlo.MonteCarloError, match="the sigma is"):
+        montecarlo.draws(sigma_nm=sigma)
+
+
 def test_chunks_ignore_the_core_count(monkeypatch):
     points = montecarlo.draws()
     monkeypatch.setattr(os, "cpu_count", lambda: 1)

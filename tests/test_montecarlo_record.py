@@ -39,6 +39,19 @@ def test_draws_on_the_fitted_cubic_pass_and_the_eq2_row_must_stay():
     assert status == 1 and any(EQ2_KEY in message and "must stand" in message for message in messages)
 
 
+def test_the_false_alarm_rate_stands_beside_the_committed_seed():
+    found = surface.evaluate(planned())
+    result, messages, status = record(found, draws_of(found), {EQ2_KEY})
+    rate = montecarlo.false_alarms(found.fit.coefficients, ((-30, 30), (0, 30)))
+    assert result["false_alarms"] == {"seeds": 20000, "above": rate.above, "below": rate.below, "share": rate.share}
+
+    lines = variation_report.render_montecarlo(result, "tiskew montecarlo cell", "commit 0").splitlines()
+    row = (f"| share of those seeds with the truncated figure outside its interval | {100 * rate.share:.2f} % "
+           f"({rate.above} above, {rate.below} below) |")
+    assert lines.index(row) == lines.index("| seeds drawn on the fitted cubic in place of ngspice | 20000 |") + 1
+    assert lines[lines.index(row) - 2].startswith("| exact variance of the fitted cubic over the valid region")
+
+
 def test_a_listed_truncated_figure_inside_its_interval_must_leave():
     found = surface.evaluate(planned())
     _, messages, status = record(found, draws_of(found), {EQ2_KEY, TRUNCATED_KEY})

@@ -59,10 +59,13 @@ def montecarlo_record(found, section, points, outside, measured, pending):
 
     truncated = montecarlo.truncated_variance(found.fit.coefficients, montecarlo.SIGMA_NM, montecarlo.SIGMA_NM, box)
     result = montecarlo.summarise(responses, found.split.third, truncated)
+    alarms = montecarlo.false_alarms(found.fit.coefficients, box)
     record |= {"sample_ps2": result.variance, "interval_ps2": [result.low, result.high],
                "confidence": result.confidence, "resolution": list(result.resolution),
                "eq2_ps2": result.eq2, "eq2_inside": result.eq2_inside,
                "truncated_ps2": result.truncated, "truncated_inside": result.truncated_inside,
+               "false_alarms": {"seeds": alarms.seeds, "above": alarms.above, "below": alarms.below,
+                                "share": alarms.share},
                "first_ps2": found.split.first, "covers_grid": _covers(found.intervals)}
 
     # the truncated figure is the one these draws can test
@@ -126,6 +129,7 @@ def render_montecarlo(record, command, revision):
     if "sample_ps2" in record:
         low, high = record["interval_ps2"]
         share = 100 * (1 - record["first_ps2"] / record["eq2_ps2"])
+        alarms = record["false_alarms"]
         lines += [f"| sample variance of the valid draws (ps²) | {_value(record['sample_ps2'])} |",
                   f"| two-sided {100 * record['confidence']:g} % chi-square interval (ps²) | {_value(low)} to {_value(high)} |",
                   f"| interval against the sample variance | {100 * record['resolution'][0]:+.1f} % to "
@@ -133,12 +137,19 @@ def render_montecarlo(record, command, revision):
                   f"| equation 2 over the whole Gaussian (ps²) | {_value(record['eq2_ps2'])}, {_inside(record, 'eq2')} |",
                   f"| exact variance of the fitted cubic over the valid region (ps²) | {_value(record['truncated_ps2'])}, "
                   f"{_inside(record, 'truncated')} |",
+                  f"| seeds drawn on the fitted cubic in place of ngspice | {alarms['seeds']} |",
+                  f"| share of those seeds with the truncated figure outside its interval | "
+                  f"{100 * alarms['share']:.2f} % ({alarms['above']} above, {alarms['below']} below) |",
                   "", f"The interval spans {100 * record['resolution'][0]:+.1f} % to {100 * record['resolution'][1]:+.1f} % "
                   f"of the sample variance, which is what this test can resolve. The nonlinear share of equation 2 for "
                   f"this arc is {share:.2f} %, so the draws cannot tell equation 2 from its first-order term. Equation 2 "
                   f"integrates the cubic over the whole Gaussian, while the draws cover the valid region only, so the "
                   f"truncated figure is the one the draws test"
-                  + (", and equation 2 against the draws stays on the list of unmet figures." if not record["covers_grid"] else ".")]
+                  + (", and equation 2 against the draws stays on the list of unmet figures." if not record["covers_grid"] else ".")
+                  + f" A {100 * record['confidence']:g} % interval misses the true variance by chance at about one seed "
+                  f"in {1 / (1 - record['confidence']):.0f}, so a miss at the committed seed is weighed against the share "
+                  f"of seeds in the table whose truncated figure falls outside when the draws are taken on the fitted "
+                  f"cubic itself."]
     for problem in record["problems"]:
         lines.append(f"- {problem}")
     return "\n".join(lines) + "\n"

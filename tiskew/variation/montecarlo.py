@@ -15,6 +15,7 @@ CHUNK = 25
 CONFIDENCE = 0.95
 PAIRED_PS = 2.0
 POLARITIES = ("nmos", "pmos")
+SEEDS = range(20000)
 LOG_ROOT_TWO_PI = 0.5 * math.log(2 * math.pi)
 
 
@@ -251,6 +252,60 @@ def summarise(values_ps, eq2_variance, truncated, confidence=CONFIDENCE) -> Resu
                   eq2=figures[0], truncated=figures[1],
                   eq2_inside=low <= figures[0] <= high, truncated_inside=low <= figures[1] <= high,
                   resolution=(low / sample - 1, high / sample - 1))
+
+
+@dataclass(frozen=True)
+class FalseAlarms:
+    seeds: int
+    above: int              # truncated figure above the interval
+    below: int
+    share: float            # outside either way, of the seeds
+
+
+def false_alarms(coefficients, box, seeds=SEEDS, count=COUNT, sigma_nm=SIGMA_NM, confidence=CONFIDENCE,
+                 digits=3) -> FalseAlarms:
+    """How often the truncated figure falls outside the interval by chance, with the draws of every seed taken on
+    the fitted cubic itself in place of the simulator."""
+    digits = _whole(digits, "the rounding digits", 0)
+    truncated = truncated_variance(coefficients, sigma_nm, sigma_nm, box)
+    table = _cubic({name: float(value) for name, value in coefficients.items()})
+    (x_low, x_high), (y_low, y_high) = (_bounds(side, f"the {polarity.upper()} interval", infinite=True)
+                                        for side, polarity in zip(box, POLARITIES))
+    try:
+        seeds = list(seeds)
+    except TypeError:
+        raise MonteCarloError(f"the seeds are {seeds!r}, not a list") from None
+    if not seeds:
+        raise MonteCarloError("no seed to draw")
+
+    # seeds go a thousand at a time to bound the memory of the stacked draws
+    above = below = 0
+    for first in range(0, len(seeds), 1000):
+        block = seeds[first:first + 1000]
+        points = np.stack([draws(count, seed, sigma_nm) for seed in block])
+        x, y = points[..., 0], points[..., 1]
+        inside = (x_low <= x) & (x <= x_high) & (y_low <= y) & (y <= y_high)
+        counts = inside.sum(axis=1)
+        short = np.flatnonzero(counts < 2)
+        if short.size:
+            raise MonteCarloError(f"seed {block[short[0]]} leaves {counts[short[0]]} valid draws, fewer than the 2 a "
+                                  "sample variance needs")
+
+        # rounded as characterise.DRAW_DIGITS rounds each valid draw for its deck
+        points = np.round(points, digits)
+        values = np.polynomial.polynomial.polyval2d(points[..., 0], points[..., 1], table)
+
+        # sample variance of each seed's valid draws
+        means = np.where(inside, values, 0.0).sum(axis=1) / counts
+        samples = np.square(np.where(inside, values - means[:, None], 0.0)).sum(axis=1) / (counts - 1)
+        for seed, sample, valid in zip(block, samples.tolist(), counts.tolist()):
+            if not sample > 0:
+                raise MonteCarloError(f"the cubic over the {valid} valid draws of seed {seed} has a sample variance "
+                                      f"of {sample}")
+            low, high = chi_square_interval(sample, valid, confidence)
+            above += truncated > high
+            below += truncated < low
+    return FalseAlarms(seeds=len(seeds), above=above, below=below, share=(above + below) / len(seeds))
 
 
 def paired(predicted, measured, bound_ps=PAIRED_PS) -> tuple[int, float, bool]:
