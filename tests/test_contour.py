@@ -3,6 +3,7 @@ import math
 import pytest
 
 from tiskew import characterise, contour, ngspice
+from tiskew import deck as deck_module
 from tiskew.deck import DeckError
 from tiskew.ngspice import Measurement
 
@@ -219,3 +220,27 @@ def test_branch_of_fewer_than_two_points_is_not_settled():
 def test_branch_point_without_a_value_fails(traced):
     with pytest.raises(characterise.CharacteriseError):
         characterise.branch_settled(traced, contour.NS)
+
+
+def fine(seed):
+    return contour.warm(CONDITIONS, "hold", "rise", 50 * PS, 50 * PS, seed, method="fine", half=4 * PS)
+
+
+def test_fine_searches_from_other_centres_have_other_keys():
+    keys = {fine(-43.1 * PS + move * PS).key for move in (0, 0.1, -0.1)}
+    assert len(keys) == 3
+    assert warm(38 * PS).key == warm(38.1 * PS).key
+
+
+def test_fine_searches_run_at_their_own_transient_settings():
+    deck = contour.session_deck(BENCH, CONDITIONS, [fine(-43.1 * PS)], "models.lib", "tt", "cell.spice", 1e-15)
+    assert f".option {deck_module.FINE_OPTIONS}" in deck and deck_module.OPTIONS not in deck
+    deck = contour.session_deck(BENCH, CONDITIONS, [warm(38 * PS)], "models.lib", "tt", "cell.spice", 1e-15)
+    assert f".option {deck_module.OPTIONS}" in deck and deck_module.FINE_OPTIONS not in deck
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_one_session_cannot_mix_fine_searches_with_others(order):
+    searches = [fine(-43.1 * PS), warm(38 * PS)][::1 if order == 0 else -1]
+    with pytest.raises(DeckError, match="cannot hold fine searches beside others"):
+        contour.session_deck(BENCH, CONDITIONS, searches, "models.lib", "tt", "cell.spice", 1e-15)

@@ -709,8 +709,8 @@ def monte_carlo(setup, bench, build, operating, found, library):
 
 
 def device_shifts(setup, bench, build, operating, surfaces_found):
-    """Each arc's baseline, one search for each transistor drawn 5 nm longer and one for each polarity drawn longer
-    at once, all halving to 0.001 ps about the arc's nominal far end."""
+    """Each arc's device searches (devices.searches) by arc and key, all halving to 0.001 ps at the settings for
+    differenced searches about the arc's nominal far end."""
     listed = kit.devices(setup.paths.spice, setup.cell.name)
     netlist = devices.netlist(setup.paths.spice, setup.cell.name, listed, Path(build).resolve() / "runs" / "devices")
     wanted = {}
@@ -719,7 +719,7 @@ def device_shifts(setup, bench, build, operating, surfaces_found):
         if nominal is None or nominal.status != "ok" or not math.isfinite(nominal.value):
             raise CharacteriseError(f"{found.key} has no nominal value to centre the device searches on")
         for index, search in devices.searches(setup.conditions, found.kind, found.edge, found.slew_clock,
-                                              found.slew_data, operating.pct, nominal.value, len(listed)).items():
+                                              found.slew_data, operating.pct, nominal.value, listed).items():
             wanted[(arc, index)] = search
 
     def run(searches, label):

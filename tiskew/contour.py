@@ -92,6 +92,9 @@ class Search:
             parts.append("warm")
         if self.method != "illinois":
             parts.append(self.method)
+        # a differenced search is run from several bracket centres, which must not share a key
+        if self.method == "fine" and math.isfinite(self.seed):
+            parts.append(f"seed{self.seed / PS:.9g}")
         if self.parameters:
             parts.append(",".join(f"{name.removeprefix('tiskew_')}{value:.6g}" for name, value in self.parameters))
         return "/".join(parts)
@@ -171,8 +174,8 @@ def knee_point(found):
     return far_setup + found.value, far_hold + found.value
 
 
-def probe(conditions, edge, slew_clock, slew_data, setup, hold, pct=10.0):
-    return Search("probe", edge, slew_clock, slew_data, hold, setup, math.nan, 0, pct)
+def probe(conditions, edge, slew_clock, slew_data, setup, hold, pct=10.0, method="illinois"):
+    return Search("probe", edge, slew_clock, slew_data, hold, setup, math.nan, 0, pct, method=method)
 
 
 @dataclass
@@ -558,6 +561,12 @@ def session_deck(bench, conditions, searches, models, section, netlist, load, ma
     # an altered parameter stays altered for the rest of the session, so every search must set the same ones
     if len({tuple(name for name, _ in search.parameters) for search in searches}) > 1:
         raise DeckError("the searches of one session alter different deck parameters")
+    options = decks.OPTIONS
+    fine = {search.method == "fine" for search in searches}
+    if fine == {True, False}:
+        raise DeckError("a session cannot hold fine searches beside others, because they run at other transient settings")
+    if fine == {True}:
+        options = decks.FINE_OPTIONS
     first = timing(conditions, searches[0]).values
     far_whole, far_part = split_ps(far_skew(conditions, searches[0].slew_data))
     measurements = []
@@ -569,7 +578,7 @@ def session_deck(bench, conditions, searches, models, section, netlist, load, ma
     return decks.render(
         "constraint.sp",
         cell=bench.cell, title=title or f"{bench.pin} against {bench.related}",
-        models=models, section=section, netlist=netlist, options=decks.OPTIONS,
+        models=models, section=section, netlist=netlist, options=options,
         temperature=number(conditions.temperature), voltage=number(conditions.voltage),
         ramp_clock=number(first["ramp_clock"]), ramp_data=number(first["ramp_data"]),
         t_store=number(first["t_store"]), t_fall=number(first["t_fall"]), t_clock=number(first["t_clock"]),

@@ -8,6 +8,8 @@ from pathlib import Path
 DECKS = Path(__file__).parent / "decks"
 
 OPTIONS = "method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 noinit"
+# searches whose results are differenced; at OPTIONS their pass test flips back and forth within 0.01 ps
+FINE_OPTIONS = "method=gear reltol=1e-5 chgtol=1e-16 trtol=0.15 noinit"
 
 
 class DeckError(Exception):

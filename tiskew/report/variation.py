@@ -1,7 +1,7 @@
 import math
 import statistics
 
-from .. import contour
+from .. import contour, deck
 from ..variation import devices as devices_module, models, montecarlo
 
 PS = contour.PS
@@ -163,24 +163,32 @@ def devices_key(found, polarity):
 
 
 def devices_record(found, listed, measured, pending):
-    """Each transistor's sensitivity for one arc, the sums of each polarity against A and B, and their verdicts."""
+    """Each transistor's sensitivity and interaction for one arc, the sums of each polarity against A and B beside
+    the shift of all at once, and their verdicts."""
     messages, status = [], 0
     timing_type, table = found.arc
     entries = devices_module.sensitivities(listed, measured)
     sums = devices_module.sums(entries, found.fit.coefficients, measured)
+    base = devices_module.baseline(measured)
     record = {"kind": found.kind, "edge": found.edge, "timing_type": timing_type, "table": table,
-              "baseline_ps": measured[devices_module.BASELINE].value / PS,
+              "baseline_ps": base.mean, "baseline_centres_ps": list(base.values), "baseline_spread_ps": base.spread,
+              "search_sigma_ps": base.sigma,
               "transients": statistics.fmean(result.transients for result in measured.values()),
               "devices": [{"device": entry.device.instance, "model": entry.device.model, "polarity": entry.polarity,
                            "width_um": entry.device.width, "shift_ps": entry.shift,
-                           "sensitivity_ps_per_nm": entry.per_nm, "ranked_ps": entry.ranked}
+                           "sensitivity_ps_per_nm": entry.per_nm, "ranked_ps": entry.ranked,
+                           "interaction_ps": entry.interaction, "interaction_noise_ps": entry.noise}
                           for entry in devices_module.ranking(entries)],
               "sums": {}}
     for polarity, found_sum in sums.items():
         record["sums"][polarity] = {"count": found_sum.count, "total_ps": found_sum.total,
                                     "expected_ps": found_sum.expected, "tolerance_ps": found_sum.tolerance,
-                                    "together_ps": found_sum.together,
-                                    "error_ps": found_sum.error, "met": found_sum.met}
+                                    "error_ps": found_sum.error, "met": found_sum.met,
+                                    "noise_ps": found_sum.noise, "together_ps": found_sum.together,
+                                    "gap_ps": found_sum.gap, "gap_noise_ps": found_sum.gap_noise,
+                                    "interacts": found_sum.interacts,
+                                    "interacting": [[entry.device.instance, entry.interaction]
+                                                    for entry in devices_module.interacting(entries, polarity)]}
         key = devices_key(found, polarity)
         said = (f"{found_sum.count} {polarity.upper()} shifts sum to {found_sum.total:.4f} ps against "
                 f"{found_sum.expected:.4f} ps from the fit, within {found_sum.tolerance:.4f} ps")
@@ -195,32 +203,61 @@ def devices_record(found, listed, measured, pending):
     return record, messages, status
 
 
+def _arc_name(record):
+    return f"{record['timing_type']} {record['table']}"
+
+
 def render_devices(cell, pin, records, command, revision, count=5):
+    centres = ", ".join(f"{move:+g}" for move in devices_module.CENTRES[1:])
+    fine = contour.FINE_STEP / PS
     lines = [f"# {cell} device sensitivities of {pin}", "",
              f"Written by `{command}` at {revision}. Each transistor's drawn length is raised by "
-             f"{devices_module.STEP_NM:g} nm in a copy of the kit's netlist, one transistor at a time, and the far end "
-             f"is searched to {contour.FINE_STEP / PS:g} ps against a baseline searched the same way. The shifts of "
-             f"each polarity are summed and held against the fitted A (NMOS) or B (PMOS) over one step, within "
-             f"|C| h²/2 (|D| for PMOS) plus {contour.FINE_STEP / PS:g} ps for each transistor and the baseline. "
-             f"Every transistor of one polarity drawn {devices_module.STEP_NM:g} nm longer at once is searched the "
-             f"same way as a second simulation, so that the sum less that shift gives what the transistors' "
-             f"interaction contributes, and that shift less the fitted one what the fit misses. Devices are ranked by "
-             f"sensitivity times {devices_module.RANK_NM:g} nm.", "",
+             f"{devices_module.STEP_NM:g} nm in a copy of the kit's netlist, and the far end is searched to {fine:g} ps "
+             f"at the transient settings for differenced searches (`{deck.FINE_OPTIONS}`). The baseline is the mean of {len(devices_module.CENTRES)} searches "
+             f"whose brackets are centred on the nominal far end and moved by {centres} ps, and their scatter gives "
+             f"the noise of one search (at least that of a uniform error over one {fine:g} ps bracket). Each polarity is "
+             f"also searched with all its transistors drawn longer at once and, for each transistor, with all but that "
+             f"one. The shifts of each polarity are summed and held against the fitted A (NMOS) or B (PMOS) over one "
+             f"step, within |C| h²/2 (|D| for PMOS) plus {fine:g} ps for each transistor and the baseline. Devices are "
+             f"ranked by sensitivity times {devices_module.RANK_NM:g} nm.", "",
              "## Sums against the fit", "",
-             "| arc | polarity | transistors | sum of shifts (ps) | all at once (ps) | fitted A h or B h (ps) | sum less fitted (ps) | bound (ps) | verdict |",
-             "|---|---|---|---|---|---|---|---|---|"]
+             "| arc | polarity | transistors | sum of shifts (ps) | fitted A h or B h (ps) | sum less fitted (ps) | bound (ps) | verdict |",
+             "|---|---|---|---|---|---|---|---|"]
     for record in records:
         for polarity, entry in record["sums"].items():
-            lines.append(f"| {record['timing_type']} {record['table']} | {polarity.upper()} | {entry['count']} | "
-                         f"{entry['total_ps']:.4f} | {_value(entry['together_ps'], 4)} | {entry['expected_ps']:.4f} | "
-                         f"{entry['error_ps']:+.4f} | {entry['tolerance_ps']:.4f} | {'within' if entry['met'] else 'missed'} |")
+            lines.append(f"| {_arc_name(record)} | {polarity.upper()} | {entry['count']} | {entry['total_ps']:.4f} | "
+                         f"{entry['expected_ps']:.4f} | {entry['error_ps']:+.4f} | {entry['tolerance_ps']:.4f} | "
+                         f"{'within' if entry['met'] else 'missed'} |")
+
+    lines += ["", "## Interaction", "",
+              f"A transistor's interaction is the shift of its whole polarity at once, less that of all but this one, "
+              f"less its own shift. The transistors of a polarity are taken to interact where the shift of all at once "
+              f"differs from the sum of single shifts by more than {devices_module.INTERACTING:g} times the noise of "
+              f"that difference. Each noise figure is one sigma, propagated from the noise of one search.", "",
+              "| arc | polarity | sum of shifts (ps) | noise of the sum (ps) | all at once (ps) | all at once less sum (ps) | noise of the difference (ps) | interaction | largest interactions (ps) |",
+              "|---|---|---|---|---|---|---|---|---|"]
+    for record in records:
+        for polarity, entry in record["sums"].items():
+            largest = ", ".join(f"{name} {value:+.4f}" for name, value in entry["interacting"])
+            lines.append(f"| {_arc_name(record)} | {polarity.upper()} | {entry['total_ps']:.4f} | "
+                         f"{entry['noise_ps']:.4f} | {entry['together_ps']:.4f} | {entry['gap_ps']:+.4f} | "
+                         f"{entry['gap_noise_ps']:.4f} | {'beyond the noise' if entry['interacts'] else 'within the noise'} | "
+                         f"{largest} |")
+
+    lines += ["", "## Baseline", "",
+              "| arc | baseline (ps) | spread over the centres (ps) | noise of one search (ps) | transients a search |",
+              "|---|---|---|---|---|"]
+    for record in records:
+        lines.append(f"| {_arc_name(record)} | {record['baseline_ps']:.4f} | {record['baseline_spread_ps']:.4f} | "
+                     f"{record['search_sigma_ps']:.5f} | {record['transients']:.2f} |")
+
     lines += ["", "## Leading devices", "",
               f"The {count} largest of each arc, in ps for {devices_module.RANK_NM:g} nm of drawn length.", "",
-              "| arc | device | model | W (µm) | shift for 5 nm (ps) | sensitivity × 10 nm (ps) |",
-              "|---|---|---|---|---|---|"]
+              "| arc | device | model | W (µm) | shift for 5 nm (ps) | interaction (ps) | sensitivity × 10 nm (ps) |",
+              "|---|---|---|---|---|---|---|"]
     for record in records:
         for entry in record["devices"][:count]:
-            lines.append(f"| {record['timing_type']} {record['table']} | {entry['device']} | "
+            lines.append(f"| {_arc_name(record)} | {entry['device']} | "
                          f"{entry['model'].removeprefix('sky130_fd_pr__')} | {entry['width_um']:g} | "
-                         f"{entry['shift_ps']:+.4f} | {entry['ranked_ps']:.4f} |")
+                         f"{entry['shift_ps']:+.4f} | {entry['interaction_ps']:+.4f} | {entry['ranked_ps']:.4f} |")
     return "\n".join(lines) + "\n"

@@ -1,5 +1,6 @@
 import math
 import re
+import statistics
 from dataclasses import dataclass, replace
 from pathlib import Path
 
@@ -11,11 +12,18 @@ PS = contour.PS
 STEP_NM = 5.0
 RANK_NM = 10.0
 PARAMETER = "tiskew_device"
+EXCEPT = "tiskew_except"
 BASELINE = -1
 # every transistor of one polarity drawn longer together, the shift that the fitted surface describes
 TOGETHER = {"nmos": -2, "pmos": -3}
 # a device bracket either side of the nominal far end; one transistor 5 nm longer moves dfxtp_1 D by under 1 ps
 HALF = 4 * PS
+# the baseline is searched from bracket centres moved by these (ps), and their scatter is the noise of one search
+CENTRES = (0.0, 0.1, -0.1, 0.3, -0.3, 0.7, -0.7)
+# a pass end lies anywhere in its last bracket, which sets the least noise a search can have
+LEAST_SIGMA = contour.FINE_STEP / PS / math.sqrt(12)
+# a gap between the shift of all at once and the sum of single shifts counts as interaction beyond this many sigma
+INTERACTING = 3.0
 LENGTH = re.compile(r"(?<=\s)l=\S+", re.I)
 COEFFICIENTS = {"nmos": ("A", "C"), "pmos": ("B", "D")}
 
@@ -26,10 +34,11 @@ class DevicesError(Exception):
 
 def netlist(spice_path, cell, devices, folder) -> Path:
     """A copy of the cell's subcircuit in which the transistor numbered tiskew_device, or every transistor of the
-    polarity that TOGETHER numbers, is drawn 5 nm longer, and every other one as the kit draws it."""
+    polarity that TOGETHER numbers but the one numbered tiskew_except, is drawn 5 nm longer, and every other one as
+    the kit draws it."""
     cards = kit.cell_cards(spice_path, cell)
-    lines = [f"* {cell} with one drawn length raised by tiskew_device, copied from {spice_path}",
-             f".param {PARAMETER}={BASELINE}", cards[0]]
+    lines = [f"* {cell} with drawn lengths raised by tiskew_device and tiskew_except, copied from {spice_path}",
+             f".param {PARAMETER}={BASELINE} {EXCEPT}={BASELINE}", cards[0]]
     index = 0
     for card in cards[1:-1]:
         words = card.split()
@@ -45,7 +54,8 @@ def netlist(spice_path, cell, devices, folder) -> Path:
         # the kit's lengths are in the units of its scale option (µm)
         length = number(devices[index].length)
         step = number(STEP_NM * 1e-3)
-        chosen = f"({PARAMETER}=={index})+({PARAMETER}=={TOGETHER[POLARITY[model.lower()]]})"
+        together = TOGETHER[POLARITY[model.lower()]]
+        chosen = f"({PARAMETER}=={index})+({PARAMETER}=={together})*({EXCEPT}!={index})"
         card, count = LENGTH.subn(f"l={{{length}+{step}*({chosen})}}", card)
         if count != 1:
             raise DevicesError(f"{where} has {count} length parameters")
@@ -62,14 +72,63 @@ def netlist(spice_path, cell, devices, folder) -> Path:
     return path
 
 
-def searches(conditions, kind, edge, slew_clock, slew_data, pct, seed, count):
-    """The baseline, one search for each transistor and one for each polarity together, all halving to 0.001 ps
-    from one bracket about the seed."""
-    found = {}
-    for index in [BASELINE, *TOGETHER.values(), *range(count)]:
-        search = contour.warm(conditions, kind, edge, slew_clock, slew_data, seed, pct=pct, method="fine", half=HALF)
-        found[index] = replace(search, parameters=((PARAMETER, index),))
-    return found
+def polarity_of(device):
+    if device.model.lower() not in POLARITY:
+        raise DevicesError(f"transistor {device.instance} is a {device.model}, which has no length offset")
+    return POLARITY[device.model.lower()]
+
+
+def searches(conditions, kind, edge, slew_clock, slew_data, pct, seed, listed):
+    """Every search of one arc by its key: the baseline from each bracket centre, each polarity drawn longer at once,
+    and for each transistor itself drawn longer and every other one of its polarity drawn longer, all halving to
+    0.001 ps about the seed."""
+    def search(key, centre, device, excepted=BASELINE):
+        found = contour.warm(conditions, kind, edge, slew_clock, slew_data, centre, pct=pct, method="fine", half=HALF)
+        return key, replace(found, parameters=((PARAMETER, device), (EXCEPT, excepted)))
+
+    wanted = [search(("baseline", move), seed + move * PS, BASELINE) for move in CENTRES]
+    wanted += [search(("together", polarity), seed, code) for polarity, code in TOGETHER.items()]
+    for index, device in enumerate(listed):
+        wanted.append(search(("single", index), seed, index))
+        wanted.append(search(("except", index), seed, TOGETHER[polarity_of(device)], index))
+    return dict(wanted)
+
+
+def expected_keys(listed):
+    return {*(("baseline", move) for move in CENTRES), *(("together", polarity) for polarity in TOGETHER),
+            *(("single", index) for index in range(len(listed))), *(("except", index) for index in range(len(listed)))}
+
+
+def _value(measured, key, name):
+    result = measured.get(key)
+    if result is None:
+        raise DevicesError(f"{name} was not measured")
+    if result.status != "ok" or not math.isfinite(result.value):
+        raise DevicesError(f"{name} has no value ({result.status})")
+    return result.value / PS
+
+
+@dataclass
+class Baseline:
+    values: tuple                 # ps, one for each bracket centre
+
+    @property
+    def mean(self):
+        return statistics.fmean(self.values)
+
+    @property
+    def spread(self):
+        return max(self.values) - min(self.values)
+
+    @property
+    def sigma(self):
+        """The noise of one search in ps, the sample deviation of the baseline, or the bracket's own where larger."""
+        return max(statistics.stdev(self.values), LEAST_SIGMA)
+
+
+def baseline(measured):
+    return Baseline(tuple(_value(measured, ("baseline", move), f"the baseline from the centre {move:+g} ps")
+                          for move in CENTRES))
 
 
 @dataclass
@@ -77,6 +136,8 @@ class Sensitivity:
     device: kit.Device
     polarity: str
     shift: float                  # ps, with the device 5 nm longer
+    interaction: float            # ps, all of its polarity at once less all but this one, less its own shift
+    noise: float                  # ps, one sigma of the interaction
 
     @property
     def per_nm(self):
@@ -88,23 +149,23 @@ class Sensitivity:
 
 
 def sensitivities(devices, measured):
-    """Each transistor's shift against the baseline; a transistor without a finite value fails."""
-    baseline = measured.get(BASELINE)
-    if baseline is None or baseline.status != "ok" or not math.isfinite(baseline.value):
-        raise DevicesError(f"the baseline has no value ({baseline.status if baseline else 'not run'})")
+    """Each transistor's shift against the mean baseline and its interaction with the rest of its polarity; a
+    search without a finite value fails."""
+    unknown = set(measured) - expected_keys(devices)
+    if unknown:
+        raise DevicesError(f"results for searches {sorted(map(str, unknown))} that the device list does not hold")
+    base = baseline(measured)
+    together = {polarity: _value(measured, ("together", polarity), f"every {polarity.upper()} drawn longer at once")
+                for polarity in TOGETHER}
+    # together, all but one and the single search each carry one sigma, the mean baseline a seventh of it
+    noise = base.sigma * math.sqrt(3 + 1 / len(CENTRES))
     found = []
     for index, device in enumerate(devices):
-        result = measured.get(index)
-        if result is None:
-            raise DevicesError(f"transistor {device.instance} was not measured")
-        if result.status != "ok" or not math.isfinite(result.value):
-            raise DevicesError(f"transistor {device.instance} has no value ({result.status})")
-        if device.model.lower() not in POLARITY:
-            raise DevicesError(f"transistor {device.instance} is a {device.model}, which has no length offset")
-        found.append(Sensitivity(device, POLARITY[device.model.lower()], (result.value - baseline.value) / PS))
-    unknown = sorted(set(measured) - {BASELINE, *TOGETHER.values(), *range(len(devices))})
-    if unknown:
-        raise DevicesError(f"results for transistors {unknown} that the device list does not hold")
+        polarity = polarity_of(device)
+        single = _value(measured, ("single", index), f"transistor {device.instance}")
+        rest = _value(measured, ("except", index), f"every {polarity.upper()} but {device.instance}")
+        found.append(Sensitivity(device, polarity, single - base.mean, together[polarity] - rest - single + base.mean,
+                                 noise))
     return found
 
 
@@ -115,7 +176,9 @@ class Sum:
     total: float                  # ps, the shifts of every transistor of the polarity
     expected: float               # ps, the fitted first-order shift over one step
     tolerance: float              # ps
-    together: float = math.nan    # ps, every transistor of the polarity drawn longer at once
+    together: float               # ps, every transistor of the polarity drawn longer at once
+    noise: float                  # ps, one sigma of the total
+    gap_noise: float              # ps, one sigma of the gap
 
     @property
     def error(self):
@@ -125,13 +188,22 @@ class Sum:
     def met(self):
         return math.isfinite(self.error) and abs(self.error) <= self.tolerance
 
+    @property
+    def gap(self):
+        return self.together - self.total
 
-def sums(found, coefficients, measured=None):
+    @property
+    def interacts(self):
+        return abs(self.gap) > INTERACTING * self.gap_noise
+
+
+def sums(found, coefficients, measured):
     """The shifts of each polarity summed and held against the fitted first-order term over one 5 nm step,
     within the curvature term |C| h²/2 (|D| for PMOS) and one search resolution for each transistor and the
-    baseline, beside the shift of every transistor of the polarity together where it was measured."""
+    baseline, beside the shift of every transistor of the polarity at once and the noise of both."""
+    base = baseline(measured)
+    centres = len(CENTRES)
     result = {}
-    baseline = measured.get(BASELINE) if measured else None
     for polarity, (linear, curvature) in COEFFICIENTS.items():
         members = [entry for entry in found if entry.polarity == polarity]
         if not members:
@@ -139,17 +211,22 @@ def sums(found, coefficients, measured=None):
         for name in (linear, curvature):
             if name not in coefficients or not math.isfinite(coefficients[name]):
                 raise DevicesError(f"coefficient {name} is missing or not finite")
-        tolerance = abs(coefficients[curvature]) * STEP_NM ** 2 / 2 + (len(members) + 1) * contour.FINE_STEP / PS
-        together = math.nan
-        if baseline is not None:
-            group = measured.get(TOGETHER[polarity])
-            if group is None or group.status != "ok" or not math.isfinite(group.value):
-                raise DevicesError(f"every {polarity.upper()} drawn longer together has no value "
-                                   f"({group.status if group else 'not run'})")
-            together = (group.value - baseline.value) / PS
-        result[polarity] = Sum(polarity, len(members), sum(entry.shift for entry in members),
-                               coefficients[linear] * STEP_NM, tolerance, together)
+        count = len(members)
+        tolerance = abs(coefficients[curvature]) * STEP_NM ** 2 / 2 + (count + 1) * contour.FINE_STEP / PS
+        together = _value(measured, ("together", polarity), f"every {polarity.upper()} drawn longer at once") - base.mean
+
+        # the mean baseline enters the total count times and the gap count less one times
+        noise = base.sigma * math.sqrt(count + count ** 2 / centres)
+        gap_noise = base.sigma * math.sqrt(1 + count + (count - 1) ** 2 / centres)
+        result[polarity] = Sum(polarity, count, sum(entry.shift for entry in members), coefficients[linear] * STEP_NM,
+                               tolerance, together, noise, gap_noise)
     return result
+
+
+def interacting(found, polarity, count=3):
+    """The transistors of one polarity whose interaction is largest in magnitude, ties by instance name."""
+    members = [entry for entry in found if entry.polarity == polarity]
+    return sorted(members, key=lambda entry: (-abs(entry.interaction), entry.device.instance))[:count]
 
 
 def ranking(found):
