@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each finding below is a failing case of the plan, shown before any design work by readers who had only the specification and the plan, with the fix taken into the design and the test or run that covers it. A finding whose part is not built yet names its row in ``signoff/pending``. The findings DR-16 to DR-21 came from a later reading of the plan, and DR-21 from a bench run of ngspice rather than from reading. Cases 2-1 and 2-2 come from a second reading of the plan. Case 2-1 was shown by the constraint grid run of dfxtp_1. Case 2-2 concerns a rule for a cell that misses the kit median, and no cell misses it yet, so it was not simulated. DR-29 and DR-30 came from a reading of the planned findings report.
+Each finding below is a failing case of the plan, shown before any design work by readers who had only the specification and the plan, with the fix taken into the design and the test or run that covers it. A finding whose part is not built yet names its row in ``signoff/pending``. The findings DR-16 to DR-21 came from a later reading of the plan, and DR-21 from a bench run of ngspice rather than from reading. Cases 2-1 and 2-2 come from a second reading of the plan. Case 2-1 was shown by the constraint grid run of dfxtp_1. Case 2-2 concerns a rule for a cell that misses the kit median, and no cell misses it yet, so it was not simulated. DR-29 and DR-30 came from a reading of the planned findings report. Case 3-1 came from an independent bench that scanned the device baseline of dfxtp_1 in 0.001 ps steps.
 
 .. list-table::
    :header-rows: 1
@@ -80,8 +80,8 @@ Each finding below is a failing case of the plan, shown before any design work b
    * - DR-14
      - Device sums against A and B fail a third of the time at the bisection step of 0.015 ps.
      - medium
-     - Device searches and their baseline run to 0.001 ps. Measured on dfxtp_1 D, the sums miss their bound in 5 of 8 cases, up to 0.33 ps, because the transistors of one polarity do not act independently: all 12 NMOS drawn 5 nm longer at once move the hold of the rising pulse by 0.69 ps, while the 12 single shifts sum to 0.43 ps. The bound has no term for that interaction, so those cases stand on the list with their figures.
-     - ``tiskew study`` (the sums and the shift of each polarity at once); ``tests/test_devices.py``; the ``spec:devices:`` rows of ``signoff/pending``
+     - Device searches and their baseline run to 0.001 ps, at the settings of case 3-1. Measured on dfxtp_1 D, the sums miss their bound in 4 of 8 cases, by up to 0.25 ps. Where the transistors of one polarity act together the bound has no term for it: all 12 NMOS drawn 5 nm longer at once move the hold of the rising pulse by 0.70 ps, while the 12 single shifts sum to 0.51 ps, against a noise of 0.002 ps. The PMOS of the setup of the falling pulse miss by 0.17 ps with no interaction beyond the noise. These cases stand on the list with their figures.
+     - ``tiskew study`` (the sums, the shift of each polarity at once and each transistor's interaction); ``tests/test_devices.py``; the ``spec:devices:`` rows of ``signoff/pending``
    * - DR-15
      - Re-finding the knee at each process point costs too much.
      - medium
@@ -137,3 +137,8 @@ Each finding below is a failing case of the plan, shown before any design work b
      - medium
      - The report compares shipped and measured windows per pulse, ranks narrower shipped windows first, and gives each arc's difference beside the cell's median shift.
      - ``tests/test_findings.py`` (a shifted window and a narrowed one, in both orders)
+   * - 3-1
+     - The pass test of a differenced search is not monotone at its resolution. At the constraint decks' ``reltol=1e-3``, a scan of the hold of the rising-first D pulse of dfxtp_1 in 0.001 ps steps passed and failed three times within 0.02 ps, and the device baseline searched from seven bracket centres landed anywhere within 0.008 ps. The baseline enters the sum of 12 single shifts 12 times, so a baseline 0.008 ps off moved the NMOS sum by about 0.085 ps, against a bound of 0.048 ps.
+     - high
+     - Device searches and their baseline run at ``reltol=1e-5``, where the scan changes sign once and the seven baselines agree within 0.001 ps. The baseline is the mean of the seven, and their scatter gives the noise that the device report propagates to each sum. The bound of DR-14 is unchanged.
+     - ``tests/test_differenced.py`` (seven bracket centres; 21 skews across the boundary); ``tests/test_contour.py`` (fine searches run at their own settings and never share a session with others)

@@ -44,6 +44,39 @@ A search may run as many trials inside its bracket as it takes to halve the brac
 
 A transient that makes no new plot voids its measurement, which then has no value. A transient that stops short of its end time, as ngspice does when it reports "Timestep too small", is run once more with a quarter of the maximum step, and the control script prints a line for each abort. A second abort voids the search, which then has no value and is listed as aborted twice, while the other searches of the session keep theirs. Delay-table points and the arrival runs of the timed paths are run again the same way, and a second abort voids that point or run. An aborted trial is never judged, so it never counts as a failed capture. A BSIM4 fatal message voids the measurement in progress, and BSIM4 warnings are kept with it as notes. Any other line that the parser cannot place, an abort that the control script does not answer, an ngspice error, a missing result or a session without its closing line fails the whole session.
 
+Searches whose results are differenced, the device sensitivities and their baseline, halve their bracket down to 0.001 ps and run at ``reltol=1e-5`` in place of the constraint decks' ``reltol=1e-3``, with the same maximum step of 50 ps. At ``reltol=1e-3`` the pass test is not monotone at that resolution. The number of time points changes from one skew to the next, so the delay ratio scatters and passes and fails interleave within 0.01 ps of the boundary, and the baseline moves by up to 0.008 ps with the centre of its bracket. The settings were chosen by scanning the hold ``fall_constraint`` of the rising-first D pulse of dfxtp_1 at the study slews, and two other arcs, with the device copy of the netlist. Each scan searched the baseline from seven bracket centres (the nominal far end and the same moved by ±0.1, ±0.3 and ±0.7 ps) and then ran 21 skews 0.001 ps apart across the first search's passing end. These scans were made while the settings were chosen, on the sources of 5100e7f with only the options line and the maximum step changed.
+
+.. list-table:: Settings for differenced searches
+   :header-rows: 1
+
+   * - options
+     - maximum step
+     - time points a transient
+     - spread of the seven baselines (hold rise)
+     - sign changes in 21 skews
+   * - ``reltol=1e-3`` (constraint decks)
+     - 50 ps
+     - 790
+     - 0.0080 ps
+     - 3 (hold rise)
+   * - ``reltol=1e-4``
+     - 50 ps
+     - 1,640
+     - not measured
+     - 1 (hold rise), 0.003 to 0.004 ps above the boundary at ``reltol=1e-5``
+   * - ``reltol=1e-5``
+     - 50 ps
+     - 3,510
+     - 0.0008 ps
+     - 1 (hold rise, setup fall and hold fall)
+   * - ``reltol=1e-5``
+     - 0.5 ps
+     - 14,070
+     - 0.0008 ps
+     - 1 (hold rise, setup fall and hold fall)
+
+A spread of 0.0008 ps is the 0.001 ps bracket itself, since the seven searches halve brackets whose ends lie at different fractions of it. At ``reltol=1e-5`` the boundary lies 0.047 ps below the one at ``reltol=1e-3`` for hold rise and 0.005 ps above it for setup fall, and it agrees with the one at a 0.5 ps step within the 0.001 ps resolution for all three arcs. At ``reltol=1e-4`` the boundary has not yet converged, while at ``reltol=1e-5`` a step a hundred times finer moves it by less than the resolution, so ``reltol=1e-5`` is the coarsest setting that holds. The step of 50 ps is kept because a 0.5 ps step quadruples the time points and changed no scan. ``tests/test_differenced.py`` holds the chosen settings on the hold of the rising-first pulse: the seven baselines must agree within 0.001 ps, and a scan of 21 skews 0.001 ps apart must change sign exactly once, within 0.001 ps of the searched value. A fine search and one at the constraint settings are never placed in one session.
+
 Every run prints one line to stderr as each session finishes, with the sessions done of all, those taken from the cache, the searches so far that gave no value and the time since the stage began.
 
 .. list-table:: Pulses and arcs
@@ -160,14 +193,18 @@ Monte Carlo
 
 The sample variance of the valid draws is set against its two-sided 95 % chi-square interval, ``[(n-1)s²/χ²(0.975, n-1), (n-1)s²/χ²(0.025, n-1)]``, and two figures are placed inside or outside it: equation 2, which integrates the fitted cubic over the whole Gaussian, and the exact variance of the same cubic when both inputs are Gaussians truncated to the valid intervals, from the raw moments of the truncated normal up to the sixth. The truncated figure is the one that the draws test. It must lie inside the interval, or stand on ``signoff/pending`` as ``spec:montecarlo:CELL/PIN/TIMING_TYPE/TABLE``. Equation 2 is tested only where the valid region covers the whole grid, so at tt it stands on the list as ``spec:proof:tt/eq2-against-monte-carlo``. At about 100 draws the interval spans about -23 % to +35 % of the sample variance, far wider than the nonlinear share of equation 2, and the report gives that width as what the test can resolve.
 
+A 95 % interval misses the true variance by chance at about one seed in twenty, so the report gives the false-alarm rate of its own gate beside the result at the committed seed. The 200 draws are repeated for each of the seeds 0 to 19,999 with the fitted cubic in place of ngspice, rounded and cut to the valid intervals as the decks are, and the share of seeds whose truncated figure falls outside its interval is counted above and below. For the D setup ``rise_constraint`` of dfxtp_1 it is 5.475 % (524 above and 571 below of 20,000) in the run of ``tiskew study`` at 5100e7f, a little above 5 % because the valid region cuts the PMOS input. The gate and its committed seed are unchanged.
+
 Every valid draw is also an unseen point, and the fit must lie within 2 ps of it. This is an accuracy gate. ``make run`` runs the D setup ``rise_constraint`` of dfxtp_1, and ``make study`` the arc of each cell with the largest third-order variance.
 
 Device sensitivities
 --------------------
 
-The sensitivity of an arc to one transistor is a forward difference with that transistor's drawn length raised by 5 nm, which keeps it in its bin. The device decks include a copy of the cell's subcircuit in which the length of transistor ``k`` reads ``l={L+0.005*((tiskew_device==k)+(tiskew_device==P))}``, with ``P`` -2 for every NMOS and -3 for every PMOS, so that one deck body serves the baseline (-1), every transistor and each polarity at once. These searches halve a bracket 4 ps either side of the nominal far end down to 0.001 ps, and the baseline is searched the same way.
+The sensitivity of an arc to one transistor is a forward difference with that transistor's drawn length raised by 5 nm, which keeps it in its bin. The device decks include a copy of the cell's subcircuit in which the length of transistor ``k`` reads ``l={L+0.005*((tiskew_device==k)+(tiskew_device==P)*(tiskew_except!=k))}``, with ``P`` -2 for every NMOS and -3 for every PMOS. One deck body then serves the baseline (``tiskew_device`` -1), every transistor alone (``k``), each polarity at once (``P``) and each polarity but one transistor (``P`` with ``tiskew_except`` at ``k``), and every search sets both parameters. Each search halves a bracket 4 ps either side of the nominal far end down to 0.001 ps at the settings for differenced searches.
 
-The shifts of the N transistors of one polarity are summed and held against the fitted A (NMOS) or B (PMOS) times the 5 nm step, within ``|C| h² / 2 + (N + 1) × 0.001 ps`` (``|D|`` for PMOS). The same polarity drawn 5 nm longer at once is reported beside the sum as a second simulation. A sum that misses must stand on ``signoff/pending`` as ``spec:devices:CELL/PIN/TIMING_TYPE/TABLE/POLARITY`` with its figures. Devices are ranked by the magnitude of their sensitivity times 10 nm.
+The baseline is searched from seven bracket centres, the nominal far end and the same moved by ±0.1, ±0.3 and ±0.7 ps, and their mean is the baseline of every shift. Their sample deviation is the noise of one search, and never less than that of a uniform error over one 0.001 ps bracket (0.00029 ps). The shifts of the N transistors of one polarity are summed and held against the fitted A (NMOS) or B (PMOS) times the 5 nm step, within ``|C| h² / 2 + (N + 1) × 0.001 ps`` (``|D|`` for PMOS). A sum that misses must stand on ``signoff/pending`` as ``spec:devices:CELL/PIN/TIMING_TYPE/TABLE/POLARITY`` with its figures.
+
+The bound has no term for transistors that act together. The shift of every transistor of a polarity at once is therefore reported beside the sum of its single shifts, with the noise of both propagated from the noise of one search, the mean baseline entering the sum N times. The transistors of a polarity are taken to interact only where the two differ by more than three times the noise of their difference. A transistor's interaction is the shift of its polarity at once, less that of all but this transistor, less its own shift, and the report names the three largest of each polarity. Devices are ranked by the magnitude of their sensitivity times 10 nm.
 
 Findings report
 ---------------

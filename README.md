@@ -17,7 +17,7 @@ Two commands set everything up on a fresh machine, from the root of a clone:
 
 `python -m tiskew grid CELL` grows the cell's constraint grid from the kit's 3 by 3 index until bilinear interpolation lies within 5 % or 2 ps of a direct search at the midpoint of every grid cell, and grows the clock pulse-width axis from the kit's three slews by the same rule (`--arcs constraint` or `--arcs pulse` takes one of them). It writes both to `tiskew/grids/CELL.json`. That file is generated and committed, and `make run` measures what it holds.
 
-`make study` runs `make run` and then `python -m tiskew study CELLS` (`CELLS` defaults to `CELL`), which measures the surfaces of all four constraint arcs of each cell's constrained pin, runs the Monte Carlo draws of its arc with the largest third-order variance and the sensitivity to every transistor, and writes `reports/findings.md`, which ranks the cells, arcs and devices to look at, with histograms of the differences against the kit beside it, and a short report of the surfaces, the Monte Carlo run and the devices of each cell. It also runs `python -m tiskew table-ii tests/fixtures/variance_paper/coefficients.json`, which recomputes Table II of the variance-equation paper from its printed coefficients into `reports/table_ii.md`, and `python -m tiskew searches CELL`, which searches the cell's committed constraint grid twice from an empty cache, once with the bisection of the first build and once with the Illinois search that `make run` uses, and writes the transients a search, the wall time of each and the largest difference between their values to `reports/searches.md`. It is not part of CI.
+`make study` runs `make run` and then `python -m tiskew study CELLS` (`CELLS` defaults to `CELL`), which measures the surfaces of all four constraint arcs of each cell's constrained pin, runs the Monte Carlo draws of its arc with the largest third-order variance and the sensitivity and interaction of every transistor, and writes `reports/findings.md`, which ranks the cells, arcs and devices to look at, with histograms of the differences against the kit beside it, and a short report of the surfaces, the Monte Carlo run and the devices of each cell. It also runs `python -m tiskew table-ii tests/fixtures/variance_paper/coefficients.json`, which recomputes Table II of the variance-equation paper from its printed coefficients into `reports/table_ii.md`, and `python -m tiskew searches CELL`, which searches the cell's committed constraint grid twice from an empty cache, once with the bisection of the first build and once with the Illinois search that `make run` uses, and writes the transients a search, the wall time of each and the largest difference between their values to `reports/searches.md`. It is not part of CI.
 
 ## Tools the project needs
 
