@@ -1,6 +1,6 @@
 # Findings against the kit
 
-Written by `tiskew study sky130_fd_sc_hd__dfxtp_1` at commit da1398c8703a.
+Written by `tiskew study sky130_fd_sc_hd__dfxtp_1` at commit 6dff5d18f842.
 
 Each constraint arc measured on the plain netlist is set against the kit's shipped table at every slew pair of both grids. The kit's tables were taken from extracted layouts, so a difference can come from parasitics that the plain netlist lacks as well as from the table itself, and the report claims no more than the difference. A shipped value is optimistic where it is smaller than the measured one, because a timer would then pass what the netlist fails, and pessimistic where it is larger.
 
@@ -43,30 +43,30 @@ Each list is sorted largest first, with ties by cell and name. A difference is g
 
 | cell | device | model | W (µm) | at 10 nm (ps) | largest in | leads |
 |---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__dfxtp_1 | X17 | sky130_fd_pr__special_nfet_01v8 | 0.36 | 1.791 | D setup_rising rise_constraint | D hold_rising rise_constraint, D setup_rising fall_constraint, D setup_rising rise_constraint |
-| sky130_fd_sc_hd__dfxtp_1 | X20 | sky130_fd_pr__pfet_01v8_hvt | 0.64 | 1.438 | D setup_rising fall_constraint | D hold_rising fall_constraint, D setup_rising fall_constraint |
-| sky130_fd_sc_hd__dfxtp_1 | X6 | sky130_fd_pr__pfet_01v8_hvt | 0.75 | 1.400 | D setup_rising rise_constraint | D setup_rising fall_constraint, D setup_rising rise_constraint |
-| sky130_fd_sc_hd__dfxtp_1 | X18 | sky130_fd_pr__nfet_01v8 | 0.42 | 1.266 | D setup_rising fall_constraint | D hold_rising fall_constraint, D hold_rising rise_constraint |
-| sky130_fd_sc_hd__dfxtp_1 | X21 | sky130_fd_pr__nfet_01v8 | 0.42 | 1.227 | D setup_rising rise_constraint | D hold_rising rise_constraint, D setup_rising rise_constraint |
-| sky130_fd_sc_hd__dfxtp_1 | X5 | sky130_fd_pr__pfet_01v8_hvt | 0.42 | 1.035 | D setup_rising fall_constraint | none |
-| sky130_fd_sc_hd__dfxtp_1 | X15 | sky130_fd_pr__special_nfet_01v8 | 0.36 | 0.971 | D hold_rising fall_constraint | D hold_rising fall_constraint |
-| sky130_fd_sc_hd__dfxtp_1 | X7 | sky130_fd_pr__nfet_01v8 | 0.64 | 0.709 | D setup_rising fall_constraint | none |
-| sky130_fd_sc_hd__dfxtp_1 | X4 | sky130_fd_pr__pfet_01v8_hvt | 0.42 | 0.537 | D setup_rising fall_constraint | none |
-| sky130_fd_sc_hd__dfxtp_1 | X13 | sky130_fd_pr__special_nfet_01v8 | 0.36 | 0.430 | D setup_rising fall_constraint | none |
-| sky130_fd_sc_hd__dfxtp_1 | X16 | sky130_fd_pr__nfet_01v8 | 0.42 | 0.381 | D setup_rising fall_constraint | none |
-| sky130_fd_sc_hd__dfxtp_1 | X9 | sky130_fd_pr__pfet_01v8_hvt | 1 | 0.297 | D hold_rising fall_constraint | none |
-| sky130_fd_sc_hd__dfxtp_1 | X14 | sky130_fd_pr__nfet_01v8 | 0.42 | 0.295 | D setup_rising fall_constraint | none |
-| sky130_fd_sc_hd__dfxtp_1 | X19 | sky130_fd_pr__pfet_01v8_hvt | 0.64 | 0.291 | D setup_rising fall_constraint | none |
-| sky130_fd_sc_hd__dfxtp_1 | X10 | sky130_fd_pr__pfet_01v8_hvt | 0.42 | 0.287 | D setup_rising fall_constraint | none |
-| sky130_fd_sc_hd__dfxtp_1 | X1 | sky130_fd_pr__nfet_01v8 | 0.65 | 0.262 | D hold_rising fall_constraint | none |
-| sky130_fd_sc_hd__dfxtp_1 | X2 | sky130_fd_pr__pfet_01v8_hvt | 0.42 | 0.244 | D hold_rising rise_constraint | none |
-| sky130_fd_sc_hd__dfxtp_1 | X3 | sky130_fd_pr__pfet_01v8_hvt | 0.42 | 0.229 | D setup_rising fall_constraint | none |
-| sky130_fd_sc_hd__dfxtp_1 | X12 | sky130_fd_pr__special_nfet_01v8 | 0.36 | 0.199 | D setup_rising rise_constraint | none |
-| sky130_fd_sc_hd__dfxtp_1 | X11 | sky130_fd_pr__pfet_01v8_hvt | 1 | 0.158 | D hold_rising fall_constraint | none |
-| sky130_fd_sc_hd__dfxtp_1 | X0 | sky130_fd_pr__pfet_01v8_hvt | 0.42 | 0.131 | D setup_rising fall_constraint | none |
-| sky130_fd_sc_hd__dfxtp_1 | X23 | sky130_fd_pr__nfet_01v8 | 0.65 | 0.062 | D hold_rising fall_constraint | none |
-| sky130_fd_sc_hd__dfxtp_1 | X8 | sky130_fd_pr__nfet_01v8 | 0.42 | 0.057 | D hold_rising fall_constraint | none |
-| sky130_fd_sc_hd__dfxtp_1 | X22 | sky130_fd_pr__pfet_01v8_hvt | 0.42 | 0.020 | D hold_rising fall_constraint | none |
+| sky130_fd_sc_hd__dfxtp_1 | X17 | sky130_fd_pr__special_nfet_01v8 | 0.36 | 1.782 | D setup_rising rise_constraint | D hold_rising rise_constraint, D setup_rising fall_constraint, D setup_rising rise_constraint |
+| sky130_fd_sc_hd__dfxtp_1 | X20 | sky130_fd_pr__pfet_01v8_hvt | 0.64 | 1.450 | D setup_rising fall_constraint | D hold_rising fall_constraint, D setup_rising fall_constraint |
+| sky130_fd_sc_hd__dfxtp_1 | X6 | sky130_fd_pr__pfet_01v8_hvt | 0.75 | 1.405 | D setup_rising rise_constraint | D setup_rising fall_constraint, D setup_rising rise_constraint |
+| sky130_fd_sc_hd__dfxtp_1 | X18 | sky130_fd_pr__nfet_01v8 | 0.42 | 1.290 | D setup_rising fall_constraint | D hold_rising fall_constraint, D hold_rising rise_constraint |
+| sky130_fd_sc_hd__dfxtp_1 | X21 | sky130_fd_pr__nfet_01v8 | 0.42 | 1.222 | D setup_rising rise_constraint | D hold_rising rise_constraint, D setup_rising rise_constraint |
+| sky130_fd_sc_hd__dfxtp_1 | X5 | sky130_fd_pr__pfet_01v8_hvt | 0.42 | 1.020 | D setup_rising fall_constraint | none |
+| sky130_fd_sc_hd__dfxtp_1 | X15 | sky130_fd_pr__special_nfet_01v8 | 0.36 | 0.983 | D hold_rising fall_constraint | D hold_rising fall_constraint |
+| sky130_fd_sc_hd__dfxtp_1 | X7 | sky130_fd_pr__nfet_01v8 | 0.64 | 0.694 | D setup_rising fall_constraint | none |
+| sky130_fd_sc_hd__dfxtp_1 | X4 | sky130_fd_pr__pfet_01v8_hvt | 0.42 | 0.526 | D setup_rising fall_constraint | none |
+| sky130_fd_sc_hd__dfxtp_1 | X13 | sky130_fd_pr__special_nfet_01v8 | 0.36 | 0.437 | D setup_rising fall_constraint | none |
+| sky130_fd_sc_hd__dfxtp_1 | X16 | sky130_fd_pr__nfet_01v8 | 0.42 | 0.396 | D setup_rising fall_constraint | none |
+| sky130_fd_sc_hd__dfxtp_1 | X19 | sky130_fd_pr__pfet_01v8_hvt | 0.64 | 0.306 | D setup_rising fall_constraint | none |
+| sky130_fd_sc_hd__dfxtp_1 | X9 | sky130_fd_pr__pfet_01v8_hvt | 1 | 0.282 | D hold_rising fall_constraint | none |
+| sky130_fd_sc_hd__dfxtp_1 | X10 | sky130_fd_pr__pfet_01v8_hvt | 0.42 | 0.272 | D setup_rising fall_constraint | none |
+| sky130_fd_sc_hd__dfxtp_1 | X14 | sky130_fd_pr__nfet_01v8 | 0.42 | 0.268 | D setup_rising fall_constraint | none |
+| sky130_fd_sc_hd__dfxtp_1 | X1 | sky130_fd_pr__nfet_01v8 | 0.65 | 0.253 | D hold_rising fall_constraint | none |
+| sky130_fd_sc_hd__dfxtp_1 | X2 | sky130_fd_pr__pfet_01v8_hvt | 0.42 | 0.243 | D hold_rising rise_constraint | none |
+| sky130_fd_sc_hd__dfxtp_1 | X3 | sky130_fd_pr__pfet_01v8_hvt | 0.42 | 0.237 | D setup_rising fall_constraint | none |
+| sky130_fd_sc_hd__dfxtp_1 | X12 | sky130_fd_pr__special_nfet_01v8 | 0.36 | 0.200 | D setup_rising rise_constraint | none |
+| sky130_fd_sc_hd__dfxtp_1 | X11 | sky130_fd_pr__pfet_01v8_hvt | 1 | 0.148 | D hold_rising fall_constraint | none |
+| sky130_fd_sc_hd__dfxtp_1 | X0 | sky130_fd_pr__pfet_01v8_hvt | 0.42 | 0.146 | D setup_rising fall_constraint | none |
+| sky130_fd_sc_hd__dfxtp_1 | X23 | sky130_fd_pr__nfet_01v8 | 0.65 | 0.042 | D hold_rising fall_constraint | none |
+| sky130_fd_sc_hd__dfxtp_1 | X8 | sky130_fd_pr__nfet_01v8 | 0.42 | 0.028 | D hold_rising fall_constraint | none |
+| sky130_fd_sc_hd__dfxtp_1 | X22 | sky130_fd_pr__pfet_01v8_hvt | 0.42 | 0.011 | D hold_rising fall_constraint | none |
 
 ## sky130_fd_sc_hd__dfxtp_1
 
@@ -144,18 +144,18 @@ The three devices with the largest sensitivity of each arc, and the far-end shif
 
 | arc | device | model | polarity | W (µm) | ps/nm | at 10 nm (ps) |
 |---|---|---|---|---|---|---|
-| D setup_rising rise_constraint | X17 | sky130_fd_pr__special_nfet_01v8 | nmos | 0.36 | +0.1791 | 1.791 |
-| D setup_rising rise_constraint | X6 | sky130_fd_pr__pfet_01v8_hvt | pmos | 0.75 | +0.1400 | 1.400 |
-| D setup_rising rise_constraint | X21 | sky130_fd_pr__nfet_01v8 | nmos | 0.42 | +0.1227 | 1.227 |
-| D setup_rising fall_constraint | X17 | sky130_fd_pr__special_nfet_01v8 | nmos | 0.36 | +0.1758 | 1.758 |
-| D setup_rising fall_constraint | X20 | sky130_fd_pr__pfet_01v8_hvt | pmos | 0.64 | -0.1438 | 1.438 |
-| D setup_rising fall_constraint | X6 | sky130_fd_pr__pfet_01v8_hvt | pmos | 0.75 | +0.1352 | 1.352 |
-| D hold_rising fall_constraint | X20 | sky130_fd_pr__pfet_01v8_hvt | pmos | 0.64 | +0.1143 | 1.143 |
-| D hold_rising fall_constraint | X18 | sky130_fd_pr__nfet_01v8 | nmos | 0.42 | +0.1053 | 1.053 |
-| D hold_rising fall_constraint | X15 | sky130_fd_pr__special_nfet_01v8 | nmos | 0.36 | +0.0971 | 0.971 |
-| D hold_rising rise_constraint | X17 | sky130_fd_pr__special_nfet_01v8 | nmos | 0.36 | -0.1359 | 1.359 |
-| D hold_rising rise_constraint | X21 | sky130_fd_pr__nfet_01v8 | nmos | 0.42 | -0.1064 | 1.064 |
-| D hold_rising rise_constraint | X18 | sky130_fd_pr__nfet_01v8 | nmos | 0.42 | +0.0793 | 0.793 |
+| D setup_rising rise_constraint | X17 | sky130_fd_pr__special_nfet_01v8 | nmos | 0.36 | +0.1782 | 1.782 |
+| D setup_rising rise_constraint | X6 | sky130_fd_pr__pfet_01v8_hvt | pmos | 0.75 | +0.1405 | 1.405 |
+| D setup_rising rise_constraint | X21 | sky130_fd_pr__nfet_01v8 | nmos | 0.42 | +0.1222 | 1.222 |
+| D setup_rising fall_constraint | X17 | sky130_fd_pr__special_nfet_01v8 | nmos | 0.36 | +0.1733 | 1.733 |
+| D setup_rising fall_constraint | X20 | sky130_fd_pr__pfet_01v8_hvt | pmos | 0.64 | -0.1450 | 1.450 |
+| D setup_rising fall_constraint | X6 | sky130_fd_pr__pfet_01v8_hvt | pmos | 0.75 | +0.1343 | 1.343 |
+| D hold_rising fall_constraint | X20 | sky130_fd_pr__pfet_01v8_hvt | pmos | 0.64 | +0.1184 | 1.184 |
+| D hold_rising fall_constraint | X18 | sky130_fd_pr__nfet_01v8 | nmos | 0.42 | +0.1075 | 1.075 |
+| D hold_rising fall_constraint | X15 | sky130_fd_pr__special_nfet_01v8 | nmos | 0.36 | +0.0983 | 0.983 |
+| D hold_rising rise_constraint | X17 | sky130_fd_pr__special_nfet_01v8 | nmos | 0.36 | -0.1366 | 1.366 |
+| D hold_rising rise_constraint | X21 | sky130_fd_pr__nfet_01v8 | nmos | 0.42 | -0.1066 | 1.066 |
+| D hold_rising rise_constraint | X18 | sky130_fd_pr__nfet_01v8 | nmos | 0.42 | +0.0774 | 0.774 |
 
 ## Differences against the kit
 

@@ -1,6 +1,6 @@
 # sky130_fd_sc_hd__dfxtp_1 process surfaces
 
-Written by `tiskew study sky130_fd_sc_hd__dfxtp_1` at commit da1398c8703a, at the tt corner. Each arc's far end is searched again at every valid point of the 7 by 7 grid of drawn-length offsets (NMOS and PMOS, -30 nm to +30 nm in 10 nm steps, applied as the BSIM4 XL of every bin) with the partner skew at the far skew, fitted with the nine-term polynomial of equation 3 of the variance-equation paper, and checked against direct searches at 12 off-grid points that the fit never saw. Offsets are in nm and responses in ps.
+Written by `tiskew study sky130_fd_sc_hd__dfxtp_1` at commit 6dff5d18f842, at the tt corner. Each arc's far end is searched again at every valid point of the 7 by 7 grid of drawn-length offsets (NMOS and PMOS, -30 nm to +30 nm in 10 nm steps, applied as the BSIM4 XL of every bin) with the partner skew at the far skew, fitted with the nine-term polynomial of equation 3 of the variance-equation paper, and checked against direct searches at 12 off-grid points that the fit never saw. Offsets are in nm and responses in ps.
 
 ## Model range
 

@@ -20,4 +20,4 @@ The paper gives two readings of the nonlinear share and of the mixed share. Besi
 | mixed share | section V | 0.86 % | none found |  |
 | mixed share | abstract | -0.7 % | mixed / complete | -0.675 % |
 
-Written by `tiskew table-ii tests/fixtures/variance_paper/coefficients.json` at commit 198b2425e7ee.
+Written by `tiskew table-ii tests/fixtures/variance_paper/coefficients.json` at commit 6dff5d18f842.
