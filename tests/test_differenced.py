@@ -25,10 +25,10 @@ def bench(tmp_path_factory):
     return setup, bench, listed, build, netlist, pct, load, seed
 
 
-def run(bench, searches, label):
+def run(bench, searches, label, size=1):
     setup, bench_, _, build, netlist, _, load, _ = bench
-    found = characterise.run_searches(setup, bench_, searches, build, label, load, netlist=netlist,
-                                      groups=[[search] for search in searches])
+    groups = [searches[start:start + size] for start in range(0, len(searches), size)]
+    found = characterise.run_searches(setup, bench_, searches, build, label, load, netlist=netlist, groups=groups)
     return [found[search.key] for search in searches]
 
 
@@ -57,7 +57,8 @@ def test_a_scan_across_the_boundary_changes_sign_once(bench, centred):
         probe = contour.probe(setup.conditions, EDGE, slew_clock, slew_data, far, boundary + step * contour.FINE_STEP,
                               pct=pct, method="fine")
         probes.append(replace(probe, parameters=centred[0].search.parameters))
-    passes = [found.passed for found in run(bench, probes, "scan")]
+    # two sessions, because a probe costs two transients and a session start costs about as much
+    passes = [found.passed for found in run(bench, probes, "scan", size=11)]
     shown = "".join("P" if passed else "f" for passed in passes)
     assert sum(first != second for first, second in zip(passes, passes[1:])) == 1, shown
 
