@@ -44,7 +44,7 @@ A search may run as many trials inside its bracket as it takes to halve the brac
 
 A transient that makes no new plot voids its measurement, which then has no value. A transient that stops short of its end time, as ngspice does when it reports "Timestep too small", is run once more with a quarter of the maximum step, and the control script prints a line for each abort. A second abort voids the search, which then has no value and is listed as aborted twice, while the other searches of the session keep theirs. Delay-table points and the arrival runs of the timed paths are run again the same way, and a second abort voids that point or run. An aborted trial is never judged, so it never counts as a failed capture. A BSIM4 fatal message voids the measurement in progress, and BSIM4 warnings are kept with it as notes. Any other line that the parser cannot place, an abort that the control script does not answer, an ngspice error, a missing result or a session without its closing line fails the whole session.
 
-Searches whose results are differenced, the device sensitivities and their baseline, halve their bracket down to 0.001 ps and run at ``reltol=1e-5`` in place of the constraint decks' ``reltol=1e-3``, with the same maximum step of 50 ps. At ``reltol=1e-3`` the pass test is not monotone at that resolution. The number of time points changes from one skew to the next, so the delay ratio scatters and passes and fails interleave within 0.01 ps of the boundary, and the baseline moves by up to 0.008 ps with the centre of its bracket. The settings were chosen by scanning the hold ``fall_constraint`` of the rising-first D pulse of dfxtp_1 at the study slews, and two other arcs, with the device copy of the netlist. Each scan searched the baseline from seven bracket centres (the nominal far end and the same moved by ±0.1, ±0.3 and ±0.7 ps) and then ran 21 skews 0.001 ps apart across the first search's passing end. These scans were made while the settings were chosen, on the sources of 5100e7f with only the options line and the maximum step changed.
+Searches whose results are differenced, the device sensitivities and their baseline, halve their bracket down to 0.001 ps and run at ``reltol=1e-5`` in place of the constraint decks' ``reltol=1e-3``, with the same maximum step of 50 ps. At ``reltol=1e-3`` the pass test is not monotone at that resolution. The number of time points changes from one skew to the next, so the delay ratio scatters and passes and fails interleave within 0.01 ps of the boundary, and the baseline moves by up to 0.008 ps with the centre of its bracket. The settings were chosen by scanning the hold ``fall_constraint`` of the rising-first D pulse of dfxtp_1 at the study slews, and two other arcs, with the device copy of the netlist. Below, an arc is named by its kind and the first edge of its pulse, so hold rise is that hold. Each scan searched the baseline from seven bracket centres (the nominal far end and the same moved by ±0.1, ±0.3 and ±0.7 ps) and then ran 21 skews 0.001 ps apart across the first search's passing end. These scans were made while the settings were chosen, on the sources of 5100e7f with only the options line and the maximum step changed.
 
 .. list-table:: Settings for differenced searches
    :header-rows: 1
