@@ -244,3 +244,15 @@ def test_one_session_cannot_mix_fine_searches_with_others(order):
     searches = [fine(-43.1 * PS), warm(38 * PS)][::1 if order == 0 else -1]
     with pytest.raises(DeckError, match="cannot hold fine searches beside others"):
         contour.session_deck(BENCH, CONDITIONS, searches, "models.lib", "tt", "cell.spice", 1e-15)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_searches_that_share_a_key_fail_before_any_deck_is_run(order, tmp_path):
+    first, second = warm(38 * PS), warm(38.1 * PS)
+    assert first.key == second.key
+    searches = [first, second, search()][::1 if order == 0 else -1]
+    with pytest.raises(characterise.CharacteriseError, match="more than one search has the key setup/rise/.*/warm"):
+        characterise.run_searches(None, BENCH, searches, tmp_path, "shared", 1e-15)
+    with pytest.raises(characterise.CharacteriseError, match="more than one search has the key"):
+        characterise.run_searches(None, BENCH, searches, tmp_path, "shared", 1e-15, groups=[searches[:1], searches[1:]])
+    assert not any(tmp_path.iterdir())

@@ -83,6 +83,13 @@ def run_searches(setup, bench, searches, build, label, load, max_step=contour.MA
     """Every search's result by key, in sessions of jobs.CHUNK searches unless the groups are given."""
     deck_jobs = []
     groups = jobs.chunks(searches) if groups is None else groups
+
+    # results are read back by key, so two searches under one key would both get the last one's result
+    keys = [search.key for chunk in groups for search in chunk]
+    if len(set(keys)) != len(keys):
+        shared = sorted({key for key in keys if keys.count(key) > 1})
+        raise CharacteriseError(f"{label}: more than one search has the key {shared[0]}")
+
     for number, chunk in enumerate(groups):
         text = contour.session_deck(bench, setup.conditions, chunk, str(models or setup.paths.models), setup.paths.section,
                                     str(netlist or setup.paths.spice), load, max_step)
