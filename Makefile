@@ -1,8 +1,8 @@
 PYTHON ?= python3
 VENV := build/venv
 BIN := $(VENV)/bin
-CELL ?= sky130_fd_sc_hd__dfxtp_1
-CELLS ?= $(CELL)
+# cells of make study; the default is the sample that make run characterises
+CELLS ?=
 
 .PHONY: run test study setup clean
 
@@ -16,9 +16,9 @@ $(VENV)/.installed: pyproject.toml
 # only the rows of signoff's reference comparison are wanted in run, and tiskew median fails when they are
 # missing or of another library, so a miss of the pooled median does not stop the run before it
 run: setup
-	$(BIN)/python -m tiskew characterise $(CELL)
-	$(BIN)/python -m tiskew surface $(CELL)
-	$(BIN)/python -m tiskew montecarlo $(CELL)
+	$(BIN)/python -m tiskew characterise
+	$(BIN)/python -m tiskew surface
+	$(BIN)/python -m tiskew montecarlo
 	-signoff run signoff/tiskew.toml --only reference
 	$(BIN)/python -m tiskew median
 	$(BIN)/python -m tiskew read
@@ -32,7 +32,7 @@ test: setup
 study: run
 	$(BIN)/python -m tiskew study $(CELLS)
 	$(BIN)/python -m tiskew table-ii tests/fixtures/variance_paper/coefficients.json --report reports/table_ii.md
-	$(BIN)/python -m tiskew searches $(CELL)
+	$(BIN)/python -m tiskew searches
 
 clean:
 	rm -rf build

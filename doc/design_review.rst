@@ -1,7 +1,9 @@
 Design review
 =============
 
-Each finding below is a failing case of the plan, shown before any design work by readers who had only the specification and the plan, with the fix taken into the design and the test or run that covers it. A finding whose part is not built yet names its row in ``signoff/pending``. The findings DR-16 to DR-21 came from a later reading of the plan, and DR-21 from a bench run of ngspice rather than from reading. Cases 2-1 and 2-2 come from a second reading of the plan. Case 2-1 was shown by the constraint grid run of dfxtp_1. Case 2-2 concerns a rule for a cell that misses the kit median, and no cell misses it yet, so it was not simulated. DR-29 and DR-30 came from a reading of the planned findings report. Case 3-1 came from an independent bench that scanned the device baseline of dfxtp_1 in 0.001 ps steps.
+Each finding below is a failing case of the plan, with the fix taken into the design and the test or run that covers it. A finding whose part is not built yet names its row in ``signoff/pending``.
+
+DR-1 to DR-15 were shown before any design work by readers who had only the specification and the plan. The findings DR-16 to DR-20 came from a later reading of the plan, and DR-21 from a bench run of ngspice rather than from reading. Cases 2-1 and 2-2 come from a second reading of the plan. Case 2-1 was shown by the constraint grid run of dfxtp_1. Case 2-2 concerns a rule for a cell that misses the kit median, and no cell misses it yet, so it was not simulated. DR-22 to DR-26 came from a review of the plan for the cells after dfxtp_1, whose findings were checked against signoff's help and source. DR-27 to DR-31 came from a review of the findings report and the median rule. That review left the slowest side state of delay arcs as planned, because signoff takes the delay of the slowest state and the slew of any state. Case 3-1 came from an independent bench that scanned the device baseline of dfxtp_1 in 0.001 ps steps.
 
 .. list-table::
    :header-rows: 1
@@ -127,6 +129,41 @@ Each finding below is a failing case of the plan, shown before any design work b
      - high
      - Such a cell leaves the written library whole, so that its use fails at link. No second Liberty is written for its constraints, because every written library must load in OpenSTA and map in Yosys, and its constraint tables stay in its cell report.
      - ``tests/test_median.py``
+   * - DR-22
+     - The rebuilt check fails against a library of all cells. ``make library`` commits six cells and CI builds two, and signoff's rebuilt check compares the ordered list of groups first, so it fails a correct build with "(its groups)". Both libraries listed under one corner stop signoff with "corner tt has sky130_fd_sc_hd__dfxtp_1 twice".
+     - high
+     - The library is assembled from one file of cell groups for each cell, which signoff's rebuilt check can read alone. CI writes the files of the sample cells afresh, and a ``[[rebuilt]]`` entry compares each with its committed file. One configuration is judged by signoff, and its library is assembled from the fresh sample files and the committed files of the other cells.
+     - signoff's rebuilt check on each sample cell's file (``liberty/cells/sky130_fd_sc_hd__dfxtp_1.lib`` against the one ``make run`` writes); ``tests/test_liberty.py`` (a library assembled from cell files holds every cell once, a missing, garbled or repeated cell file fails with its path, and a run of one cell rewrites that cell's file alone)
+   * - DR-23
+     - A committed library goes stale. A landing changes what a cell outside the sample would measure (a kit file two includes deep, or the kept-level judge that only the disabling DE pulses of edfxtp_1 use) and ``make library`` is not run again. CI stays green, because signoff checks each constraint at one grid point and only roughly, and the report test compares the library with reports of the same run.
+     - high
+     - ``make library`` records for each cell the digest of every first-round deck (deck text, include tree and ngspice build, without the tiskew version). CI renders those decks again from the committed grids and seeds without simulating them, and fails naming the cell whose digest differs.
+     - Not built yet. ``make library`` and its deck digests come with sdfxtp_1 (``spec:stage:make-library``).
+   * - DR-24
+     - A reference is shared by arcs whose far ends differ. Recovery and removal of dfrtp_4 both constrain RESET_B rising against CLK rising at one slew pair, but the recovery reference releases RESET_B a far skew before CLK and the removal reference a far skew after it, so a shared reference fails every entry of the other arc.
+     - high
+     - Searches share a reference only when their reference trials have identical control lines (every parameter value, the output, its edge and the judge).
+     - Not built yet (``spec:search:proof-first-and-shared-references``). Recovery and removal come with ``spec:cell:sky130_fd_sc_hd__dfrtp_4``.
+   * - DR-25
+     - Side pins held for the whole run cannot measure DE of edfxtp_1. With DE high at the store edge Q takes D, so D equals Q during the disabling pulse and every skew passes, which gives a bad bracket. With DE low at the store edge nothing is stored and the reference has no CLK to Q edge. All four DE tables come out empty.
+     - high
+     - A bench has a store state and a measure state, both derived from ``next_state``. For DE the store edge sees DE high with D at the level to store, and D then moves to the opposite level and DE to its own level at least a far skew before the pulse.
+     - ``tests/test_benches.py`` (over every arc state of the six cells, ``next_state`` at the store edge gives the starting Q from either earlier level, and at the active edge the pulse's next state, or Q again for a kept-level arc); the DE searches themselves come with ``spec:cell:sky130_fd_sc_hd__edfxtp_1``
+   * - DR-26
+     - Session start-up is missing from the budget. The 444 grid searches in chunks of 8 make 56 sessions, each starting in about 6.9 s (386 core-s), so with proof-first searches at about 2.5 transients the grid stage shrinks by about a third and not by half. A gate on the transient count alone can pass while the time does not. The budget also had no rows for the surface, the unseen points, the Monte Carlo arc and signoff on the full library.
+     - medium
+     - The budget is given per stage in seconds, as sessions times start-up plus transients times their time. Seeded searches go in larger chunks, the surface and Monte Carlo searches take committed seeds as well, and those rows are measured before the sample is fixed.
+     - The stage table in ``doc/ci.rst`` and the CI time on 2 cores in each closing note. Committed seeds for the surface and Monte Carlo searches and larger chunks for seeded searches are not built yet (``spec:search:proof-first-and-shared-references``).
+   * - DR-27
+     - A constraint-only Liberty for a cell that misses the median has no place. sdfxtp_1 misses (25.3 % in a probe). If that file is in signoff's corner the cell is present and its pending row covers nothing, so signoff fails. If it is not, it is a written library that Yosys must map, and ``dfflibmap`` cannot map the scan function.
+     - high
+     - No second Liberty is written. The constraints of a cell that is left out stay in its cell report and in the findings report, marked as left out.
+     - ``tests/test_median.py`` (``test_listed_cell_past_the_bar_is_left_out``, where a listed cell at 25.01 % is left out, and ``test_median_run_leaves_a_listed_cell_out``, where the rewritten library no longer holds the cell)
+   * - DR-28
+     - The median of a cell that is left out has no source. The reference comparison of signoff covers only the cells of the library it judges, so its csv has no rows for such a cell. A project copy of the comparison (arcs by ``when``, the stretched slew axis, the slowest kit arc) that was 0.2 points off would decide whether dfxtp_1 (24.6 %) stays.
+     - medium
+     - Every median is taken from the rows of signoff's ``models/reference.tt.csv``. ``make library`` runs signoff's reference check on the timing file of every cell before any cell is left out, and commits the csv.
+     - ``tests/test_median.py`` (``test_cell_medians_against_hand_figures``, with medians of 24.99 % and 25.01 % read from a comparison csv, and ``test_median_run_leaves_a_listed_cell_out``, which reads them from ``models/reference.tt.csv`` of a signoff run). The reference run over every cell's file is not built yet (``spec:stage:make-library``).
    * - DR-29
      - The sigma ratio mixes slews. The surface exists at 50 ps slews, while the worst optimistic entry of dfxtp_1 D setup rise lies at a 1.5 ns clock, so a ratio of one to the other reads tens of sigma from a sigma that says nothing about that slew.
      - high
@@ -137,6 +174,11 @@ Each finding below is a failing case of the plan, shown before any design work b
      - medium
      - The report compares shipped and measured windows per pulse, ranks narrower shipped windows first, and gives each arc's difference beside the cell's median shift.
      - ``tests/test_findings.py`` (a shifted window and a narrowed one, in both orders)
+   * - DR-31
+     - CI no longer reads the library that users load. Once CI assembles the judged library from cell files and ``[[rebuilt]]`` covers only the sample files, a committed whole library left stale after ``make library`` rewrites a cell file passes CI.
+     - medium
+     - The assembled library is committed, and a second ``[[rebuilt]]`` entry compares it with the one CI assembles.
+     - signoff's rebuilt check on ``liberty/tiskew__tt_025C_1v80.lib`` against the library that ``make run`` assembles; ``tests/test_liberty.py`` (the committed cell file assembles into the committed library byte for byte)
    * - 3-1
      - The pass test of a differenced search is not monotone at its resolution. At the constraint decks' ``reltol=1e-3``, a scan of the hold of the rising-first D pulse of dfxtp_1 in 0.001 ps steps passed and failed three times within 0.02 ps, and the device baseline searched from seven bracket centres landed anywhere within 0.008 ps. The baseline enters the sum of 12 single shifts 12 times, so a baseline 0.008 ps off moved the NMOS sum by about 0.085 ps, against a bound of 0.048 ps.
      - high

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from tiskew import cache
+from tiskew.spice import cache
 
 EXECUTABLE = Path(__file__)
 

@@ -4,8 +4,8 @@ from types import SimpleNamespace
 
 import pytest
 
-from tiskew import cli, kit
-from tiskew.characterise import ArcResult
+from tiskew import characterise, cli, kit
+from tiskew.arcs import ArcResult
 
 PIN = kit.Pin("D", "input", False, None, "VPWR", "VGND")
 CLOCK = kit.Pin("CLK", "input", True, None, "VPWR", "VGND")
@@ -27,22 +27,22 @@ def arcs(misses=()):
 
 
 def test_pushout_criterion_is_the_one_given():
-    record = cli.cell_record(SETUP, BENCH, 12.5, {}, [], CAPACITANCE, DELAY_ARC, arcs())
+    record = characterise.cell_record(SETUP, BENCH, 12.5, {}, [], CAPACITANCE, DELAY_ARC, arcs())
     setup_arc = next(arc for arc in record["arcs"] if arc["timing_type"] == "setup_rising")
     assert setup_arc["violation_delay_degrade_pct"] == 12.5 and setup_arc["pin"] == "D" and setup_arc["related_pin"] == "CLK"
 
 
 def test_missed_interpolation_leaves_that_table_out_and_names_it():
-    record = cli.cell_record(SETUP, BENCH, 10.0, {"cell_rise": TABLE}, [], CAPACITANCE, DELAY_ARC, arcs([(0.2, 0.2, 0.05, 0.058)]))
+    record = characterise.cell_record(SETUP, BENCH, 10.0, {"cell_rise": TABLE}, [], CAPACITANCE, DELAY_ARC, arcs([(0.2, 0.2, 0.05, 0.058)]))
     setup_arc = next(arc for arc in record["arcs"] if arc["timing_type"] == "setup_rising")
     assert list(setup_arc["tables"]) == ["rise_constraint"]
-    found = cli.left_out(SETUP, BENCH, [], arcs([(0.2, 0.2, 0.05, 0.058)]))
+    found = characterise.left_out(SETUP, BENCH, [], arcs([(0.2, 0.2, 0.05, 0.058)]))
     assert list(found) == ["spec:left-out:cell/D/setup_rising/fall_constraint"]
     assert "8.00 ps" in found["spec:left-out:cell/D/setup_rising/fall_constraint"]
 
 
 def test_capacitance_is_charge_over_swing_in_library_units():
-    record = cli.cell_record(SETUP, BENCH, 10.0, {}, [], CAPACITANCE, DELAY_ARC, arcs())
+    record = characterise.cell_record(SETUP, BENCH, 10.0, {}, [], CAPACITANCE, DELAY_ARC, arcs())
     clock = next(pin for pin in record["pins"] if pin["name"] == "CLK")
     assert abs(clock["rise_capacitance"] - 0.0013) < 1e-12 and abs(clock["capacitance"] - 0.00125) < 1e-12
     assert record["area"] == 6.0
@@ -146,10 +146,10 @@ def widths(misses=()):
 
 
 def test_pulse_width_that_misses_is_left_out_and_named():
-    record = cli.cell_record(SETUP, BENCH, 10.0, {}, [], CAPACITANCE, DELAY_ARC, arcs(), widths([(0.255, None, 0.24, 0.25)]), 10.0)
+    record = characterise.cell_record(SETUP, BENCH, 10.0, {}, [], CAPACITANCE, DELAY_ARC, arcs(), widths([(0.255, None, 0.24, 0.25)]), 10.0)
     pulse_arc = next(arc for arc in record["arcs"] if arc["timing_type"] == "min_pulse_width")
     assert list(pulse_arc["tables"]) == ["rise_constraint"] and pulse_arc["pin"] == pulse_arc["related_pin"] == "CLK"
-    found = cli.left_out(SETUP, BENCH, [], arcs(), widths([(0.255, None, 0.24, 0.25)]))
+    found = characterise.left_out(SETUP, BENCH, [], arcs(), widths([(0.255, None, 0.24, 0.25)]))
     assert found == {"spec:left-out:cell/CLK/min_pulse_width/fall_constraint":
                      "interpolation misses at 1 off-grid points, worst by 10.00 ps at 0.255 ns"}
 
@@ -163,7 +163,7 @@ def test_two_arcs_that_miss_are_named_alike_in_either_order(reverse):
                       misses=ordered([(0.2, 0.2, 0.05, 0.058), (0.3, 0.2, 0.05, 0.053)]))
     hold = ArcResult("hold_rising", "fall_constraint", [0.01, 0.5], [0.01, 0.5], [[0.02, 0.03], [0.01, 0.04]],
                      misses=ordered([(0.2, 0.3, 0.02, 0.0235), (0.3, 0.3, 0.02, 0.031)]))
-    found = cli.left_out(SETUP, BENCH, [], dict(ordered([(("setup", "fall"), setup), (("hold", "rise"), hold)])))
+    found = characterise.left_out(SETUP, BENCH, [], dict(ordered([(("setup", "fall"), setup), (("hold", "rise"), hold)])))
     assert found == {
         "spec:left-out:cell/D/setup_rising/fall_constraint": "interpolation misses at 2 off-grid points, worst by "
                                                              "8.00 ps at (0.2, 0.2) ns",
@@ -174,13 +174,13 @@ def test_two_arcs_that_miss_are_named_alike_in_either_order(reverse):
 def test_limits_go_on_the_output_and_inputs_only():
     transition = {"kind": "delay", "index_1": [0.01, 1.5], "index_2": [0.001, 0.1], "values": [[0.05, 1.2], [0.1, 1.6]]}
     delays = {"cell_rise": TABLE | {"index_2": [0.001, 0.1]}, "rise_transition": transition, "fall_transition": transition}
-    record = cli.cell_record(SETUP, BENCH, 10.0, delays, [], CAPACITANCE, DELAY_ARC, arcs())
+    record = characterise.cell_record(SETUP, BENCH, 10.0, delays, [], CAPACITANCE, DELAY_ARC, arcs())
     pins = {pin["name"]: pin for pin in record["pins"]}
     assert pins["CLK"]["max_transition"] == pins["D"]["max_transition"] == 1.5
     # the 1.5 ns row reaches 1.5 ns at 0.001 + (1.5 - 0.1) / (1.6 - 0.1) * 0.099 = 0.0934 pF
     assert abs(pins["Q"]["max_capacitance"] - 0.0934) < 1e-12 and pins["Q"]["max_transition"] == 1.5
-    dropped = cli.cell_record(SETUP, BENCH, 10.0, delays, [("cell_rise", 0.01, 0.001)], CAPACITANCE, DELAY_ARC, arcs())
+    dropped = characterise.cell_record(SETUP, BENCH, 10.0, delays, [("cell_rise", 0.01, 0.001)], CAPACITANCE, DELAY_ARC, arcs())
     assert "max_capacitance" not in next(pin for pin in dropped["pins"] if pin["name"] == "Q")
     assert not any(arc["timing_type"] == "rising_edge" for arc in dropped["arcs"])
-    assert cli.left_out(SETUP, BENCH, [("cell_rise", 0.01, 0.001)], arcs()) == {
+    assert characterise.left_out(SETUP, BENCH, [("cell_rise", 0.01, 0.001)], arcs()) == {
         "spec:left-out:cell/delay-tables": "1 delay entries without a value"}

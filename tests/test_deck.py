@@ -1,9 +1,10 @@
 import pytest
 
-from tiskew import contour, deck
-from tiskew.deck import DeckError, Waveform
+from tiskew.arcs import setup_hold
+from tiskew.spice import deck
+from tiskew.spice.deck import DeckError, Waveform
 
-CONDITIONS = contour.Conditions(1.8, 25.0, 0.5, 0.5, 1.0, 0.2, 0.8)
+CONDITIONS = deck.Conditions(1.8, 25.0, 0.5, 0.5, 1.0, 0.2, 0.8)
 
 
 def test_increasing_waveform_passes():
@@ -27,9 +28,9 @@ def test_repeated_time_point_fails():
 
 def test_incomplete_pulse_is_rejected_before_ngspice():
     ramp = CONDITIONS.ramp(1.5e-9)
-    search = contour.probe(CONDITIONS, "rise", 50e-12, 1.5e-9, 0.2e-9, ramp - 0.3e-9)
+    search = setup_hold.probe(CONDITIONS, "rise", 50e-12, 1.5e-9, 0.2e-9, ramp - 0.3e-9)
     with pytest.raises(DeckError, match="shorter than its ramp"):
-        contour.timing(CONDITIONS, search)
+        setup_hold.timing(CONDITIONS, search)
 
 
 def test_expression_with_unknown_name_fails():

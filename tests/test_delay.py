@@ -1,7 +1,7 @@
 import pytest
 
-from tiskew import delay
-from tiskew.ngspice import Measurement
+from tiskew.arcs import delay
+from tiskew.spice.ngspice import Measurement
 
 PS = 1e-12
 POINT = delay.Point(50 * PS, 1e-15)

@@ -5,7 +5,9 @@ from pathlib import Path
 
 import pytest
 
-from tiskew import contour, kit
+from tiskew import kit
+from tiskew.arcs import setup_hold
+from tiskew.search import Found
 from tiskew.variation import devices
 
 PS = 1e-12
@@ -14,8 +16,8 @@ FIT = {"A": 0.28, "B": 0.11, "C": 0.0046, "D": -0.0008}
 
 
 def found(value_ps, status="ok"):
-    search = contour.Search("setup", "rise", 50 * PS, 50 * PS)
-    return contour.Found(search, value=value_ps * PS, status=status)
+    search = setup_hold.Search("setup", "rise", 50 * PS, 50 * PS)
+    return Found(search, value=value_ps * PS, status=status)
 
 
 # X0 and X2 are NMOS, X1 and X3 PMOS

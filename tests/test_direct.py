@@ -1,14 +1,17 @@
 import numpy as np
 import pytest
 
-from tiskew import contour, direct, ngspice
-from tiskew.deck import DeckError
+from tiskew import benches
+from tiskew.arcs import setup_hold
+from tiskew.spice import deck, ngspice
+from tiskew.spice.deck import DeckError
+from tiskew.verify import direct
 
 PS = 1e-12
 NS = 1e-9
 VDD = 1.8
-CONDITIONS = contour.Conditions(VDD, 25.0, 0.5, 0.5, 1.0, 0.2, 0.8)
-BENCH = contour.Bench("cell", ("CLK", "D", "VGND", "VNB", "VPB", "VPWR", "Q"), "CLK", "D", "Q")
+CONDITIONS = deck.Conditions(VDD, 25.0, 0.5, 0.5, 1.0, 0.2, 0.8)
+BENCH = benches.Bench("cell", ("CLK", "D", "VGND", "VNB", "VPB", "VPWR", "Q"), "CLK", "D", "Q")
 
 
 def test_rising_crossing_by_hand():

@@ -64,6 +64,16 @@ def test_dfxtp_cell(paths):
         cell.pin("RESET_B")
 
 
+def test_dlclkp_state_function(paths):
+    cell = read_cell(paths.liberty, "sky130_fd_sc_hd__dlclkp_4")
+    assert cell.pin("GCLK").function is None
+    assert cell.pin("GCLK").state_function == "(CLK*M0)"
+    assert cell.pin("M0").direction == "internal"
+    assert cell.pin("M0").internal_node == "M0"
+    assert cell.pin("GATE").state_function is None and cell.pin("GATE").internal_node is None
+    assert ("statetable", ("CLK GATE", "M0"), {"table": "L L : - : L,L H : - : H,H - : - : N"}) in cell.storage
+
+
 def test_dfxtp_kit_tables(paths):
     tables = read_kit_tables(paths.liberty, DFF)
     index_1, index_2, values = tables[("D", "CLK", "setup_rising", "rise_constraint")]

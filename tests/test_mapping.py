@@ -4,7 +4,8 @@ from pathlib import Path
 
 import pytest
 
-from tiskew import kit, mapping
+from tiskew import kit
+from tiskew.verify import mapping
 
 CASES = Path(__file__).parent / "cases"
 LIBRARY = Path(__file__).parent.parent / "liberty" / "tiskew__tt_025C_1v80.lib"

@@ -2,8 +2,10 @@ import math
 
 import pytest
 
-from tiskew import contour, study
+from tiskew import study
+from tiskew.arcs import setup_hold
 from tiskew.report import variation as variation_report
+from tiskew.search import Found
 from tiskew.variation import montecarlo, surface
 from test_surface import NOMINAL, cubic, planned
 
@@ -20,8 +22,8 @@ def draws_of(found, shift=0.0, scale=1.0):
         for index, point in group:
             point = tuple(round(float(offset), 3) for offset in point)
             value = (NOMINAL + scale * cubic(*point) + (shift if index == 4 else 0.0)) * PS
-            search = contour.Search("setup", "rise", 50 * PS, 50 * PS, parameters=surface.offsets(point))
-            measured[index] = (point, contour.Found(search, value=value, failing=value - 0.02 * PS, transients=6))
+            search = setup_hold.Search("setup", "rise", 50 * PS, 50 * PS, parameters=surface.offsets(point))
+            measured[index] = (point, Found(search, value=value, failing=value - 0.02 * PS, transients=6))
     return montecarlo.draws(), outside, measured
 
 
@@ -77,7 +79,7 @@ def test_a_draw_without_a_value_fails_naming_it():
     found = surface.evaluate(planned())
     points, outside, measured = draws_of(found)
     point, result = measured[4]
-    measured[4] = (point, contour.Found(result.search, status="aborted twice"))
+    measured[4] = (point, Found(result.search, status="aborted twice"))
     result, messages, status = variation_report.montecarlo_record(found, "tt", points, outside, measured, {EQ2_KEY})
     assert status == 1 and "sample_ps2" not in result
     assert any("draw 4" in message and "aborted twice" in message for message in messages)

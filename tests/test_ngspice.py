@@ -2,7 +2,8 @@ from pathlib import Path
 
 import pytest
 
-from tiskew import contour, ngspice
+from tiskew.arcs import setup_hold
+from tiskew.spice import ngspice
 
 CASES = Path(__file__).parent / "cases" / "ngspice"
 SETUP = "setup/rise/c50/d50/p2083.33333"
@@ -24,8 +25,8 @@ def test_result_warning_and_void():
 
 def test_void_gives_no_value():
     found = parse("good", (SETUP, HOLD))
-    search = contour.Search("hold", "rise", 50e-12, 50e-12, 2083.33333e-12, -1e-9, 2e-9, 18)
-    result = contour.read(search, found[HOLD])
+    search = setup_hold.Search("hold", "rise", 50e-12, 50e-12, 2083.33333e-12, -1e-9, 2e-9, 18)
+    result = setup_hold.read(search, found[HOLD])
     assert result.status == "void"
     assert result.value != result.value
 
@@ -63,8 +64,8 @@ def test_abort_that_the_control_script_does_not_answer_fails_the_session():
 def test_answered_abort_keeps_the_retried_result():
     found = parse("aborted_once")[SETUP]
     assert found.aborts == 1 and not found.void
-    search = contour.Search("setup", "rise", 50e-12, 50e-12, 2083.33333e-12, 28e-12, 48e-12, 12)
-    result = contour.read(search, found)
+    search = setup_hold.Search("setup", "rise", 50e-12, 50e-12, 2083.33333e-12, 28e-12, 48e-12, 12)
+    result = setup_hold.read(search, found)
     assert result.status == "ok" and result.aborts == 1 and result.transients == 6
     assert abs(result.value - 38.2841e-12) < 1e-18
 

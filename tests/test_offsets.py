@@ -4,7 +4,8 @@ from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from tiskew import characterise, contour, kit
+from tiskew import benches, characterise, kit
+from tiskew.arcs import setup_hold
 from tiskew.variation import models, surface
 
 PS = 1e-12
@@ -16,13 +17,13 @@ CELL = "sky130_fd_sc_hd__dfxtp_1"
 @pytest.fixture(scope="module")
 def runs(tmp_path_factory):
     build = tmp_path_factory.mktemp("build")
-    setup = characterise.prepare(CELL)
-    bench = characterise.flip_flop_bench(setup)
+    setup = benches.prepare(CELL)
+    bench = benches.measured(setup)
     library, geometries, intervals = characterise.model_range(setup, build)
-    pct = characterise.constraint_setup(setup, bench)[1]
-    load = characterise.constraint_setup(setup, bench)[2]
-    slew_clock, slew_data = characterise.STUDY_SLEWS
-    plain = [contour.cold(setup.conditions, kind, "rise", slew_clock, slew_data, pct=pct) for kind in ("setup", "hold")]
+    pct = setup_hold.constraint_setup(setup, bench)[1]
+    load = setup_hold.constraint_setup(setup, bench)[2]
+    slew_clock, slew_data = setup_hold.STUDY_SLEWS
+    plain = [setup_hold.cold(setup.conditions, kind, "rise", slew_clock, slew_data, pct=pct) for kind in ("setup", "hold")]
     points = {"zero": (0, 0), "nmos": (10, 0), "pmos": (0, 10)}
     offset = [dataclasses.replace(search, parameters=surface.offsets(point)) for search in plain for point in points.values()]
     calls = {"nominal": (setup, plain, None), "through": (setup, offset, library)}
@@ -34,7 +35,7 @@ def runs(tmp_path_factory):
 
     # the four sessions run side by side
     with ThreadPoolExecutor(max_workers=len(calls)) as pool:
-        futures = {name: pool.submit(characterise.run_searches, call[0], bench, call[1], build, name, load, models=call[2])
+        futures = {name: pool.submit(setup_hold.run_searches, call[0], bench, call[1], build, name, load, models=call[2])
                    for name, call in calls.items()}
         found = {name: future.result() for name, future in futures.items()}
     return dict(plain=plain, offset=offset, nominal=found["nominal"], through=found["through"],
@@ -96,7 +97,7 @@ def test_ngspice_stops_outside_the_valid_interval(runs):
 
 
 def test_every_geometry_of_the_cell_is_checked(runs):
-    devices = kit.devices(characterise.prepare(CELL).paths.spice, CELL)
+    devices = kit.devices(benches.prepare(CELL).paths.spice, CELL)
     assert len(devices) == 24
     assert {(device.model, device.width) for device in devices} == \
         {(geometry.model, geometry.width) for geometry in runs["geometries"]}

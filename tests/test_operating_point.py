@@ -3,7 +3,10 @@ from pathlib import Path
 
 import pytest
 
-from tiskew import characterise, cli, contour, direct
+from tiskew import benches, characterise, cli
+from tiskew.arcs import setup_hold
+from tiskew.spice import deck
+from tiskew.verify import direct
 
 PS = 1e-12
 INSIDE = 0.5 * PS
@@ -16,21 +19,21 @@ PENDING = Path(__file__).parent.parent / "signoff" / "pending"
 
 @pytest.fixture(scope="module")
 def study(tmp_path_factory):
-    setup = characterise.prepare("sky130_fd_sc_hd__dfxtp_1")
-    bench = characterise.flip_flop_bench(setup)
-    slew_clock, slew_data = characterise.STUDY_SLEWS
-    operating = characterise.Operating(setup, bench, tmp_path_factory.mktemp("build"))
-    pair = characterise.study_pair(operating.unit)
+    setup = benches.prepare("sky130_fd_sc_hd__dfxtp_1")
+    bench = benches.measured(setup)
+    slew_clock, slew_data = setup_hold.STUDY_SLEWS
+    operating = setup_hold.Operating(setup, bench, tmp_path_factory.mktemp("build"))
+    pair = setup_hold.study_pair(operating.unit)
     operating.measure([pair], "study")
     found = {(kind, edge): operating.measured[operating.key(kind, edge, *pair)]
              for kind in ("setup", "hold") for edge in ("rise", "fall")}
-    far = contour.far_skew(setup.conditions, slew_data)
+    far = setup_hold.far_skew(setup.conditions, slew_data)
     # one point of the bent part of a contour branch, with its partner skew well inside the far skew
     partner = found[("hold", "fall")].value + BRANCH_OFFSET
-    branch = contour.cold(setup.conditions, "setup", "fall", slew_clock, slew_data, partner=partner, pct=operating.pct)
-    knees = [contour.knee(setup.conditions, edge, slew_clock, slew_data, found[("setup", edge)].value,
+    branch = setup_hold.cold(setup.conditions, "setup", "fall", slew_clock, slew_data, partner=partner, pct=operating.pct)
+    knees = [setup_hold.knee(setup.conditions, edge, slew_clock, slew_data, found[("setup", edge)].value,
                           found[("hold", edge)].value, pct=operating.pct) for edge in ("rise", "fall")]
-    searched = characterise.run_searches(setup, bench, [branch, *knees], operating.build, "branch", operating.load)
+    searched = setup_hold.run_searches(setup, bench, [branch, *knees], operating.build, "branch", operating.load)
     found[("branch", "fall")] = searched[branch.key]
     cases = []
     for edge in ("rise", "fall"):
@@ -38,7 +41,7 @@ def study(tmp_path_factory):
     for knee in knees:
         result = found[("knee", knee.edge)] = searched[knee.key]
         if result.status == "ok":
-            knee_setup, knee_hold = contour.knee_point(result)
+            knee_setup, knee_hold = setup_hold.knee_point(result)
             cases += [direct.Case(f"knee/{knee.edge}/value", knee.edge, knee_setup, knee_hold),
                       direct.Case(f"knee/{knee.edge}/setup inside", knee.edge, knee_setup - INSIDE, knee_hold),
                       direct.Case(f"knee/{knee.edge}/hold inside", knee.edge, knee_setup, knee_hold - INSIDE)]
@@ -102,10 +105,10 @@ def test_knee_passes_and_half_picosecond_inside_fails(study, edge):
 def halved(study, tmp_path_factory):
     """The four far ends again with half the maximum time step, from brackets about the first values."""
     found, _, _ = study
-    setup = characterise.prepare("sky130_fd_sc_hd__dfxtp_1")
-    bench = characterise.flip_flop_bench(setup)
-    operating = characterise.Operating(setup, bench, tmp_path_factory.mktemp("halved"), max_step=contour.MAX_STEP / 2)
-    pair = characterise.study_pair(operating.unit)
+    setup = benches.prepare("sky130_fd_sc_hd__dfxtp_1")
+    bench = benches.measured(setup)
+    operating = setup_hold.Operating(setup, bench, tmp_path_factory.mktemp("halved"), max_step=deck.MAX_STEP / 2)
+    pair = setup_hold.study_pair(operating.unit)
     operating.measure([pair], "halved", lambda kind, edge, *_: found[(kind, edge)].value / operating.unit)
     return {(kind, edge): operating.measured[operating.key(kind, edge, *pair)]
             for kind in ("setup", "hold") for edge in ("rise", "fall")}

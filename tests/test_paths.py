@@ -6,7 +6,10 @@ from types import SimpleNamespace
 
 import pytest
 
-from tiskew import characterise, contour, kit, paths, tables
+from tiskew import benches, characterise, kit, tables
+from tiskew.arcs import setup_hold
+from tiskew.spice import deck
+from tiskew.verify import paths
 
 CASES = Path(__file__).parent / "cases"
 LIBRARY = Path(__file__).parent.parent / "liberty" / "tiskew__tt_025C_1v80.lib"
@@ -119,13 +122,13 @@ def test_launch_levels_and_output_edges():
 
 @pytest.fixture(scope="module")
 def setup():
-    return characterise.prepare(CELL)
+    return benches.prepare(CELL)
 
 
 @pytest.mark.parametrize("slew", paths.CLOCK_SLEWS)
 @pytest.mark.parametrize("kind", ["setup", "hold"])
 def test_deck_of_a_group_with_both_brackets(setup, slew, kind):
-    bench = characterise.flip_flop_bench(setup)
+    bench = benches.measured(setup)
     design = paths.read_design(paths.CASES, "four", bench, 1e-12)
     conditions = setup.conditions
 
@@ -135,9 +138,9 @@ def test_deck_of_a_group_with_both_brackets(setup, slew, kind):
     group = [search(capture, None if capture.name == "capture2" else 30 * PS) for capture in design.captures]
     cold, warm = group[2], group[0]
     assert not cold.warm and warm.warm and warm.wide - warm.narrow == pytest.approx(2 * paths.WARM_HALF)
-    assert cold.narrow == pytest.approx(-(contour.NARROW_BASE + conditions.ramp(slew) / 2))
+    assert cold.narrow == pytest.approx(-(setup_hold.NARROW_BASE + conditions.ramp(slew) / 2))
     cards = paths.circuit(design, bench, {CELL: setup.ports}, 0.5e-15)
-    lines = paths.group_control(design, bench, conditions, group, contour.MAX_STEP)
+    lines = paths.group_control(design, bench, conditions, group, deck.MAX_STEP)
     text = paths.session_deck(design, bench, conditions, lines, setup.paths, cards, paths.times(conditions, slew, cold.far))
     assert text.count("\nxcapture") == 4 and "alterparam sign = " + ("1" if kind == "setup" else "-1") in text
     # each capture flop has its own clock, and its own Q moves to the level captured
@@ -148,12 +151,12 @@ def test_deck_of_a_group_with_both_brackets(setup, slew, kind):
     assert f"repeat {cold.trials}" in text and cold.trials > warm.trials
     assert f"set trials_3 = {group[3].trials}" in text
     with pytest.raises(paths.PathError, match="one search of each capture flop"):
-        paths.group_control(design, bench, conditions, group[1:], contour.MAX_STEP)
+        paths.group_control(design, bench, conditions, group[1:], deck.MAX_STEP)
     with pytest.raises(paths.PathError, match="one search of each capture flop"):
-        paths.group_control(design, bench, conditions, list(reversed(group)), contour.MAX_STEP)
+        paths.group_control(design, bench, conditions, list(reversed(group)), deck.MAX_STEP)
     other = dataclasses.replace(group[3], kind="hold" if kind == "setup" else "setup")
     with pytest.raises(paths.PathError, match="one search of each capture flop"):
-        paths.group_control(design, bench, conditions, group[:3] + [other], contour.MAX_STEP)
+        paths.group_control(design, bench, conditions, group[:3] + [other], deck.MAX_STEP)
 
 
 def test_opensta_figures_of_one_loaded_path_against_the_written_tables(tmp_path):

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from tiskew import jobs
+from tiskew.spice import jobs
 
 PENDING = Path(__file__).parent.parent / "signoff" / "pending"
 # accuracy gates fail CI when missed and are never parked on the list

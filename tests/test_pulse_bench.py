@@ -2,8 +2,8 @@ import math
 
 import pytest
 
-from tiskew import direct
-from tiskew.deck import DeckError
+from tiskew.spice.deck import DeckError
+from tiskew.verify import direct
 
 PS = 1e-12
 VDD = 1.8

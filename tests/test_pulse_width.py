@@ -3,7 +3,10 @@ from pathlib import Path
 
 import pytest
 
-from tiskew import characterise, cli, direct, jobs, kit, pulse
+from tiskew import benches, characterise, cli, kit
+from tiskew.arcs import pulse_width, setup_hold
+from tiskew.spice import jobs
+from tiskew.verify import direct
 
 PS = 1e-12
 CELL = "sky130_fd_sc_hd__dfxtp_1"
@@ -20,7 +23,7 @@ def written_widths():
     """{kind: (clock slews in ns, widths in ns)} of the committed library."""
     tables = kit.read_kit_tables(LIBRARY, CELL)
     found = {}
-    for kind, table in pulse.TABLES.items():
+    for kind, table in pulse_width.TABLES.items():
         index_1, _, values = tables[("CLK", "CLK", "min_pulse_width", table)]
         found[kind] = (list(index_1), list(values[0]))
     return found
@@ -33,10 +36,10 @@ def key(kind, slew):
 @pytest.fixture(scope="module")
 def second(tmp_path_factory):
     """The misses of every written width, from a bench that shares no deck or judge with the search."""
-    setup = characterise.prepare(CELL)
-    bench = characterise.flip_flop_bench(setup)
-    _, _, load = characterise.constraint_setup(setup, bench)
-    pct = characterise.pulse_pct(setup, bench)
+    setup = benches.prepare(CELL)
+    bench = benches.measured(setup)
+    _, _, load = setup_hold.constraint_setup(setup, bench)
+    pct = pulse_width.pulse_pct(setup, bench)
     unit = setup.kit_conditions.time_unit
     widths = written_widths()
     slews = widths["high"][0]
@@ -88,7 +91,7 @@ def test_written_widths_agree_with_a_second_simulation_or_stand_on_the_list(seco
 
 
 def test_slow_clock_pulse_is_a_triangle():
-    setup = characterise.prepare(CELL)
+    setup = benches.prepare(CELL)
     unit = setup.kit_conditions.time_unit
     for kind, (slews, values) in written_widths().items():
         assert values[slews.index(0.5)] * unit < setup.conditions.ramp(0.5 * unit), kind

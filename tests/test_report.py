@@ -4,19 +4,22 @@ from types import SimpleNamespace
 
 import pytest
 
-from tiskew import contour, report
+from tiskew import report
+from tiskew.arcs import setup_hold
+from tiskew.search import Found
+from tiskew.spice import deck
 
 CASES = Path(__file__).parent / "cases" / "report"
 PS = 1e-12
 # ramp is slew / (0.8 - 0.2), 83.33 ps at 50 ps
 SETUP = SimpleNamespace(kit_conditions=SimpleNamespace(time_unit=1e-9),
-                        conditions=contour.Conditions(voltage=1.8, temperature=25.0, input_threshold=0.5,
+                        conditions=deck.Conditions(voltage=1.8, temperature=25.0, input_threshold=0.5,
                                                       output_threshold=0.5, derate=1.0, slew_lower=0.2, slew_upper=0.8))
 
 
 def knee(far_setup_ps, far_hold_ps, status="ok", value_ps=0.0, narrow_ps=0.0):
-    search = contour.Search("knee", "rise", 50 * PS, 50 * PS, narrow=narrow_ps * PS, corner=(far_setup_ps * PS, far_hold_ps * PS))
-    return contour.Found(search, value=value_ps * PS, status=status)
+    search = setup_hold.Search("knee", "rise", 50 * PS, 50 * PS, narrow=narrow_ps * PS, corner=(far_setup_ps * PS, far_hold_ps * PS))
+    return Found(search, value=value_ps * PS, status=status)
 
 
 def test_knee_window_is_the_sum_of_its_setup_and_a_negative_hold():

@@ -5,8 +5,12 @@ from pathlib import Path
 
 import pytest
 
-from tiskew import contour, jobs, ngspice
-from tiskew.deck import number, split_ps
+from tiskew import benches
+from tiskew.arcs import setup_hold
+from tiskew.search import (CONVERGED, FINAL_STEP, PROOF, SETTLED, halvings, lockstep, retried_lines, trial_lines,
+                           trials_for)
+from tiskew.spice import deck, jobs, ngspice
+from tiskew.spice.deck import number, split_ps
 
 PS = 1e-12
 BENCH = Path(__file__).parent / "cases" / "search" / "toy.sp"
@@ -75,10 +79,10 @@ def search_lines(key, curve, narrow, wide, trials, abort_at=None, gain="none", m
         return skew(whole, part)
 
     def trial(limits):
-        return contour.trial_lines(T_STOP, contour.MAX_STEP, [judge(curve)], limits)
+        return trial_lines(T_STOP, deck.MAX_STEP, [judge(curve)], limits)
 
     lines = [f"* {key}", f'echo "tiskew {key} begin=1"', "set tiskew_void = 0"]
-    return lines + contour.lockstep([key], [wide * PS], [narrow * PS], [PCT], trials, ends([FAR * PS]), ends, assign,
+    return lines + lockstep([key], [wide * PS], [narrow * PS], [PCT], trials, ends([FAR * PS]), ends, assign,
                                     trial, method=method, seeds=[seed * PS])
 
 
@@ -90,8 +94,8 @@ def run(entries, folder):
 
 
 def read(measurement, narrow, wide, trials):
-    search = contour.Search("setup", "rise", 50 * PS, 50 * PS, FAR * PS, narrow * PS, wide * PS, trials, PCT)
-    return contour.read(search, measurement)
+    search = setup_hold.Search("setup", "rise", 50 * PS, 50 * PS, FAR * PS, narrow * PS, wide * PS, trials, PCT)
+    return setup_hold.read(search, measurement)
 
 
 @pytest.fixture(scope="module")
@@ -100,7 +104,7 @@ def searched(tmp_path_factory):
     for number_, curve in enumerate(CURVES):
         for label, (narrow, wide) in (("warm", WARM), ("cold", COLD)):
             key = f"curve{number_}/{label}"
-            trials = contour.trials_for((wide - narrow) * PS)
+            trials = trials_for((wide - narrow) * PS)
             entries.append((key, search_lines(key, curve, narrow, wide, trials)))
             cases[(curve.name, label)] = (key, narrow, wide, trials)
     found = run(entries, tmp_path_factory.mktemp("curves"))
@@ -113,8 +117,8 @@ def test_search_converges_on_the_pass_end(searched, curve, bracket):
     result = searched[(curve.name, bracket)]
     assert result.status == "ok" and result.converged
     value = result.value / PS
-    assert root(curve) - 1e-6 <= value <= root(curve) + 2 * contour.PROOF / PS
-    assert result.width <= contour.SETTLED + 1e-6 * PS
+    assert root(curve) - 1e-6 <= value <= root(curve) + 2 * PROOF / PS
+    assert result.width <= SETTLED + 1e-6 * PS
 
 
 @pytest.mark.parametrize("curve", CURVES, ids=[curve.name for curve in CURVES])
@@ -123,12 +127,12 @@ def test_search_stays_within_its_count(searched, curve, bracket):
     narrow, wide = WARM if bracket == "warm" else COLD
     result = searched[(curve.name, bracket)]
     # reference, both ends and the trials inside
-    assert 3 < result.transients <= 3 + contour.trials_for((wide - narrow) * PS)
+    assert 3 < result.transients <= 3 + trials_for((wide - narrow) * PS)
 
 
 def test_interpolation_beats_halving_on_a_hyperbolic_pushout(searched):
-    halvings = contour.halvings((WARM[1] - WARM[0]) * PS, contour.SETTLED)
-    assert searched[("hyperbolic 1.0 ps", "warm")].transients < 3 + halvings
+    halved = halvings((WARM[1] - WARM[0]) * PS, SETTLED)
+    assert searched[("hyperbolic 1.0 ps", "warm")].transients < 3 + halved
 
 
 def test_bad_bracket_gives_no_value(tmp_path):
@@ -140,7 +144,7 @@ def test_bad_bracket_gives_no_value(tmp_path):
 
 def test_one_trial_short_of_the_count_is_not_converged(tmp_path):
     narrow, wide = WARM
-    counts = range(1, contour.trials_for((wide - narrow) * PS) + 1)
+    counts = range(1, trials_for((wide - narrow) * PS) + 1)
     entries = [(f"step/{count}", search_lines(f"step/{count}", STEP, narrow, wide, count)) for count in counts]
     found = run(entries, tmp_path)
     results = {count: read(found[f"step/{count}"], narrow, wide, count) for count in counts}
@@ -148,21 +152,21 @@ def test_one_trial_short_of_the_count_is_not_converged(tmp_path):
     assert least > 1
     short = results[least - 1]
     assert short.status == "not converged" and not short.converged
-    assert short.width > contour.CONVERGED
+    assert short.width > CONVERGED
 
 
 def test_bisection_of_the_first_build_keeps_its_count(tmp_path):
     narrow, wide = WARM
-    steps = contour.trials_for((wide - narrow) * PS, "bisection")
+    steps = trials_for((wide - narrow) * PS, "bisection")
     found = run([("old", search_lines("old", hyperbolic(1.0), narrow, wide, steps, method="bisection"))], tmp_path)
     result = read(found["old"], narrow, wide, steps)
     assert result.status == "ok" and result.transients == 3 + steps
-    assert result.width <= contour.FINAL_STEP
+    assert result.width <= FINAL_STEP
 
 
 def test_aborted_trial_runs_again_with_a_quarter_step(tmp_path):
     narrow, wide = WARM
-    trials = contour.trials_for((wide - narrow) * PS)
+    trials = trials_for((wide - narrow) * PS)
     curve = hyperbolic(1.0)
     found = run([("plain", search_lines("plain", curve, narrow, wide, trials)),
                  ("once", search_lines("once", curve, narrow, wide, trials, abort_at=wide, gain="once"))], tmp_path)
@@ -174,18 +178,18 @@ def test_aborted_trial_runs_again_with_a_quarter_step(tmp_path):
 
 def test_second_abort_voids_only_its_search(tmp_path):
     narrow, wide = WARM
-    trials = contour.trials_for((wide - narrow) * PS)
+    trials = trials_for((wide - narrow) * PS)
     curve = hyperbolic(1.0)
     found = run([("twice", search_lines("twice", curve, narrow, wide, trials, abort_at=wide, gain="twice")),
                  ("after", search_lines("after", curve, narrow, wide, trials))], tmp_path)
     twice, after = (read(found[key], narrow, wide, trials) for key in ("twice", "after"))
     assert twice.status == "aborted twice" and math.isnan(twice.value) and twice.aborts == 2
-    assert after.status == "ok" and abs(after.value / PS - root(curve)) <= 2 * contour.PROOF / PS
+    assert after.status == "ok" and abs(after.value / PS - root(curve)) <= 2 * PROOF / PS
 
 
 def test_transient_count_matches_the_session_log(tmp_path):
     narrow, wide = WARM
-    trials = contour.trials_for((wide - narrow) * PS)
+    trials = trials_for((wide - narrow) * PS)
     entries = [(key, search_lines(key, curve, narrow, wide, trials, abort_at=wide if key == "once" else None,
                                   gain="once"))
                for key, curve in (("step", STEP), ("once", hyperbolic(0.1)))]
@@ -204,24 +208,24 @@ def test_transient_count_matches_the_session_log(tmp_path):
 
 def test_kept_level_search_halves_throughout(tmp_path):
     narrow, wide = WARM
-    trials = contour.trials_for((wide - narrow) * PS, "halving")
+    trials = trials_for((wide - narrow) * PS, "halving")
     curve = hyperbolic(1.0)
     found = run([("kept", search_lines("kept", curve, narrow, wide, trials, method="halving"))], tmp_path)
     result = read(found["kept"], narrow, wide, trials)
-    assert result.status == "ok" and result.width <= contour.SETTLED
-    assert result.transients == 3 + contour.halvings((wide - narrow) * PS, contour.SETTLED)
-    assert root(curve) - 1e-6 <= result.value / PS <= root(curve) + contour.SETTLED / PS
+    assert result.status == "ok" and result.width <= SETTLED
+    assert result.transients == 3 + halvings((wide - narrow) * PS, SETTLED)
+    assert root(curve) - 1e-6 <= result.value / PS <= root(curve) + SETTLED / PS
 
 
 @pytest.mark.parametrize("curve", CURVES, ids=[curve.name for curve in CURVES])
 def test_seed_at_the_root_is_proved_by_two_trials(tmp_path, curve):
     seed = root(curve) + 0.001
     narrow, wide = seed - 10, seed + 10
-    trials = contour.trials_for((wide - narrow) * PS)
+    trials = trials_for((wide - narrow) * PS)
     found = run([("seeded", search_lines("seeded", curve, narrow, wide, trials, seed=seed))], tmp_path)
     result = read(found["seeded"], narrow, wide, trials)
     assert result.status == "ok" and result.transients == 5
-    assert abs(result.value / PS - (seed + contour.PROOF / PS)) < 1e-6
+    assert abs(result.value / PS - (seed + PROOF / PS)) < 1e-6
 
 
 @pytest.mark.parametrize("curve", CURVES, ids=[curve.name for curve in CURVES])
@@ -229,39 +233,42 @@ def test_seed_at_the_root_is_proved_by_two_trials(tmp_path, curve):
 def test_seed_off_the_root_still_converges(tmp_path, curve, miss):
     seed = root(curve) + miss
     narrow, wide = seed - 10, seed + 10
-    trials = contour.trials_for((wide - narrow) * PS)
+    trials = trials_for((wide - narrow) * PS)
     found = run([("seeded", search_lines("seeded", curve, narrow, wide, trials, seed=seed))], tmp_path)
     result = read(found["seeded"], narrow, wide, trials)
     assert result.status == "ok" and result.transients <= 3 + trials
-    assert root(curve) - 1e-6 <= result.value / PS <= root(curve) + contour.SETTLED / PS
+    assert root(curve) - 1e-6 <= result.value / PS <= root(curve) + SETTLED / PS
 
 
 @pytest.mark.parametrize("gain, aborts, ran", [("none", 0, True), ("once", 1, True), ("twice", 2, False)])
 def test_lone_transient_runs_again_once(tmp_path, gain, aborts, ran):
     lines = ['echo "tiskew lone begin=1"', f"alterparam gain = {number(GAINS[gain])}",
-             *contour.retried_lines(T_STOP, contour.MAX_STEP),
+             *retried_lines(T_STOP, deck.MAX_STEP),
              "if $tiskew_ran < 1", 'echo "tiskew lone void=1"', "else", 'echo "tiskew lone ran=1"', "end"]
     found = run([("lone", lines)], tmp_path)["lone"]
     assert found.aborts == aborts and found.void == (not ran)
 
 
 def test_delay_and_arrival_controls_include_the_retry():
-    from tiskew import characterise, delay, paths
+    from tiskew import characterise
+    from tiskew.arcs import delay, setup_hold
+    from tiskew.spice import deck
+    from tiskew.verify import paths
 
-    setup = characterise.prepare("sky130_fd_sc_hd__dfxtp_1")
-    bench = characterise.flip_flop_bench(setup)
+    setup = benches.prepare("sky130_fd_sc_hd__dfxtp_1")
+    bench = benches.measured(setup)
     point = delay.Point(50 * PS, 1e-15)
-    retry = contour.retried_lines(delay.times(setup.conditions, point.slew)["t_stop"], contour.MAX_STEP)
-    text = "\n".join(delay.control(bench, setup.conditions, point, contour.MAX_STEP))
+    retry = retried_lines(delay.times(setup.conditions, point.slew)["t_stop"], deck.MAX_STEP)
+    text = "\n".join(delay.control(bench, setup.conditions, point, deck.MAX_STEP))
     assert "\n".join(retry) in text
     assert 'echo "tiskew aborted retry=1"' in "\n".join(paths.arrival_control(
         paths.read_design(paths.CASES, "one", bench, 1e-12), bench, setup.conditions, "rise", 50 * PS,
-        contour.MAX_STEP))
+        deck.MAX_STEP))
 
 
 def test_cached_session_reads_exactly_as_the_fresh_one(tmp_path):
     narrow, wide = WARM
-    trials = contour.trials_for((wide - narrow) * PS)
+    trials = trials_for((wide - narrow) * PS)
     curve = hyperbolic(1.0)
     entries = [(key, search_lines(key, curve, narrow, wide, trials, abort_at=wide, gain=key)) for key in ("twice", "once")]
     text = string.Template(BENCH.read_text()).substitute(

@@ -6,7 +6,10 @@ from pathlib import Path
 
 import pytest
 
-from tiskew import contour, jobs, study
+from tiskew import study
+from tiskew.arcs import setup_hold
+from tiskew.search import Found
+from tiskew.spice import jobs
 
 PS = 1e-12
 UNIT = 1e-9
@@ -20,8 +23,8 @@ class Run:
 
 
 def found(value_ps, transients, status="ok"):
-    search = contour.Search("setup", "rise", 50 * PS, 50 * PS)
-    return contour.Found(search, value=value_ps * PS if status == "ok" else math.nan, status=status,
+    search = setup_hold.Search("setup", "rise", 50 * PS, 50 * PS)
+    return Found(search, value=value_ps * PS if status == "ok" else math.nan, status=status,
                          transients=transients)
 
 

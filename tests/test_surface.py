@@ -3,7 +3,10 @@ import math
 import numpy as np
 import pytest
 
-from tiskew import contour, report
+from tiskew import benches, report
+from tiskew.arcs import setup_hold
+from tiskew.search import Found
+from tiskew.spice import deck
 from tiskew.variation import models, surface
 
 PS = 1e-12
@@ -46,9 +49,9 @@ def cubic(nmos, pmos, coefficients=TRUE):
 def planned(response=cubic):
     found = surface.plan("cell", "D", "setup", "rise", 50 * PS, 50 * PS, TT)
     for point in found.valid + found.unseen:
-        search = contour.Search("setup", "rise", 50 * PS, 50 * PS, parameters=surface.offsets(point))
+        search = setup_hold.Search("setup", "rise", 50 * PS, 50 * PS, parameters=surface.offsets(point))
         value = (NOMINAL + response(*point)) * PS
-        found.measured[point] = contour.Found(search, value=value, failing=value - 0.02 * PS, converged=True)
+        found.measured[point] = Found(search, value=value, failing=value - 0.02 * PS, converged=True)
     return found
 
 
@@ -134,15 +137,15 @@ def test_pmos_side_outside_the_models_must_be_listed():
 
 
 def test_one_session_cannot_mix_altered_parameters():
-    conditions = contour.Conditions(1.8, 25.0, 0.5, 0.5, 1.0, 0.2, 0.8)
-    plain = contour.cold(conditions, "setup", "rise", 50 * PS, 50 * PS)
-    offset = contour.Search(**{**plain.__dict__, "parameters": surface.offsets((10, 0))})
+    conditions = deck.Conditions(1.8, 25.0, 0.5, 0.5, 1.0, 0.2, 0.8)
+    plain = setup_hold.cold(conditions, "setup", "rise", 50 * PS, 50 * PS)
+    offset = setup_hold.Search(**{**plain.__dict__, "parameters": surface.offsets((10, 0))})
     assert offset.key == plain.key + "/dl_nmos1e-08,dl_pmos0"
-    bench = contour.Bench("cell", ("CLK", "D", "VGND", "VNB", "VPB", "VPWR", "Q"), "CLK", "D", "Q")
-    with pytest.raises(contour.DeckError, match="alter different deck parameters"):
-        contour.session_deck(bench, conditions, [plain, offset], "models.lib", "tt", "cell.spice", 1e-15)
-    deck = contour.session_deck(bench, conditions, [offset], "models.lib", "tt", "cell.spice", 1e-15)
-    assert "alterparam tiskew_dl_nmos = 1e-08" in deck and "alterparam tiskew_dl_pmos = 0.0" in deck
+    bench = benches.Bench("cell", ("CLK", "D", "VGND", "VNB", "VPB", "VPWR", "Q"), "CLK", "D", "Q")
+    with pytest.raises(deck.DeckError, match="alter different deck parameters"):
+        setup_hold.session_deck(bench, conditions, [plain, offset], "models.lib", "tt", "cell.spice", 1e-15)
+    text = setup_hold.session_deck(bench, conditions, [offset], "models.lib", "tt", "cell.spice", 1e-15)
+    assert "alterparam tiskew_dl_nmos = 1e-08" in text and "alterparam tiskew_dl_pmos = 0.0" in text
 
 
 @pytest.mark.parametrize("place", [0, 11])
@@ -161,9 +164,9 @@ def test_error_that_is_not_finite_is_the_worst_in_both_orders(errors):
 
 
 def test_warm_search_that_missed_is_searched_cold_with_its_offsets():
-    conditions = contour.Conditions(1.8, 25.0, 0.5, 0.5, 1.0, 0.2, 0.8)
-    search = contour.warm(conditions, "setup", "rise", 50 * PS, 50 * PS, 38 * PS, half=surface.SURFACE_HALF)
-    search = contour.Search(**{**search.__dict__, "parameters": surface.offsets((-30, 20))})
-    cold = contour.cold_again(conditions, search, contour.Found(search, status="bad bracket"))
+    conditions = deck.Conditions(1.8, 25.0, 0.5, 0.5, 1.0, 0.2, 0.8)
+    search = setup_hold.warm(conditions, "setup", "rise", 50 * PS, 50 * PS, 38 * PS, half=surface.SURFACE_HALF)
+    search = setup_hold.Search(**{**search.__dict__, "parameters": surface.offsets((-30, 20))})
+    cold = setup_hold.cold_again(conditions, search, Found(search, status="bad bracket"))
     assert not cold.warm and cold.parameters == search.parameters and cold.narrow < search.narrow
-    assert contour.cold_again(conditions, search, contour.Found(search, status="void")) is None
+    assert setup_hold.cold_again(conditions, search, Found(search, status="void")) is None

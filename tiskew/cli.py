@@ -4,38 +4,24 @@ import math
 import sys
 from pathlib import Path
 
-from . import characterise, kit, liberty, mapping, paths, report, study, tables
+from . import benches, characterise, kit, liberty, report, study
+from .arcs import CharacteriseError
+from .arcs import pulse_width, setup_hold
 from .report import findings, histograms, variation as variation_report
+from .spice.cache import CacheError
+from .spice.deck import DeckError
+from .spice.ngspice import SessionError
 from .variation import surface, variance
+from .verify import mapping, paths
 
 LIBRARY = "tiskew__tt_025C_1v80"
 BUILT = Path("build") / "lib" / "tt" / f"{LIBRARY}.lib"
+CELL_FILES = Path("lib") / "tt" / "cells"
+COMMITTED = Path("liberty") / "cells"
 SIGNOFF = Path("build") / "signoff" / "tiskew"
 
 
-def _finite_table(table):
-    return all(math.isfinite(value) for row in table["values"] for value in row)
-
-
 PENDING = Path("signoff") / "pending"
-
-
-def left_out(setup, bench, delay_failures, constraint_arcs, pulse_arcs=None):
-    """{pending key: reason} of every table that the written library leaves out."""
-    found = {}
-    for pin, result in [(bench.pin, result) for result in constraint_arcs.values()] + \
-            [(bench.related, result) for result in (pulse_arcs or {}).values()]:
-        key = f"spec:left-out:{setup.cell.name}/{pin}/{result.timing_type}/{result.table}"
-        if result.failures:
-            found[key] = f"{len(result.failures)} searches gave no value"
-        elif result.misses:
-            worst = max(result.misses, key=lambda miss: abs(miss[3] - miss[2]))
-            at = f"({worst[0]:g}, {worst[1]:g}) ns" if worst[1] is not None else f"{worst[0]:g} ns"
-            found[key] = (f"interpolation misses at {len(result.misses)} off-grid points, worst by "
-                          f"{abs(worst[3] - worst[2]) * 1000:.2f} ps at {at}")
-    if delay_failures:
-        found[f"spec:left-out:{setup.cell.name}/delay-tables"] = f"{len(delay_failures)} delay entries without a value"
-    return found
 
 
 def listed(path=PENDING):
@@ -45,91 +31,40 @@ def listed(path=PENDING):
     return {line.split()[0] for line in path.read_text().splitlines() if line.strip() and not line.lstrip().startswith("#")}
 
 
-def output_limits(delays):
-    """max_transition at the last slew index of the delay tables, and max_capacitance where the output's own
-    transition reaches it, capped at the last load index."""
-    transitions = [delays[name] for name in ("rise_transition", "fall_transition")]
-    index_1, index_2 = transitions[0]["index_1"], transitions[0]["index_2"]
-    if any(table["index_1"] != index_1 or table["index_2"] != index_2 for table in transitions):
-        raise ValueError("the transition tables of one output do not share their index")
-    limit = index_1[-1]
-    return {"max_transition": limit,
-            "max_capacitance": tables.max_capacitance(index_1, index_2, [table["values"] for table in transitions], limit)}
-
-
-def cell_record(setup, bench, pct, delays, delay_failures, capacitance, delay_arc, constraint_arcs, pulse_arcs=None,
-                pulse_pct=None):
-    """The Liberty record of one flip-flop, holding measured tables only."""
-    cell = setup.cell
-    width, height = setup.size
-    delays_written = not delay_failures and all(_finite_table(table) for table in delays.values())
-    pins = []
-    for pin in cell.pins:
-        record = {"name": pin.name, "direction": pin.direction}
-        if pin.related_power_pin:
-            record["related_power_pin"] = pin.related_power_pin
-        if pin.related_ground_pin:
-            record["related_ground_pin"] = pin.related_ground_pin
-        if pin.direction == "input":
-            prefix = "clock" if pin.clock else "data"
-            rise, fall = capacitance[f"{prefix}_rise"], capacitance[f"{prefix}_fall"]
-            unit = setup.kit_conditions.capacitive_load_unit
-            record |= {"clock": pin.clock, "capacitance": (rise + fall) / 2 / unit,
-                       "rise_capacitance": rise / unit, "fall_capacitance": fall / unit,
-                       "max_transition": setup.kit_conditions.default_max_transition}
-        if pin.function:
-            record["function"] = pin.function
-        if pin.name == delay_arc.pin and delays_written and {"rise_transition", "fall_transition"} <= set(delays):
-            record |= output_limits(delays)
-        pins.append(record)
-    arcs = []
-    by_type = {}
-    for result in constraint_arcs.values():
-        if result.failures or result.misses:
-            continue
-        by_type.setdefault(result.timing_type, {})[result.table] = {
-            "kind": "constraint", "index_1": result.index_1, "index_2": result.index_2, "values": result.values}
-    for timing_type in ("setup_rising", "hold_rising"):
-        if timing_type in by_type:
-            arcs.append({"pin": bench.pin, "related_pin": bench.related, "timing_type": timing_type,
-                         "violation_delay_degrade_pct": pct, "tables": by_type[timing_type]})
-    widths = {result.table: {"kind": "pulse", "index_1": result.index_1, "values": result.values}
-              for result in (pulse_arcs or {}).values() if not (result.failures or result.misses)}
-    if widths:
-        arcs.append({"pin": bench.related, "related_pin": bench.related, "timing_type": "min_pulse_width",
-                     "violation_delay_degrade_pct": pulse_pct, "tables": widths})
-    if delays_written:
-        arcs.append({"pin": delay_arc.pin, "related_pin": delay_arc.related_pin, "timing_type": delay_arc.timing_type,
-                     "timing_sense": delay_arc.timing_sense, "tables": delays})
-    return {"name": cell.name, "area": round(width * height, 6), "pg_pins": list(cell.pg_pins),
-            "storage": list(cell.storage), "pins": pins, "arcs": arcs}
+def _library_files(build):
+    """The cell files of the library in name order: each cell's fresh file where this build wrote one, else its
+    committed file."""
+    files = {path.name: path for path in sorted(COMMITTED.glob("*.lib"))}
+    files |= {path.name: path for path in sorted((build / CELL_FILES).glob("*.lib"))}
+    return [files[name] for name in sorted(files)]
 
 
 def run_characterise(arguments):
     build = Path(arguments.build)
-    setup = characterise.prepare(arguments.cell)
-    bench = characterise.flip_flop_bench(setup)
-    delays, delay_failures, capacitance, delay_arc = characterise.delay_tables(setup, bench, build)
-    constraint_arcs, operating = characterise.constraint_tables(setup, bench, build)
-    pulse_arcs, pulses = characterise.pulse_tables(setup, bench, build)
-    contours = characterise.contours(setup, bench, build, operating)
-    results = report.results(setup, bench, delay_failures, capacitance, constraint_arcs, contours, pulse_arcs)
-    record = cell_record(setup, bench, operating.pct, delays, delay_failures, capacitance, delay_arc, constraint_arcs,
-                         pulse_arcs, pulses.pct)
-    library = {"name": LIBRARY, "conditions": setup.kit_conditions, "cells": [record]}
-    path = build / "lib" / "tt" / f"{LIBRARY}.lib"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    liberty.write_library(path, library, f"written by: tiskew characterise {arguments.cell}")
-    results_path = build / "results" / f"{arguments.cell}.json"
-    results_path.parent.mkdir(parents=True, exist_ok=True)
-    results["command"] = f"tiskew characterise {arguments.cell}"
-    results_path.write_text(json.dumps(results, indent=1))
-    text = report.render(results, results["command"])
-    (build / "results" / f"{arguments.cell}.md").write_text(text)
-    print(text)
-    print(f"tiskew: wrote {path}")
-    unlisted = {key: reason for key, reason in left_out(setup, bench, delay_failures, constraint_arcs,
-                                                         pulse_arcs).items() if key not in listed()}
+    unlisted = {}
+    for name in arguments.cells:
+        found = characterise.characterise(name, build)
+        path = build / CELL_FILES / f"{name}.lib"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        command = f"tiskew characterise {name}"
+        path.write_text(liberty.render_cell(found.record, f"written by: {command}"))
+        results_path = build / "results" / f"{name}.json"
+        results_path.parent.mkdir(parents=True, exist_ok=True)
+        found.results["command"] = command
+        results_path.write_text(json.dumps(found.results, indent=1))
+        text = report.render(found.results, command)
+        (build / "results" / f"{name}.md").write_text(text)
+        print(text)
+        print(f"tiskew: wrote {path}")
+        pending = listed()
+        unlisted |= {key: reason for key, reason in found.left_out.items() if key not in pending}
+        conditions = found.setup.kit_conditions
+
+    library = build / "lib" / "tt" / f"{LIBRARY}.lib"
+    files = _library_files(build)
+    library.write_text(liberty.assemble(LIBRARY, conditions, files,
+                                        f"written by: tiskew characterise {' '.join(arguments.cells)}"))
+    print(f"tiskew: wrote {library} of {len(files)} cell files")
     for key, reason in unlisted.items():
         print(f"tiskew: left out and not on signoff/pending: {key} ({reason})")
     return 1 if unlisted else 0
@@ -137,9 +72,9 @@ def run_characterise(arguments):
 
 def run_surface(arguments):
     build = Path(arguments.build)
-    setup = characterise.prepare(arguments.cell)
-    bench = characterise.flip_flop_bench(setup)
-    operating = characterise.Operating(setup, bench, build)
+    setup = benches.prepare(arguments.cell)
+    bench = benches.measured(setup)
+    operating = setup_hold.Operating(setup, bench, build)
     arcs = surface.CI_ARCS if arguments.arcs == "ci" else surface.ARCS
     _, geometries, intervals, found = characterise.surfaces(setup, bench, build, operating, arcs)
     record, messages, status = report.surface_results(setup.cell.name, setup.paths.section, geometries, intervals,
@@ -172,9 +107,9 @@ def _arc(text):
 
 def run_montecarlo(arguments):
     build = Path(arguments.build)
-    setup = characterise.prepare(arguments.cell)
-    bench = characterise.flip_flop_bench(setup)
-    operating = characterise.Operating(setup, bench, build)
+    setup = benches.prepare(arguments.cell)
+    bench = benches.measured(setup)
+    operating = setup_hold.Operating(setup, bench, build)
     library, _, _, found = characterise.surfaces(setup, bench, build, operating, (arguments.arc,))
     found = found[arguments.arc]
     if found.missed:
@@ -276,34 +211,34 @@ def run_median(arguments):
 
 def run_grid(arguments):
     build = Path(arguments.build)
-    setup = characterise.prepare(arguments.cell)
-    bench = characterise.flip_flop_bench(setup)
+    setup = benches.prepare(arguments.cell)
+    bench = benches.measured(setup)
     command = f"tiskew grid {arguments.cell} --arcs {arguments.arcs}"
     status = 0
     if arguments.arcs in ("constraint", "both"):
-        axis_clock, axis_data, found = characterise.refine_grid(setup, bench, build)
+        axis_clock, axis_data, found = setup_hold.refine_grid(setup, bench, build)
         misses = sum(len(result.misses) for result in found.values())
         if misses:
             print(f"tiskew: the grid still misses at {misses} points after the last round, so it is not written")
             status = 1
         else:
-            path = characterise.write_grid(setup, bench, (axis_clock, axis_data), found, command)
+            path = setup_hold.write_grid(setup, bench, (axis_clock, axis_data), found, command)
             print(f"tiskew: {len(axis_clock)} by {len(axis_data)} grid written to {path}")
     if arguments.arcs in ("pulse", "both"):
-        axis, found = characterise.refine_pulse_axis(setup, bench, build)
+        axis, found = pulse_width.refine_pulse_axis(setup, bench, build)
         misses = sum(len(result.misses) + len(result.failures) for result in found.values())
         if misses:
             print(f"tiskew: the pulse-width axis still misses or lacks a value at {misses} slews, so it is not written")
             status = 1
         else:
-            path = characterise.write_pulse_axis(setup, bench, axis, found, command)
+            path = pulse_width.write_pulse_axis(setup, bench, axis, found, command)
             print(f"tiskew: {len(axis)} pulse-width slews written to {path}")
     return status
 
 
 def run_searches(arguments):
-    setup = characterise.prepare(arguments.cell)
-    bench = characterise.flip_flop_bench(setup)
+    setup = benches.prepare(arguments.cell)
+    bench = benches.measured(setup)
     figures = study.compare_searches(setup, bench, Path(arguments.build))
     text = study.render(figures, arguments.cell, bench.pin, f"tiskew searches {arguments.cell}", report.source_revision())
     path = Path(arguments.report)
@@ -433,49 +368,65 @@ def run_read(arguments):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="tiskew")
     commands = parser.add_subparsers(dest="command", required=True)
-    command = commands.add_parser("characterise", help="measure one cell and write its Liberty")
-    command.add_argument("cell", nargs="?", default="sky130_fd_sc_hd__dfxtp_1")
-    command.add_argument("--build", default="build")
+    command = commands.add_parser("characterise", help="measure cells, rewrite their cell files and assemble the "
+                                                        "library")
+    command.add_argument("cells", nargs="*", default=list(characterise.SAMPLE),
+                         help=f"full cell names (default: CI's sample, {' '.join(characterise.SAMPLE)})")
+    command.add_argument("--build", default="build", help="the folder of the cache, run folders and results "
+                                                          "(default: build)")
     command.set_defaults(run=run_characterise)
-    command = commands.add_parser("grid", help="grow a cell's constraint grid until interpolation meets the bound")
-    command.add_argument("cell", nargs="?", default="sky130_fd_sc_hd__dfxtp_1")
-    command.add_argument("--arcs", choices=("constraint", "pulse", "both"), default="both")
-    command.add_argument("--build", default="build")
+    command = commands.add_parser("grid", help="grow a cell's constraint grid and clock pulse-width axis until "
+                                                "interpolation meets the bound")
+    command.add_argument("cell", nargs="?", default=characterise.SAMPLE[0],
+                         help=f"full cell name (default: {characterise.SAMPLE[0]})")
+    command.add_argument("--arcs", choices=("constraint", "pulse", "both"), default="both",
+                         help="grow the constraint grid, the clock pulse-width axis or both (default: both)")
+    command.add_argument("--build", default="build", help="the folder of the cache, run folders and results "
+                                                          "(default: build)")
     command.set_defaults(run=run_grid)
     command = commands.add_parser("searches", help="run the bisection and the Illinois search over a cell's grid and "
                                                     "compare their transients")
-    command.add_argument("cell", nargs="?", default="sky130_fd_sc_hd__dfxtp_1")
-    command.add_argument("--build", default="build")
-    command.add_argument("--report", default="reports/searches.md")
+    command.add_argument("cell", nargs="?", default=characterise.SAMPLE[0],
+                         help=f"full cell name (default: {characterise.SAMPLE[0]})")
+    command.add_argument("--build", default="build", help="the folder of the cache, run folders and results "
+                                                          "(default: build)")
+    command.add_argument("--report", default="reports/searches.md",
+                         help="the report of both searches (default: reports/searches.md)")
     command.set_defaults(run=run_searches)
     command = commands.add_parser("surface", help="measure the process surface of a cell's arcs, fit it and apply "
                                                    "equation 2")
-    command.add_argument("cell", nargs="?", default="sky130_fd_sc_hd__dfxtp_1")
+    command.add_argument("cell", nargs="?", default=characterise.SAMPLE[0],
+                         help=f"full cell name (default: {characterise.SAMPLE[0]})")
     command.add_argument("--arcs", choices=("ci", "all"), default="ci",
-                         help="ci: D setup rise_constraint alone; all: the four constraint arcs of D")
-    command.add_argument("--build", default="build")
-    command.add_argument("--report", help="also write the report to this path")
+                         help="ci: D setup rise_constraint alone, all: the four constraint arcs of D (default: ci)")
+    command.add_argument("--build", default="build", help="the folder of the cache, run folders and results "
+                                                          "(default: build)")
+    command.add_argument("--report", help="also write the report to this path (default: none)")
     command.set_defaults(run=run_surface)
     command = commands.add_parser("montecarlo", help="draw 200 process points of one arc, simulate the valid ones and "
                                                       "hold the variance figures against their chi-square interval")
-    command.add_argument("cell", nargs="?", default="sky130_fd_sc_hd__dfxtp_1")
+    command.add_argument("cell", nargs="?", default=characterise.SAMPLE[0],
+                         help=f"full cell name (default: {characterise.SAMPLE[0]})")
     command.add_argument("--arc", type=_arc, default=surface.CI_ARCS[0], help="kind/edge of the far-end search "
                                                                              "(default: setup/rise)")
-    command.add_argument("--build", default="build")
-    command.add_argument("--report", help="also write the report to this path")
+    command.add_argument("--build", default="build", help="the folder of the cache, run folders and results "
+                                                          "(default: build)")
+    command.add_argument("--report", help="also write the report to this path (default: none)")
     command.set_defaults(run=run_montecarlo)
     command = commands.add_parser("study", help="run the surfaces, one Monte Carlo arc, the device sensitivities and "
                                                  "the findings report for a list of cells")
-    command.add_argument("cells", nargs="*", default=["sky130_fd_sc_hd__dfxtp_1"])
-    command.add_argument("--library", default=str(BUILT))
+    command.add_argument("cells", nargs="*", default=list(characterise.SAMPLE),
+                         help=f"full cell names (default: CI's sample, {' '.join(characterise.SAMPLE)})")
+    command.add_argument("--library", default=str(BUILT), help=f"the written library (default: {BUILT})")
     command.add_argument("--signoff", default=str(SIGNOFF), help=f"signoff's folder of this run (default: {SIGNOFF})")
-    command.add_argument("--build", default="build")
+    command.add_argument("--build", default="build", help="the folder of the cache, run folders and results "
+                                                          "(default: build)")
     command.add_argument("--reports", default="reports", help="the folder of the short reports (default: reports)")
     command.set_defaults(run=run_study)
     command = commands.add_parser("table-ii", help="recompute Table II of the variance-equation paper from its printed "
                                                     "coefficients")
-    command.add_argument("paper", help="the printed coefficients, sigmas and Table II values (JSON)")
-    command.add_argument("--report", help="also write the section to this path")
+    command.add_argument("paper", help="the printed coefficients, sigmas and Table II values (JSON, no default)")
+    command.add_argument("--report", help="also write the section to this path (default: none)")
     command.set_defaults(run=run_table_two)
     command = commands.add_parser("median", help="read each cell's kit median from signoff's reference comparison, "
                                                   "and leave a listed cell that misses out of the library")
@@ -484,17 +435,23 @@ def main(argv=None):
     command.add_argument("--build", default="build", help="the build folder with the cell results (default: build)")
     command.set_defaults(run=run_median)
     command = commands.add_parser("senses", help="check the arc senses of a written library against its functions")
-    command.add_argument("library")
+    command.add_argument("library", help="the written library to check (no default)")
     command.set_defaults(run=run_senses)
     for name, run, text in (("paths", run_paths, "time register paths with OpenSTA against ngspice"),
                             ("map", run_map, "map a register design onto the written library with yosys"),
                             ("read", run_read, "read the written library after the kit's with OpenSTA and yosys")):
         command = commands.add_parser(name, help=text)
-        command.add_argument("--library", default=str(BUILT))
-        command.add_argument("--build", default="build")
+        command.add_argument("--library", default=str(BUILT), help=f"the written library (default: {BUILT})")
+        command.add_argument("--build", default="build", help="the folder of the cache, run folders and results "
+                                                              "(default: build)")
         command.set_defaults(run=run)
     arguments = parser.parse_args(argv)
-    return arguments.run(arguments)
+    try:
+        return arguments.run(arguments)
+    except (kit.KitError, CharacteriseError, DeckError, benches.BenchError, SessionError, CacheError,
+            paths.PathError, mapping.MappingError) as error:
+        print("tiskew: " + " ".join(str(error).splitlines()), file=sys.stderr)
+        return 1
 
 
 if __name__ == "__main__":

@@ -422,6 +422,8 @@ class Pin:
     function: str | None
     related_power_pin: str | None
     related_ground_pin: str | None
+    state_function: str | None = None      # an output driven from a statetable's internal node
+    internal_node: str | None = None
 
 
 @dataclass(frozen=True)
@@ -491,6 +493,8 @@ def read_cell(liberty_path: Path, name: str) -> Cell:
             function = _optional(group, "function", path, pin_where)
             power = _optional(group, "related_power_pin", path, pin_where)
             ground = _optional(group, "related_ground_pin", path, pin_where)
+            state_function = _optional(group, "state_function", path, pin_where)
+            internal_node = _optional(group, "internal_node", path, pin_where)
             pins.append(Pin(
                 name=pin,
                 direction=_text(_required(group, "direction", path, pin_where), "direction", path),
@@ -498,6 +502,9 @@ def read_cell(liberty_path: Path, name: str) -> Cell:
                 function=None if function is None else _text(function, "function", path),
                 related_power_pin=None if power is None else _text(power, "related_power_pin", path),
                 related_ground_pin=None if ground is None else _text(ground, "related_ground_pin", path),
+                state_function=None if state_function is None else
+                _text(state_function, "state_function", path),
+                internal_node=None if internal_node is None else _text(internal_node, "internal_node", path),
             ))
 
     pg_pins = tuple((_name(group, path, where), _attributes(group, path, f"pg_pin of {where}"))

@@ -6,9 +6,12 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import characterise, contour, jobs, kit, report
+from . import benches, characterise, kit, report
+from .arcs import setup_hold
+from .spice import jobs
 from .report import variation as variation_report
 from .variation import models, surface, variance
+from .search import CONVERGED
 
 METHODS = ("bisection", "illinois")
 NAMES = {"bisection": "bisection of the first build", "illinois": "Illinois regula falsi"}
@@ -21,7 +24,7 @@ def compare_searches(setup, bench, build):
         folder = Path(build) / "study" / "searches" / method
         shutil.rmtree(folder, ignore_errors=True)
         started = time.monotonic()
-        _, operating = characterise.constraint_tables(setup, bench, folder, method=method)
+        _, operating = setup_hold.constraint_tables(setup, bench, folder, method=method)
         runs[method] = (operating, time.monotonic() - started)
     return summary(runs, setup.kit_conditions.time_unit)
 
@@ -50,7 +53,7 @@ def summary(runs, unit):
     figures["difference_ps"] = worst
     figures["difference_at"] = key
     figures["compared"] = len(differences)
-    bound = contour.CONVERGED / unit * 1000
+    bound = CONVERGED / unit * 1000
     figures["beyond"] = sorted(((difference, key) for difference, key in differences if difference > bound), reverse=True)
     return figures
 
@@ -77,7 +80,7 @@ def render(figures, cell, pin, command, revision):
               f"{figures['difference_ps']:.4f} ps ({kind} {edge}, clock slew {slew_clock * 1e12:g} ps, data slew "
               f"{slew_data * 1e12:g} ps)."]
     beyond = figures["beyond"]
-    lines += ["", f"Entries further apart than the convergence bound of {contour.CONVERGED * 1e12:g} ps: "
+    lines += ["", f"Entries further apart than the convergence bound of {CONVERGED * 1e12:g} ps: "
               f"{len(beyond)} of {figures['compared']}."]
     if beyond:
         lines += ["", "| arc | clock slew (ps) | data slew (ps) | difference (ps) |", "|---|---|---|---|"]
@@ -166,16 +169,16 @@ def cell_findings(setup, bench, constraint_arcs, contours, intervals, surfaces, 
                                                             "sensitivity_ps_per_nm")} for item in devices["devices"]]
         arcs.append(entry)
     return {"cell": setup.cell.name, "in_library": in_library, "pin": bench.pin, "related": bench.related,
-            "study_slews_ns": list(characterise.study_pair(unit)), "range_holes": _holes(intervals), "arcs": arcs}
+            "study_slews_ns": list(setup_hold.study_pair(unit)), "range_holes": _holes(intervals), "arcs": arcs}
 
 
 def study_cell(name, build, pending, in_library=True):
     """Nominal tables, contours, surfaces, one Monte Carlo arc and the device sensitivities of one cell."""
-    setup = characterise.prepare(name)
-    bench = characterise.flip_flop_bench(setup)
+    setup = benches.prepare(name)
+    bench = benches.measured(setup)
     unit = setup.kit_conditions.time_unit
-    constraint_arcs, operating = characterise.constraint_tables(setup, bench, build)
-    contours = characterise.contours(setup, bench, build, operating)
+    constraint_arcs, operating = setup_hold.constraint_tables(setup, bench, build)
+    contours = setup_hold.contours(setup, bench, build, operating)
     library, geometries, intervals, surfaces = characterise.surfaces(setup, bench, build, operating, surface.ARCS)
     surface_record, messages, status = report.surface_results(name, setup.paths.section, geometries, intervals,
                                                               surfaces, pending)

@@ -6,7 +6,9 @@ import statistics
 import subprocess
 from pathlib import Path
 
-from .. import contour, kit
+from .. import kit
+from ..arcs import setup_hold
+from ..spice import deck
 from ..variation import surface as surfaces_module, variance
 
 KIT_MEDIAN_PCT = 25.0
@@ -147,7 +149,7 @@ def knee_row(setup, found):
     row = {"status": found.status, "far_setup_ns": far_setup / unit, "far_hold_ns": far_hold / unit,
            "ramp_ns": setup.conditions.ramp(found.search.slew_data) / unit}
     if found.status == "ok":
-        knee_setup, knee_hold = contour.knee_point(found)
+        knee_setup, knee_hold = setup_hold.knee_point(found)
         row |= {"setup_ns": knee_setup / unit, "hold_ns": knee_hold / unit, "window_ns": (knee_setup + knee_hold) / unit,
                 "excess_ns": found.value / unit}
     elif found.status == "shortest complete pulse passes":
@@ -339,13 +341,13 @@ def surface_results(cell, section, geometries, intervals, surfaces, pending):
         timing_type, table = found.arc
         point, worst = found.worst
         record = {"kind": kind, "edge": edge, "timing_type": timing_type, "table": table, "key": found.key,
-                  "slew_clock_ps": found.slew_clock / contour.PS, "slew_data_ps": found.slew_data / contour.PS,
+                  "slew_clock_ps": found.slew_clock / deck.PS, "slew_data_ps": found.slew_data / deck.PS,
                   "problems": found.problems,
-                  "grid": [{"nmos_nm": n, "pmos_nm": p, "value_ps": found.measured[(n, p)].value / contour.PS,
+                  "grid": [{"nmos_nm": n, "pmos_nm": p, "value_ps": found.measured[(n, p)].value / deck.PS,
                             "status": found.measured[(n, p)].status, "transients": found.measured[(n, p)].transients}
                            for n, p in found.valid if (n, p) in found.measured],
                   "outside": [{"nmos_nm": n, "pmos_nm": p, "reason": reason} for (n, p), reason in found.outside.items()],
-                  "unseen": [{"nmos_nm": n, "pmos_nm": p, "value_ps": found.measured[(n, p)].value / contour.PS,
+                  "unseen": [{"nmos_nm": n, "pmos_nm": p, "value_ps": found.measured[(n, p)].value / deck.PS,
                               "error_ps": found.errors.get((n, p))} for n, p in found.unseen if (n, p) in found.measured],
                   "worst_unseen": {"point_nm": list(point) if point else None, "error_ps": worst}}
         if found.fit is not None:

@@ -1,10 +1,11 @@
 import math
 import statistics
 
-from .. import contour, deck
+from ..spice import deck
 from ..variation import devices as devices_module, models, montecarlo
+from ..search import FINE_STEP
 
-PS = contour.PS
+PS = deck.PS
 
 
 def eq2_key(section):
@@ -209,7 +210,7 @@ def _arc_name(record):
 
 def render_devices(cell, pin, records, command, revision, count=5):
     centres = ", ".join(f"{move:+g}" for move in devices_module.CENTRES[1:])
-    fine = contour.FINE_STEP / PS
+    fine = FINE_STEP / PS
     lines = [f"# {cell} device sensitivities of {pin}", "",
              f"Written by `{command}` at {revision}. Each transistor's drawn length is raised by "
              f"{devices_module.STEP_NM:g} nm in a copy of the kit's netlist, and the far end is searched to {fine:g} ps "

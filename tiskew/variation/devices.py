@@ -4,11 +4,12 @@ import statistics
 from dataclasses import dataclass, replace
 from pathlib import Path
 
-from .. import contour, kit
-from ..deck import number
+from .. import kit
+from ..arcs import setup_hold
+from ..spice.deck import PS, number
 from .models import POLARITY
+from ..search import FINE_STEP
 
-PS = contour.PS
 STEP_NM = 5.0
 RANK_NM = 10.0
 PARAMETER = "tiskew_device"
@@ -21,7 +22,7 @@ HALF = 4 * PS
 # the baseline is searched from bracket centres moved by these (ps), and their scatter is the noise of one search
 CENTRES = (0.0, 0.1, -0.1, 0.3, -0.3, 0.7, -0.7)
 # a pass end lies anywhere in its last bracket, which sets the least noise a search can have
-LEAST_SIGMA = contour.FINE_STEP / PS / math.sqrt(12)
+LEAST_SIGMA = FINE_STEP / PS / math.sqrt(12)
 # a gap between the shift of all at once and the sum of single shifts counts as interaction beyond this many sigma
 INTERACTING = 3.0
 LENGTH = re.compile(r"(?<=\s)l=\S+", re.I)
@@ -83,7 +84,7 @@ def searches(conditions, kind, edge, slew_clock, slew_data, pct, seed, listed):
     and for each transistor itself drawn longer and every other one of its polarity drawn longer, all halving to
     0.001 ps about the seed."""
     def search(key, centre, device, excepted=BASELINE):
-        found = contour.warm(conditions, kind, edge, slew_clock, slew_data, centre, pct=pct, method="fine", half=HALF)
+        found = setup_hold.warm(conditions, kind, edge, slew_clock, slew_data, centre, pct=pct, method="fine", half=HALF)
         return key, replace(found, parameters=((PARAMETER, device), (EXCEPT, excepted)))
 
     wanted = [search(("baseline", move), seed + move * PS, BASELINE) for move in CENTRES]
@@ -212,7 +213,7 @@ def sums(found, coefficients, measured):
             if name not in coefficients or not math.isfinite(coefficients[name]):
                 raise DevicesError(f"coefficient {name} is missing or not finite")
         count = len(members)
-        tolerance = abs(coefficients[curvature]) * STEP_NM ** 2 / 2 + (count + 1) * contour.FINE_STEP / PS
+        tolerance = abs(coefficients[curvature]) * STEP_NM ** 2 / 2 + (count + 1) * FINE_STEP / PS
         together = _value(measured, ("together", polarity), f"every {polarity.upper()} drawn longer at once") - base.mean
 
         # the mean baseline enters the total count times and the gap count less one times

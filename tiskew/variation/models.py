@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .. import kit
-from ..deck import OPTIONS, number, render
+from ..spice.deck import OPTIONS, number, render
 
 NM = 1e-9
 POLARITY = {"sky130_fd_pr__nfet_01v8": "nmos", "sky130_fd_pr__special_nfet_01v8": "nmos",

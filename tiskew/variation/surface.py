@@ -4,12 +4,12 @@ from dataclasses import dataclass, field, replace
 
 import numpy as np
 
-from .. import contour
+from ..arcs import setup_hold
+from ..spice.deck import PS
 from . import fit as fitting
 from . import variance
 from .models import GRID_NM, NM, PARAMETER
 
-PS = contour.PS
 SIGMA_NM = 10.0
 UNSEEN_COUNT = 12
 UNSEEN_PS = 2.0
@@ -82,7 +82,7 @@ class Surface:
 
     @property
     def arc(self):
-        return contour.constraint_arc(self.kind, self.edge)
+        return setup_hold.constraint_arc(self.kind, self.edge)
 
     @property
     def key(self):
@@ -118,10 +118,10 @@ def searches(surface, conditions, pct, seed):
     found = {}
     for point in surface.valid + surface.unseen:
         if math.isfinite(seed):
-            search = contour.warm(conditions, surface.kind, surface.edge, surface.slew_clock, surface.slew_data, seed,
+            search = setup_hold.warm(conditions, surface.kind, surface.edge, surface.slew_clock, surface.slew_data, seed,
                                   pct=pct, half=SURFACE_HALF)
         else:
-            search = contour.cold(conditions, surface.kind, surface.edge, surface.slew_clock, surface.slew_data, pct=pct)
+            search = setup_hold.cold(conditions, surface.kind, surface.edge, surface.slew_clock, surface.slew_data, pct=pct)
         found[point] = replace(search, parameters=offsets(point))
     return found
 

@@ -1,107 +1,22 @@
 import math
-from dataclasses import dataclass, field, replace
+from dataclasses import dataclass
 
-from . import deck as decks
-from .deck import DeckError, Waveform, number, split_ps
-
-PS = 1e-12
-NS = 1e-9
+from .spice.deck import PS, DeckError, number, split_ps
 
 # search settings
-FAR_BASE = 2 * NS              # far skew is this plus the constrained pin's ramp
-NARROW_BASE = 1 * NS           # narrow end of a cold bracket, plus half the clock ramp
 PROOF = 0.01 * PS              # an interpolated trial sits this far beside its estimate
 SETTLED = 2 * PROOF            # a search stops once its bracket is this narrow
 FINAL_STEP = 0.015 * PS        # the first build's bisection halved down to this
 FINE_STEP = 0.001 * PS         # device sensitivities and their baseline halve down to this
 CONVERGED = 0.05 * PS          # widest final bracket that counts as converged
 EXTRA_TRIALS = 3               # trials allowed beyond the halvings down to CONVERGED
-CONTOUR_SETTLED = 0.1 * PS     # far end against its neighbour
 KEPT_BAND = 0.10               # share of the swing a kept level may stray
-MAX_STEP = 50 * PS
-SETTLE = 1 * NS
-COMPLETE_MARGIN = 1 * PS
-WARM_HALF = 10 * PS            # a warm bracket spans this either side of its seed
-
 ROUNDING = 1e-6                # ps; skews pass through control variables of six digits
 FIRST_OFFSET = 4               # the first interpolated trial goes this share of the bracket past its estimate
+
 # whether a method interpolates, and the bracket width at which it stops
 METHODS = {"illinois": (True, SETTLED), "halving": (False, SETTLED), "bisection": (False, FINAL_STEP),
            "fine": (False, FINE_STEP)}
-
-# partner offsets of a contour branch from the far end of the other arc, halving toward the bend
-BRANCH_OFFSETS = (1000, 500, 250, 125, 64, 32, 16, 8, 4, 2, 1)
-
-
-@dataclass(frozen=True)
-class Bench:
-    """How one constrained pin of a cell is driven."""
-    cell: str
-    ports: tuple
-    related: str
-    pin: str
-    output: str
-    side: tuple = ()              # (pin, level 0 or 1) held for the whole run
-    inverted: bool = False        # output takes the complement of the pin
-
-
-@dataclass(frozen=True)
-class Conditions:
-    voltage: float
-    temperature: float
-    input_threshold: float
-    output_threshold: float
-    derate: float
-    slew_lower: float
-    slew_upper: float
-
-    def ramp(self, slew):
-        return slew * self.derate / (self.slew_upper - self.slew_lower)
-
-
-@dataclass(frozen=True)
-class Search:
-    """One search of the setup or hold skew with the other skew fixed, of the knee along the diagonal through the
-    corner of the far ends, or one probe at both skews."""
-    kind: str                 # setup, hold, knee or probe
-    edge: str                 # rise: the pulse rises first
-    slew_clock: float
-    slew_data: float
-    partner: float = math.nan  # the fixed skew; for a probe the hold skew
-    narrow: float = math.nan   # for a probe the setup skew
-    wide: float = math.nan
-    trials: int = 0            # trials allowed inside the bracket
-    pct: float = 10.0
-    warm: bool = False
-    shortest: bool = False     # the narrow end is the shortest complete pulse
-    method: str = "illinois"
-    seed: float = math.nan     # a warm bracket's centre before clipping, proved first
-    corner: tuple = ()         # knee only: the far setup and hold, which the searched offset is added to
-    parameters: tuple = ()     # (name, value) of deck parameters altered for the whole search, such as process offsets
-
-    @property
-    def key(self):
-        parts = [self.kind, self.edge, f"c{self.slew_clock / PS:.6g}", f"d{self.slew_data / PS:.6g}"]
-        if self.kind == "knee":
-            parts.append("k" + ",".join(f"{value / PS:.9g}" for value in self.corner))
-        else:
-            parts.append(f"p{self.partner / PS:.9g}")
-        if self.kind == "probe":
-            parts.append(f"s{self.narrow / PS:.9g}")
-        if self.warm:
-            parts.append("warm")
-        if self.method != "illinois":
-            parts.append(self.method)
-        # a differenced search is run from several bracket centres, which must not share a key
-        if self.method == "fine" and math.isfinite(self.seed):
-            parts.append(f"seed{self.seed / PS:.9g}")
-        if self.parameters:
-            parts.append(",".join(f"{name.removeprefix('tiskew_')}{value:.6g}" for name, value in self.parameters))
-        return "/".join(parts)
-
-
-def far_skew(conditions, slew_data):
-    return FAR_BASE + conditions.ramp(slew_data)
 
 
 def halvings(width, final):
@@ -116,127 +31,6 @@ def trials_for(width, method="illinois"):
     if method in ("bisection", "fine"):
         return halvings(width, METHODS[method][1])
     return halvings(width, CONVERGED) + EXTRA_TRIALS
-
-
-def cold(conditions, kind, edge, slew_clock, slew_data, partner=None, pct=10.0, method="illinois"):
-    """A search from the cold bracket, with the partner skew at the far skew unless given."""
-    far = far_skew(conditions, slew_data)
-    partner = far if partner is None else partner
-    ramp_data = conditions.ramp(slew_data)
-    limit = -(NARROW_BASE + conditions.ramp(slew_clock) / 2)
-    shortest = ramp_data - partner + COMPLETE_MARGIN
-    narrow = max(limit, shortest)
-    wide = far
-    return Search(kind, edge, slew_clock, slew_data, partner, narrow, wide, trials_for(wide - narrow, method), pct,
-                  shortest=shortest >= limit, method=method)
-
-
-def warm(conditions, kind, edge, slew_clock, slew_data, seed, pct=10.0, method="illinois", half=WARM_HALF):
-    """A far-end search in a narrow bracket about a seed, which the bracket check proves or rejects."""
-    if not math.isfinite(seed):
-        raise DeckError(f"a warm {kind} search needs a finite seed, not {seed}")
-    far = far_skew(conditions, slew_data)
-    ramp_data = conditions.ramp(slew_data)
-    narrow = max(seed - half, ramp_data - far + COMPLETE_MARGIN)
-    wide = min(seed + half, far)
-    if wide - narrow < half:
-        return cold(conditions, kind, edge, slew_clock, slew_data, pct=pct, method=method)
-    return Search(kind, edge, slew_clock, slew_data, far, narrow, wide, trials_for(wide - narrow, method), pct, True,
-                  method=method, seed=seed)
-
-
-def cold_again(conditions, search, result):
-    """The cold search, with the same parameters, that replaces a warm one whose bracket missed, or None."""
-    if search.warm and result.status == "bad bracket":
-        found = cold(conditions, search.kind, search.edge, search.slew_clock, search.slew_data, pct=search.pct,
-                     method=search.method)
-        return replace(found, parameters=search.parameters)
-    return None
-
-
-def knee(conditions, edge, slew_clock, slew_data, far_setup, far_hold, pct=10.0):
-    """The knee search: an offset added to both far ends, from the corner or the shortest complete pulse on the
-    diagonal out to where one skew reaches the far skew."""
-    far = far_skew(conditions, slew_data)
-    shortest = (conditions.ramp(slew_data) + COMPLETE_MARGIN - far_setup - far_hold) / 2
-    narrow = max(0.0, shortest)
-    wide = far - max(far_setup, far_hold)
-    if not wide > narrow:
-        raise DeckError(f"the far ends {far_setup / PS:.4g} ps and {far_hold / PS:.4g} ps leave no diagonal "
-                        f"inside the far skew of {far / PS:.4g} ps")
-    return Search("knee", edge, slew_clock, slew_data, math.nan, narrow, wide, trials_for(wide - narrow), pct,
-                  shortest=shortest >= 0, corner=(far_setup, far_hold))
-
-
-def knee_point(found):
-    """Setup and hold of a knee search's passing end."""
-    far_setup, far_hold = found.search.corner
-    return far_setup + found.value, far_hold + found.value
-
-
-def probe(conditions, edge, slew_clock, slew_data, setup, hold, pct=10.0, method="illinois"):
-    return Search("probe", edge, slew_clock, slew_data, hold, setup, math.nan, 0, pct, method=method)
-
-
-@dataclass
-class Timing:
-    values: dict = field(default_factory=dict)
-    t_stop: float = 0.0
-
-
-def timing(conditions, search):
-    """Edge times of one search, checked at both ends of its bracket."""
-    ramp_clock = conditions.ramp(search.slew_clock)
-    ramp_data = conditions.ramp(search.slew_data)
-    if search.kind == "probe":
-        setups, holds = [search.narrow], [search.partner]
-    elif search.kind == "setup":
-        setups, holds = [search.narrow, search.wide], [search.partner]
-    elif search.kind == "hold":
-        setups, holds = [search.partner], [search.narrow, search.wide]
-    elif search.kind == "knee":
-        far_setup, far_hold = search.corner
-        setups = [far_setup + search.narrow, far_setup + search.wide]
-        holds = [far_hold + search.narrow, far_hold + search.wide]
-    else:
-        raise DeckError(f"unknown search kind {search.kind}")
-    far = far_skew(conditions, search.slew_data)
-    setups, holds = setups + [far], holds + [far]
-    t_store = 0.1 * NS + ramp_clock / 2
-    t_fall = t_store + ramp_clock + 0.5 * NS
-    quiet = t_fall + ramp_clock / 2 + 0.2 * NS
-    t_clock = max(quiet + max(setups) + ramp_data / 2, t_fall + ramp_clock + 0.5 * NS)
-    t_stop = t_clock + max(max(holds) + ramp_data / 2, ramp_clock / 2) + SETTLE + ramp_clock / 2
-    values = dict(vdd=conditions.voltage, ramp_clock=ramp_clock, ramp_data=ramp_data,
-                  t_store=t_store, t_fall=t_fall, t_clock=t_clock, level_before=0.0, level_pulse=conditions.voltage)
-    for setup in setups:
-        for hold in holds:
-            if setup + hold < ramp_data:
-                raise DeckError(f"{search.key}: setup {setup / PS:.4g} ps and hold {hold / PS:.4g} ps "
-                                f"leave the pulse shorter than its ramp ({ramp_data / PS:.4g} ps)")
-            if search.kind == "probe" and (setup, hold) not in ((search.narrow, search.partner), (far, far)):
-                continue
-            for waveform in sources_of():
-                waveform.check(values | dict(setup=setup, hold=hold), f" in {search.key}")
-    return Timing(values, t_stop)
-
-
-def sources_of(bench=None):
-    clock = Waveform("vclock", bench.related.lower() if bench else "clock")
-    clock.add("0", "0")
-    clock.add("t_store-ramp_clock/2", "0").add("t_store+ramp_clock/2", "vdd")
-    clock.add("t_fall-ramp_clock/2", "vdd").add("t_fall+ramp_clock/2", "0")
-    clock.add("t_clock-ramp_clock/2", "0").add("t_clock+ramp_clock/2", "vdd")
-    data = Waveform("vdata", bench.pin.lower() if bench else "data")
-    data.add("0", "level_before")
-    data.add("t_clock-setup-ramp_data/2", "level_before").add("t_clock-setup+ramp_data/2", "level_pulse")
-    data.add("t_clock+hold-ramp_data/2", "level_pulse").add("t_clock+hold+ramp_data/2", "level_before")
-    return [clock, data]
-
-
-def _output_edge(bench, search):
-    rises = search.edge == "rise"
-    return "rise" if rises != bench.inverted else "fall"
 
 
 def judge_lines(conditions, member, output, edge, t_stop, limit, clock, watch, before=(), until=None):
@@ -304,68 +98,6 @@ def trial_lines(t_stop, max_step, judges, limits):
     for judge, limit in zip(judges, limits):
         lines += judge(limit)
     return lines + ["end", "destroy all", "end"]
-
-
-def _set_skews(setup, hold):
-    lines = []
-    for name, seconds in (("setup", setup), ("hold", hold)):
-        whole, part = split_ps(seconds)
-        lines += [f"alterparam {name}_whole = {whole}", f"alterparam {name}_part = {part}"]
-    return lines
-
-
-def control(bench, conditions, search, max_step=MAX_STEP):
-    """The control lines of one search."""
-    found = timing(conditions, search)
-    values = found.values
-    key = search.key
-    far = far_skew(conditions, search.slew_data)
-    level_before, level_pulse = (0.0, conditions.voltage) if search.edge == "rise" else (conditions.voltage, 0.0)
-    lines = [f"* {key}", f'echo "tiskew {key} begin=1"', "set tiskew_void = 0"]
-    lines += [f"alterparam {name} = {number(value)}" for name, value in search.parameters]
-    for name in ("ramp_clock", "ramp_data", "t_store", "t_fall", "t_clock"):
-        lines.append(f"alterparam {name} = {number(values[name])}")
-    lines += [f"alterparam level_before = {number(level_before)}", f"alterparam level_pulse = {number(level_pulse)}"]
-    t_clock = values["t_clock"]
-    watch = t_clock - conditions.ramp(search.slew_clock) / 2
-    output = f"v({bench.output.lower()})"
-
-    def judge(limit):
-        return judge_lines(conditions, 0, output, _output_edge(bench, search), found.t_stop, limit, number(t_clock),
-                           number(watch))
-
-    def trial(limits):
-        return trial_lines(found.t_stop, max_step, [judge], limits)
-
-    reference = _set_skews(far, far)
-    if search.kind == "probe":
-        lines += reference + trial(["1"]) + reference_lines([search.pct])
-        lines += _set_skews(search.narrow, search.partner)
-        lines += trial(["$tiskew_limit_0"])
-        lines += ["if $tiskew_void = 1", f'echo "tiskew {key} void=1"', "else",
-                  f'echo "tiskew {key} reference=$tiskew_reference_0 reference_pass=$tiskew_reference_pass_0 '
-                  f'pass=$tiskew_pass_0 delay=$tiskew_delay_0"', "end"]
-        return lines
-
-    searched = search.kind
-
-    def ends(values):
-        value, = values
-        if searched == "knee":
-            return _set_skews(search.corner[0] + value, search.corner[1] + value)
-        return _set_skews(value, search.partner) if searched == "setup" else _set_skews(search.partner, value)
-
-    def assign(member, whole, part):
-        if searched != "knee":
-            return [f"alterparam {searched}_whole = {whole}", f"alterparam {searched}_part = {part}"]
-        lines = []
-        for name, end in zip(("setup", "hold"), search.corner):
-            lines += [f"let {name}_knee = ({whole}) + ({part}) + {number(end / PS)}", *_split(f"{name}_knee", f"{name}_knee"),
-                      f"alterparam {name}_whole = ${name}_knee_whole", f"alterparam {name}_part = ${name}_knee_part"]
-        return lines
-
-    return lines + lockstep([key], [search.wide], [search.narrow], [search.pct], search.trials, reference, ends, assign,
-                            trial, method=search.method, seeds=[search.seed])
 
 
 def reference_lines(pcts):
@@ -554,45 +286,10 @@ def lockstep(keys, wides, narrows, pcts, trials, reference, ends, assign, trial,
     return lines + ["end"]
 
 
-def session_deck(bench, conditions, searches, models, section, netlist, load, max_step=MAX_STEP, title=None):
-    """One deck whose control section runs every search of the list in turn."""
-    if not searches:
-        raise DeckError("a session needs at least one search")
-    # an altered parameter stays altered for the rest of the session, so every search must set the same ones
-    if len({tuple(name for name, _ in search.parameters) for search in searches}) > 1:
-        raise DeckError("the searches of one session alter different deck parameters")
-    options = decks.OPTIONS
-    fine = {search.method == "fine" for search in searches}
-    if fine == {True, False}:
-        raise DeckError("a session cannot hold fine searches beside others, because they run at other transient settings")
-    if fine == {True}:
-        options = decks.FINE_OPTIONS
-    first = timing(conditions, searches[0]).values
-    far_whole, far_part = split_ps(far_skew(conditions, searches[0].slew_data))
-    measurements = []
-    for search in searches:
-        measurements += control(bench, conditions, search, max_step)
-    sources = [waveform.card() for waveform in sources_of(bench)]
-    sides, ports = decks.hookup(bench, conditions.voltage)
-    sources += sides
-    return decks.render(
-        "constraint.sp",
-        cell=bench.cell, title=title or f"{bench.pin} against {bench.related}",
-        models=models, section=section, netlist=netlist, options=options,
-        temperature=number(conditions.temperature), voltage=number(conditions.voltage),
-        ramp_clock=number(first["ramp_clock"]), ramp_data=number(first["ramp_data"]),
-        t_store=number(first["t_store"]), t_fall=number(first["t_fall"]), t_clock=number(first["t_clock"]),
-        setup_whole=far_whole, setup_part=far_part, hold_whole=far_whole, hold_part=far_part,
-        level_before="0", level_pulse=number(conditions.voltage),
-        sources="\n".join(sources), ports=" ".join(ports), output=bench.output.lower(), load=number(load),
-        measurements="\n".join(measurements),
-    )
-
-
 @dataclass
 class Found:
     """What one search gave."""
-    search: Search
+    search: object
     value: float = math.nan       # passing end, seconds
     failing: float = math.nan
     reference: float = math.nan
@@ -609,24 +306,6 @@ class Found:
         return abs(self.value - self.failing)
 
 
-def read(search, measurement):
-    """A Found from one parsed result. Nothing missing turns into a number."""
-    fields = measurement.fields
-    notes = tuple(measurement.notes)
-    if measurement.void:
-        return voided(search, measurement)
-    if search.kind == "probe":
-        return probed(search, fields, notes)
-    if fields.get("bad_bracket") == "1":
-        status = "reference failed" if fields.get("reference_pass") != "1" else "bad bracket"
-        if status == "bad bracket" and fields.get("narrow") == "1" and search.shortest:
-            status = "shortest complete pulse passes"
-        elif status == "bad bracket" and fields.get("narrow") == "1" and search.kind == "knee":
-            status = "corner passes"
-        return Found(search, status=status, notes=notes, **counts(measurement))
-    return bracketed(search, fields, notes, counts(measurement))
-
-
 def counts(measurement):
     transients = measurement.fields.get("transients")
     return dict(transients=int(float(transients)) if transients is not None else 0, aborts=measurement.aborts)
@@ -636,13 +315,6 @@ def voided(search, measurement):
     """A search that a model fatal or a second abort of one transient voided."""
     status = "aborted twice" if measurement.aborts >= 2 else "void"
     return Found(search, status=status, notes=tuple(measurement.notes), **counts(measurement))
-
-
-def probed(search, fields, notes):
-    """A Found of one trial at a given point, judged against its reference."""
-    return Found(search, reference=float(fields["reference"]), notes=notes,
-                 status="ok" if fields["reference_pass"] == "1" else "reference failed",
-                 passed=fields["pass"] == "1", delay=float(fields["delay"]))
 
 
 def bracketed(search, fields, notes, counted=None):
@@ -657,23 +329,29 @@ def bracketed(search, fields, notes, counted=None):
     return found
 
 
-def branch_searches(conditions, edge, slew_clock, slew_data, far_setup, far_hold, pct=10.0):
-    """Contour points: setup searched at hold skews closing in on the hold limit, and the reverse."""
-    far = far_skew(conditions, slew_data)
-    searches = []
-    for offset in BRANCH_OFFSETS:
-        hold = far_hold + offset * PS
-        if hold < far:
-            searches.append(cold(conditions, "setup", edge, slew_clock, slew_data, partner=hold, pct=pct))
-        setup = far_setup + offset * PS
-        if setup < far:
-            searches.append(cold(conditions, "hold", edge, slew_clock, slew_data, partner=setup, pct=pct))
-    return searches
+def has_value(found):
+    return found.status == "ok" and math.isfinite(found.value)
 
 
-def constraint_arc(kind, edge):
-    """(timing_type, table) of a search: a pulse that rises first gives the setup rise and the hold fall."""
-    if kind == "setup":
-        return "setup_rising", f"{edge}_constraint"
-    other = "fall" if edge == "rise" else "rise"
-    return "hold_rising", f"{other}_constraint"
+def state(found):
+    """The status of a search, told apart from an "ok" that carries no finite value."""
+    return "ok without a finite value" if found.status == "ok" and not has_value(found) else found.status
+
+
+def two_rounds(wanted, run, again, label, suffix):
+    """Results by key of a round of searches, where again(search, result) gives a search to run in its place in a
+    second round, or None to keep the result."""
+    if not wanted:
+        return {}
+    found = run(list(wanted.values()), label)
+    results, second = {}, {}
+    for key, search in wanted.items():
+        replacement = again(search, found[search.key])
+        if replacement is None:
+            results[key] = found[search.key]
+        else:
+            second[key] = replacement
+    if second:
+        found = run(list(second.values()), f"{label}-{suffix}")
+        results |= {key: found[search.key] for key, search in second.items()}
+    return results

@@ -91,3 +91,53 @@ def run(jobs: list[Job], build: Path, log=sys.stderr, empty=None) -> list[dict]:
                 parts.append(f"{missing} searches without a value")
             print(f"tiskew: {', '.join(parts)}, {time.monotonic() - started:.0f} s", file=log, flush=True)
     return [found for found, _ in results]
+
+
+def tally(label, found, log=sys.stderr, nouns=("search", "searches")):
+    """One line of the searches of a stage and their transients, counted by the control script."""
+    counts = [result.transients for result in found]
+    if counts:
+        print(f"tiskew: {label}: {len(counts)} {nouns[1]}, {sum(counts) / len(counts):.2f} transients a {nouns[0]}, "
+              f"worst {max(counts)}", file=log, flush=True)
+
+
+@dataclass
+class Session:
+    name: str
+    items: list          # each read back by its key
+    parts: list = None   # the items as the deck groups them, where it does
+
+
+@dataclass(frozen=True)
+class Entry:
+    """One measurement of a session that is read as a whole."""
+    key: str
+
+
+def numbered(label, items, size=CHUNK):
+    return [Session(f"{label}-{number:03d}", chunk) for number, chunk in enumerate(chunks(items, size))]
+
+
+def _has_value(result):
+    return getattr(result, "status", None) == "ok"
+
+
+def sessions(batch, render, read, build, log=sys.stderr, valued=_has_value):
+    """Every item's result by key. render(session) gives a session's deck, and read(item, measurement) the result
+    of one item. The progress line counts the results that valued() rejects, where it is given."""
+    # results are read back by key, so two items under one key would both get the last one's result
+    keys = [item.key for session in batch for item in session.items]
+    if len(set(keys)) != len(keys):
+        shared = sorted({key for key in keys if keys.count(key) > 1})
+        raise ValueError(f"more than one search has the key {shared[0]}")
+
+    deck_jobs = [Job(session.name, render(session), [item.key for item in session.items]) for session in batch]
+
+    def empty(number, measured):
+        return sum(1 for item in batch[number].items if not valued(read(item, measured[item.key])))
+
+    found = {}
+    for session, measured in zip(batch, run(deck_jobs, build, log, empty if valued else None)):
+        for item in session.items:
+            found[item.key] = read(item, measured[item.key])
+    return found

@@ -7,6 +7,10 @@ from pathlib import Path
 
 DECKS = Path(__file__).parent / "decks"
 
+PS = 1e-12
+NS = 1e-9
+MAX_STEP = 50 * PS
+
 OPTIONS = "method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 noinit"
 # searches whose results are differenced; at OPTIONS their pass test flips back and forth within 0.01 ps
 FINE_OPTIONS = "method=gear reltol=1e-5 chgtol=1e-16 trtol=0.15 noinit"
@@ -116,3 +120,17 @@ def hookup(bench, voltage):
         else:
             raise DeckError(f"{bench.cell}: port {port} is neither driven, observed nor a supply")
     return sides, ports
+
+
+@dataclass(frozen=True)
+class Conditions:
+    voltage: float
+    temperature: float
+    input_threshold: float
+    output_threshold: float
+    derate: float
+    slew_lower: float
+    slew_upper: float
+
+    def ramp(self, slew):
+        return slew * self.derate / (self.slew_upper - self.slew_lower)

@@ -4,7 +4,7 @@ import os
 import re
 from pathlib import Path
 
-from . import __version__
+from .. import __version__
 
 INCLUDE = re.compile(r"^\s*\.(include|inc|lib)\s+(\"[^\"]+\"|'[^']+'|\S+)(.*)$", re.I | re.M)
 

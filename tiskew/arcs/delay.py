@@ -1,9 +1,11 @@
 import math
 from dataclasses import dataclass
 
-from . import deck as decks
-from .contour import NS, PS, retried_lines
-from .deck import DeckError, Waveform, number
+from ..search import retried_lines
+from ..spice import deck as decks
+from ..spice import jobs
+from ..spice.deck import MAX_STEP, NS, PS, DeckError, Waveform, number
+from . import CharacteriseError, _delay_arc
 
 SETTLE = 4 * NS
 QUICK_SLEW = 50 * PS
@@ -141,3 +143,59 @@ def read(point, measurement):
         if not (math.isfinite(delay) and math.isfinite(slew) and delay > 0 and slew > 0):
             return None
     return found
+
+
+@dataclass(frozen=True)
+class Capacitance:
+    """The input capacitance run, which the first delay session carries."""
+    load: float
+    key: str = "capacitance"
+
+
+def _read(item, measurement):
+    if not isinstance(item, Capacitance):
+        return read(item, measurement)
+    if measurement.void:
+        raise CharacteriseError("the capacitance run voided")
+    return {name: float(value) for name, value in measurement.fields.items()}
+
+
+def run_delays(setup, bench, points, build, label, capacitance_load, max_step=MAX_STEP):
+    batch = jobs.numbered(label, points, 12)
+    batch[0].items = batch[0].items + [Capacitance(capacitance_load)]
+
+    def render(session):
+        extra = next((item.load for item in session.items if isinstance(item, Capacitance)), None)
+        chunk = [item for item in session.items if not isinstance(item, Capacitance)]
+        return session_deck(bench, setup.conditions, chunk, str(setup.paths.models), setup.paths.section,
+                            str(setup.paths.spice), max_step, extra)
+
+    found = jobs.sessions(batch, render, _read, build, valued=lambda result: result is not None)
+    capacitance = found.pop("capacitance")
+    return found, capacitance
+
+
+def delay_tables(setup, bench, build):
+    unit = setup.kit_conditions.time_unit
+    load_unit = setup.kit_conditions.capacitive_load_unit
+    arc = _delay_arc(setup.cell, bench.related, bench.output)
+    slews, loads = list(arc.index_1), list(arc.index_2)
+    points = [Point(slew * unit, load * load_unit) for slew in slews for load in loads]
+    light = loads[0] * load_unit
+    found, capacitance = run_delays(setup, bench, points, build, f"{setup.cell.name}-delay", light)
+    tables_out, failures = {}, []
+    for name, edge, column in (("cell_rise", "rise", 0), ("cell_fall", "fall", 0),
+                               ("rise_transition", "rise", 1), ("fall_transition", "fall", 1)):
+        values = []
+        for slew in slews:
+            row = []
+            for load in loads:
+                result = found[Point(slew * unit, load * load_unit).key]
+                if result is None:
+                    failures.append((name, slew, load))
+                    row.append(math.nan)
+                else:
+                    row.append(result[edge][column] / unit)
+            values.append(row)
+        tables_out[name] = {"kind": "delay", "index_1": slews, "index_2": loads, "values": values}
+    return tables_out, failures, capacitance, arc

@@ -5,9 +5,8 @@ from pathlib import Path
 
 import numpy as np
 
-from . import ngspice
-from .contour import NS, PS
-from .deck import DeckError, number
+from ..spice import ngspice
+from ..spice.deck import NS, PS, DeckError, number
 
 SETTLE = 1.5 * NS
 # share of the swing a kept level may stray; set here again so that these benches share no judge with the searches

@@ -5,12 +5,15 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import characterise, contour, delay, jobs, mapping
-from . import deck as decks
-from .contour import NS, PS
-from .deck import Waveform, number, split_ps
+from .. import benches
+from ..arcs import delay, setup_hold
+from ..search import judge_lines, lockstep, retried_lines, trial_lines, trials_for
+from ..spice import deck as decks
+from ..spice import jobs
+from ..spice.deck import NS, PS, Waveform, number, split_ps
+from . import mapping
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 CASES = ROOT / "tests" / "cases" / "paths"
 SCRIPT = ROOT / "tcl" / "paths.tcl"
 
@@ -21,7 +24,7 @@ SHARE = 0.10                   # of the path delay, clock edge to D arrival
 HIGH = 0.5 * NS                # clock high time after each ramp
 SETTLE = 1.5 * NS
 QUICK_SLEW = 50 * PS           # the launch flop's own D
-WARM_HALF = contour.WARM_HALF
+WARM_HALF = setup_hold.WARM_HALF
 CLOCK_PORT = "clk"
 GROUPS_A_SESSION = 4           # fixed, so that deck texts do not depend on the machine
 
@@ -353,10 +356,21 @@ def _check(design, bench, values, data, sign, skews, where):
             waveform.check(given, where)
 
 
+@dataclass(frozen=True)
+class Arrival:
+    design: str
+    slew_clock: float
+    edge: str
+
+    @property
+    def key(self):
+        return f"arrival/{self.design}/c{self.slew_clock / PS:g}/{self.edge}"
+
+
 def arrival_control(design, bench, conditions, edge, slew_clock, max_step):
     """One transient in which every flop is clocked at the launch edge, as in the design, measuring each capture D."""
-    key = f"arrival/{edge}"
-    values = times(conditions, slew_clock, contour.far_skew(conditions, QUICK_SLEW))
+    key = Arrival(design.name, slew_clock, edge).key
+    values = times(conditions, slew_clock, setup_hold.far_skew(conditions, QUICK_SLEW))
     values["t_capture_first"] = values["t_first"]
     data = {capture.name: values["t_launch"] for capture in design.captures}
     _check(design, bench, values, data, 0, [{capture.name: 0.0 for capture in design.captures}],
@@ -364,7 +378,7 @@ def arrival_control(design, bench, conditions, edge, slew_clock, max_step):
     t_stop = values["t_launch"] + values["ramp_clock"] / 2 + SETTLE
     vdd = conditions.voltage
     lines = _header(key, values, data, "arrival", edge, 0, vdd) + [f'echo "tiskew {key} begin=1"']
-    lines += [*contour.retried_lines(t_stop, max_step), "if $tiskew_ran < 1", f'echo "tiskew {key} void=1"', "else"]
+    lines += [*retried_lines(t_stop, max_step), "if $tiskew_ran < 1", f'echo "tiskew {key} void=1"', "else"]
     start = values["t_launch"] - values["ramp_clock"] / 2
     fields = []
     for capture in design.captures:
@@ -415,15 +429,15 @@ class PathSearch:
 
 def path_search(conditions, design, capture, kind, edge, slew_clock, arrival, slew_data, pct, seed=None):
     """A warm bracket about the seed where one is given and wide enough, else the cold bracket."""
-    far = contour.far_skew(conditions, slew_data)
-    limit = -(contour.NARROW_BASE + conditions.ramp(slew_clock) / 2)
+    far = setup_hold.far_skew(conditions, slew_data)
+    limit = -(setup_hold.NARROW_BASE + conditions.ramp(slew_clock) / 2)
     narrow, wide, warm = limit, far, False
     if seed is not None:
         low, high = max(seed - WARM_HALF, limit), min(seed + WARM_HALF, far)
         if high - low >= WARM_HALF:
             narrow, wide, warm = low, high, True
     return PathSearch(design, capture, kind, edge, slew_clock, arrival, far, narrow, wide,
-                      contour.trials_for(wide - narrow), pct, warm, seed=seed if warm else math.nan)
+                      trials_for(wide - narrow), pct, warm, seed=seed if warm else math.nan)
 
 
 def group_control(design, bench, conditions, group, max_step):
@@ -452,13 +466,13 @@ def group_control(design, bench, conditions, group, max_step):
                   f"meas tran capture_edge when v({clock_node(capture)})={number(middle)} rise=2",
                   f"let capture_watch = capture_edge - {number(ramp_clock / 2)}"]
         output = f"v({node(capture.net(bench.output))})"
-        return lambda limit: contour.judge_lines(conditions, member, output, output_edge, t_stop, limit, "capture_edge",
+        return lambda limit: judge_lines(conditions, member, output, output_edge, t_stop, limit, "capture_edge",
                                                  "$&capture_watch", before)
 
     judges = [judge_of(member, capture) for member, capture in enumerate(design.captures)]
 
     def trial(limits):
-        return contour.trial_lines(t_stop, max_step, judges, limits)
+        return trial_lines(t_stop, max_step, judges, limits)
 
     def assign(member, whole, part):
         name = names[member].lower()
@@ -473,7 +487,7 @@ def group_control(design, bench, conditions, group, max_step):
     keys = [search.key for search in group]
     lines = _header(first.key, values, data, first.kind, first.edge, sign, conditions.voltage)
     lines += [f'echo "tiskew {key} begin=1"' for key in keys]
-    return lines + contour.lockstep(keys, [search.wide for search in group], [search.narrow for search in group],
+    return lines + lockstep(keys, [search.wide for search in group], [search.narrow for search in group],
                                     [search.pct for search in group], [search.trials for search in group],
                                     ends([search.far for search in group]), ends, assign, trial,
                                     seeds=[search.seed for search in group])
@@ -539,14 +553,14 @@ def figure_rows(design, endpoint, edge, slew_clock, sta, arrival, setup, hold):
 
 # the whole stage
 
-def run(liberty, build, folder=CASES, designs=DESIGNS, slews=CLOCK_SLEWS, max_step=contour.MAX_STEP, log=sys.stderr):
+def run(liberty, build, folder=CASES, designs=DESIGNS, slews=CLOCK_SLEWS, max_step=decks.MAX_STEP, log=sys.stderr):
     build = Path(build)
     cells = _cells(folder, designs)
     if len(cells) != 1:
         raise PathError("the paths are built of one flip-flop cell")
-    setup = characterise.prepare(cells[0])
-    bench = characterise.flip_flop_bench(setup)
-    _, pct, output_load = characterise.constraint_setup(setup, bench)
+    setup = benches.prepare(cells[0])
+    bench = benches.measured(setup)
+    _, pct, output_load = setup_hold.constraint_setup(setup, bench)
     conditions = setup.conditions
     time_unit = setup.kit_conditions.time_unit
     load_unit = setup.kit_conditions.capacitive_load_unit
@@ -562,21 +576,25 @@ def run(liberty, build, folder=CASES, designs=DESIGNS, slews=CLOCK_SLEWS, max_st
     print(f"tiskew: OpenSTA timed {len(sta)} designs and clock slews", file=log)
 
     cards = {name: circuit(design, bench, ports_of, output_load) for name, design in found.items()}
-    arrival_jobs, order = [], []
-    for design in found.values():
-        for slew in slews:
-            measurements = []
-            for edge in ("rise", "fall"):
-                measurements += arrival_control(design, bench, conditions, edge, slew, max_step)
-            first = times(conditions, slew, contour.far_skew(conditions, QUICK_SLEW))
-            text = session_deck(design, bench, conditions, measurements, setup.paths, cards[design.name], first)
-            arrival_jobs.append(jobs.Job(f"path-{design.name}-c{slew / PS:g}-arrival", text, ["arrival/rise", "arrival/fall"]))
-            order.append((design, slew))
+    batch = [jobs.Session(f"path-{design.name}-c{slew / PS:g}-arrival",
+                          [Arrival(design.name, slew, edge) for edge in ("rise", "fall")])
+             for design in found.values() for slew in slews]
+
+    def render(session):
+        design, slew = found[session.items[0].design], session.items[0].slew_clock
+        measurements = []
+        for item in session.items:
+            measurements += arrival_control(design, bench, conditions, item.edge, slew, max_step)
+        first = times(conditions, slew, setup_hold.far_skew(conditions, QUICK_SLEW))
+        return session_deck(design, bench, conditions, measurements, setup.paths, cards[design.name], first)
+
+    measured = jobs.sessions(batch, render, lambda item, measurement: read_arrivals(found[item.design], measurement),
+                             build, log, valued=None)
     arrivals = {}
-    for (design, slew), result in zip(order, jobs.run(arrival_jobs, build, log)):
-        for edge in ("rise", "fall"):
-            for capture, value in read_arrivals(design, result[f"arrival/{edge}"]).items():
-                arrivals[(design.name, slew, capture, edge)] = value
+    for session in batch:
+        for item in session.items:
+            for capture, value in measured[item.key].items():
+                arrivals[(item.design, item.slew_clock, capture, item.edge)] = value
 
     groups = {}
     for design in found.values():
@@ -636,30 +654,24 @@ def _search(found, bench, conditions, paths, cards, groups, build, label, max_st
     by_deck = {}
     for (name, slew, _, _), group in groups.items():
         by_deck.setdefault((name, slew), []).append(group)
-    deck_jobs, chunks = [], []
+    batch = []
     for (name, slew), entries in by_deck.items():
-        design = found[name]
-        for number_, chunk in enumerate(jobs.chunks(entries, GROUPS_A_SESSION)):
-            measurements = []
-            for group in chunk:
-                measurements += group_control(design, bench, conditions, group, max_step)
-            first = times(conditions, slew, max(search.far for search in chunk[0]))
-            text = session_deck(design, bench, conditions, measurements, paths, cards[name], first)
-            keys = [search.key for group in chunk for search in group]
-            deck_jobs.append(jobs.Job(f"{label}-{name}-c{slew / PS:g}-{number_:03d}", text, keys))
-            chunks.append(chunk)
-    def empty(number, result):
-        return sum(1 for group in chunks[number] for search in group
-                   if contour.read(search, result[search.key]).status != "ok")
+        for count, chunk in enumerate(jobs.chunks(entries, GROUPS_A_SESSION)):
+            batch.append(jobs.Session(f"{label}-{name}-c{slew / PS:g}-{count:03d}",
+                                      [search for group in chunk for search in group], chunk))
 
-    results = {}
-    for chunk, result in zip(chunks, jobs.run(deck_jobs, build, log, empty)):
-        for group in chunk:
-            for search in group:
-                results[search.key] = contour.read(search, result[search.key])
+    def render(session):
+        design = found[session.items[0].design]
+        measurements = []
+        for group in session.parts:
+            measurements += group_control(design, bench, conditions, group, max_step)
+        first = times(conditions, session.items[0].slew_clock, max(search.far for search in session.parts[0]))
+        return session_deck(design, bench, conditions, measurements, paths, cards[design.name], first)
+
+    results = jobs.sessions(batch, render, setup_hold.read, build, log)
     # searches of one group share every transient, so a group counts once
-    characterise.tally(label, [results[group[0].key] for chunk in chunks for group in chunk], log,
-                       ("search group", "search groups"))
+    jobs.tally(label, [results[group[0].key] for session in batch for group in session.parts], log,
+               ("search group", "search groups"))
     return results
 
 

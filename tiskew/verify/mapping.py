@@ -6,7 +6,7 @@ from pathlib import Path
 
 from liberty.parser import LibertyParserError, parse_liberty
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 MAP_SCRIPT = ROOT / "yosys" / "map.ys"
 READ_SCRIPT = ROOT / "yosys" / "read.ys"
 READ_TCL = ROOT / "tcl" / "read.tcl"

@@ -1,15 +1,22 @@
+import json
 import math
+import sys
 from dataclasses import dataclass
 
-from . import contour
-from . import deck as decks
-from .contour import COMPLETE_MARGIN, KEPT_BAND, NS, PS, Found, trials_for
-from .deck import DeckError, Waveform, number, split_ps
+from ..search import (KEPT_BAND, Found, bracketed, counts, has_value, judge_lines, known_lines, lockstep, reference_lines,
+                      state, trial_lines, trials_for, two_rounds, voided)
+from ..spice import deck as decks
+from ..spice import jobs
+from ..spice.jobs import tally
+from ..spice.deck import NS, PS, DeckError, Waveform, number, split_ps
+from . import GRIDS, NOTE, REFINE_ROUNDS, ArcResult, CharacteriseError, _write_record, midpoints, read_grid, width_misses
+from . import setup_hold
+from .setup_hold import COMPLETE_MARGIN, STUDY_SLEWS, constraint_setup
 
 PULSE_FAR = 1 * NS         # the reference and widest pulse, beyond its own ramp
 NARROWEST = 1 * PS         # narrow end of a triangle bracket
 CLOCK_REST = 0.5 * NS      # clock at a rail between the pulse and the other edges
-SETTLE = contour.SETTLE
+SETTLE = setup_hold.SETTLE
 
 # high pulse: store, fall, the pulse (rise then fall), next rise
 # low pulse: store, the pulse (fall then rise), fall, next rise
@@ -71,7 +78,7 @@ def probe(conditions, kind, edge, slew_clock, slew_data, width, pct=10.0, refere
 def times(conditions, kind, slew_clock, slew_data):
     """50 % times of every clock and data edge, room left for the widest pulse, and the stop time."""
     ramp, ramp_data = conditions.ramp(slew_clock), conditions.ramp(slew_data)
-    far = contour.far_skew(conditions, slew_data)
+    far = setup_hold.far_skew(conditions, slew_data)
     wide = widest(conditions, slew_clock)
     values = dict(vdd=conditions.voltage, ramp_clock=ramp, ramp_data=ramp_data)
     values["t_store"] = t_store = 0.1 * NS + ramp / 2
@@ -171,7 +178,7 @@ def _next_lines(conditions, output, edge, t_watch, t_stop):
             "end"]
 
 
-def control(bench, conditions, search, max_step=contour.MAX_STEP):
+def control(bench, conditions, search, max_step=decks.MAX_STEP):
     """The control lines of one pulse search or probe."""
     values = check(bench, conditions, search)
     _, t_stop = times(conditions, search.kind, search.slew_clock, search.slew_data)
@@ -192,12 +199,12 @@ def control(bench, conditions, search, max_step=contour.MAX_STEP):
               *_next_lines(conditions, output, search.edge, until, t_stop)]
 
     def judge(limit):
-        return contour.judge_lines(conditions, 0, output, search.edge, t_stop, limit, "pulse_edge", "$&pulse_edge",
+        return judge_lines(conditions, 0, output, search.edge, t_stop, limit, "pulse_edge", "$&pulse_edge",
                                    before, until=until) + ["if $next_ok = 0", "set tiskew_pass_0 = 0",
                                                            "set tiskew_kept_0 = 0", "end"]
 
     def trial(limits):
-        return contour.trial_lines(t_stop, max_step, [judge], limits)
+        return trial_lines(t_stop, max_step, [judge], limits)
 
     def ends(chosen):
         width, = chosen
@@ -210,18 +217,18 @@ def control(bench, conditions, search, max_step=contour.MAX_STEP):
     known = [search.reference] if math.isfinite(search.reference) else None
     if search.probe:
         if known:
-            lines += contour.known_lines(known, [search.pct])
+            lines += known_lines(known, [search.pct])
         else:
-            lines += reference + trial(["1"]) + contour.reference_lines([search.pct])
+            lines += reference + trial(["1"]) + reference_lines([search.pct])
         lines += ends([search.width]) + trial(["$tiskew_limit_0"])
         return lines + ["if $tiskew_void = 1", f'echo "tiskew {key} void=1"', "else",
                         f'echo "tiskew {key} reference=$tiskew_reference_0 reference_pass=$tiskew_reference_pass_0 '
                         f'pass=$tiskew_pass_0 delay=$tiskew_delay_0"', "end"]
-    return lines + contour.lockstep([key], [search.wide], [search.narrow], [search.pct], search.trials, reference, ends,
+    return lines + lockstep([key], [search.wide], [search.narrow], [search.pct], search.trials, reference, ends,
                                     assign, trial, known)
 
 
-def session_deck(bench, conditions, searches, models, section, netlist, load, max_step=contour.MAX_STEP):
+def session_deck(bench, conditions, searches, models, section, netlist, load, max_step=decks.MAX_STEP):
     """One deck whose control section runs every search of the list in turn; they share kind and shape."""
     if not searches:
         raise DeckError("a session needs at least one search")
@@ -251,13 +258,167 @@ def read(search, measurement):
     fields = measurement.fields
     notes = tuple(measurement.notes)
     if measurement.void:
-        return contour.voided(search, measurement)
+        return voided(search, measurement)
     if search.probe:
-        return contour.probed(search, fields, notes)
+        return setup_hold.probed(search, fields, notes)
     if fields.get("bad_bracket") == "1":
         status = "reference failed" if fields.get("reference_pass") != "1" else "bad bracket"
         reference = float(fields["reference"]) if status == "bad bracket" else math.nan
         if status == "bad bracket" and fields.get("narrow") == "1" and fields.get("wide") == "1" and search.shape == "trapezoid":
             status = "shortest complete pulse passes"
-        return Found(search, status=status, reference=reference, notes=notes, **contour.counts(measurement))
-    return contour.bracketed(search, fields, notes, contour.counts(measurement))
+        return Found(search, status=status, reference=reference, notes=notes, **counts(measurement))
+    return bracketed(search, fields, notes, counts(measurement))
+
+
+def _pulse_arc(cell, pin):
+    for arc in cell.arcs:
+        if arc.pin == pin and arc.related_pin == pin and arc.timing_type == "min_pulse_width":
+            return arc
+    raise CharacteriseError(f"{cell.name} has no min_pulse_width arc on {pin} in the kit's Liberty")
+
+
+def pulse_pct(setup, bench):
+    """The pushout criterion of the clock pulse width, from the kit's min_pulse_width arc."""
+    pct = _pulse_arc(setup.cell, bench.related).violation_delay_degrade_pct
+    if pct is None:
+        raise CharacteriseError(f"{setup.cell.name} {bench.related}: the kit states no violation_delay_degrade_pct "
+                                "for its pulse width")
+    return pct
+
+
+def run_pulses(setup, bench, searches, build, label, load):
+    shapes = {}
+    for search in searches:
+        shapes.setdefault((search.kind, search.shape), []).append(search)
+    batch = [session for (kind, shape), members in shapes.items()
+             for session in jobs.numbered(f"{label}-{kind}-{shape}", members)]
+
+    def render(session):
+        return session_deck(bench, setup.conditions, session.items, str(setup.paths.models), setup.paths.section,
+                            str(setup.paths.spice), load)
+
+    found = jobs.sessions(batch, render, read, build)
+    tally(label, found.values())
+    return found
+
+
+def worst_width(found):
+    """The widest of the pulses that store either level, or None where one of them gave no finite value."""
+    if not found or not all(has_value(result) for result in found):
+        return None
+    return max(result.value for result in found)
+
+
+class Pulses:
+    """Clock pulse widths, high and low, each the worst of the pulses that store a 1 and a 0."""
+
+    def __init__(self, setup, bench, build):
+        self.setup, self.bench, self.build = setup, bench, build
+        self.unit = setup.kit_conditions.time_unit
+        self.arc = _pulse_arc(setup.cell, bench.related)
+        self.pct = pulse_pct(setup, bench)
+        _, _, self.load = constraint_setup(setup, bench)
+        self.slew_data = STUDY_SLEWS[1]
+        self.measured = {}
+
+    def key(self, kind, edge, slew):
+        return (kind, edge, slew * self.unit)
+
+    def measure(self, slews, label):
+        """Trapezoids first, and triangles below the ramp where the shortest trapezoid still passes."""
+        conditions = self.setup.conditions
+        wanted = {}
+        for slew in slews:
+            for kind in TABLES:
+                for edge in ("rise", "fall"):
+                    key = self.key(kind, edge, slew)
+                    if key not in self.measured and key not in wanted:
+                        wanted[key] = trapezoid(conditions, kind, edge, key[2], self.slew_data, self.pct)
+
+        def run(searches, name):
+            return run_pulses(self.setup, self.bench, searches, self.build, name, self.load)
+
+        def again(search, result):
+            if result.status == "shortest complete pulse passes":
+                return triangle(conditions, search.kind, search.edge, search.slew_clock, self.slew_data,
+                                      result.reference, self.pct)
+            return None
+
+        self.measured |= two_rounds(wanted, run, again, label, "below")
+
+    def width(self, kind, slew):
+        return worst_width([self.measured[self.key(kind, edge, slew)] for edge in ("rise", "fall")])
+
+    def statuses(self, kind, slew):
+        return ", ".join(f"{edge}: {state(self.measured[self.key(kind, edge, slew)])}" for edge in ("rise", "fall"))
+
+    def tables(self, axis, checks):
+        """ArcResult of the high and low pulse, with the interpolation checked at the given off-grid slews."""
+        found = {}
+        for kind, name in TABLES.items():
+            values, failures = [], []
+            for slew in axis:
+                width = self.width(kind, slew)
+                if width is None:
+                    failures.append((slew, None, self.statuses(kind, slew)))
+                values.append(math.nan if width is None else width / self.unit)
+            result = ArcResult("min_pulse_width", name, list(axis), [], values, failures)
+            if not failures:
+                direct = []
+                for slew in checks:
+                    width = self.width(kind, slew)
+                    if width is None:
+                        result.failures.append((slew, None, self.statuses(kind, slew)))
+                    else:
+                        direct.append((slew, width / self.unit))
+                result.checks = direct
+                result.misses = width_misses(axis, values, direct, f"{self.bench.related} {name}")
+            found[kind] = result
+        return found
+
+
+def pulse_axis(setup, bench, folder=None):
+    """The committed clock slew axis of the pulse widths, or the kit's own where none is committed."""
+    record = read_grid(setup.cell.name, folder)
+    entry = record.get("pulse_widths", {}).get(bench.related) if record else None
+    if entry:
+        return list(entry["related_pin_transition"])
+    return list(_pulse_arc(setup.cell, bench.related).index_1)
+
+
+def pulse_tables(setup, bench, build, axis=None):
+    """Pulse widths on the committed axis, checked at the midpoint of every interval."""
+    pulses = Pulses(setup, bench, build)
+    axis = axis or pulse_axis(setup, bench)
+    checks = midpoints(axis)
+    pulses.measure(axis + checks, f"{setup.cell.name}-{bench.related}-pulse")
+    return pulses.tables(axis, checks), pulses
+
+
+def refine_pulse_axis(setup, bench, build, log=sys.stderr):
+    """Grow the kit's pulse-width axis until interpolation meets the bound at every midpoint."""
+    pulses = Pulses(setup, bench, build)
+    axis = list(pulses.arc.index_1)
+    for round_number in range(REFINE_ROUNDS + 1):
+        checks = midpoints(axis)
+        pulses.measure(axis + checks, f"{setup.cell.name}-{bench.related}-pulse-refine{round_number}")
+        found = pulses.tables(axis, checks)
+        misses = sorted({miss[0] for result in found.values() for miss in result.misses})
+        failures = sum(len(result.failures) for result in found.values())
+        print(f"tiskew: round {round_number}, {len(axis)} pulse-width slews, {len(misses)} misses, "
+              f"{failures} without a value", file=log)
+        if not misses or failures or round_number == REFINE_ROUNDS:
+            return axis, found
+        axis = sorted(set(axis) | set(misses))
+
+
+def write_pulse_axis(setup, bench, axis, found, command):
+    path = GRIDS / f"{setup.cell.name}.json"
+    record = json.loads(path.read_text()) if path.exists() else {"generated_by": command, "pins": {}}
+    record.setdefault("pulse_widths", {})[bench.related] = {
+        "related_pin_transition": axis,
+        "widths_ns": {kind: [round(value, 7) for value in found[kind].values] for kind in TABLES}}
+    record["pulse_widths_by"] = command
+    record["note"] = NOTE
+    _write_record(path, record)
+    return path
