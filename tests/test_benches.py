@@ -211,3 +211,23 @@ def test_statetable_outside_a_clock_gate(kit_cells):
     storage = tuple(entry for entry in cell.storage if entry[0] != "clock_gating_integrated_cell")
     with pytest.raises(BenchError, match=f"{GATE}: a statetable is read only as the latch of a clock gate"):
         read(dataclasses.replace(cell, storage=storage), ports)
+
+
+@pytest.mark.parametrize("name, missing", [
+    ("sky130_fd_sc_hd__dfrtp_4", "RESET_B recovery_rising and removal_rising, RESET_B to Q clear"),
+    ("sky130_fd_sc_hd__sdfxtp_1", "3 setup and hold pins, D in 2 side states, SCD in 2 side states, "
+                                  "SCE in 2 side states"),
+    ("sky130_fd_sc_hd__edfxtp_1", "2 setup and hold pins, DE in 2 side states, DE with a store state of its own, "
+                                  "DE kept-level pulses"),
+    ("sky130_fd_sc_hd__dlxtn_1", "a latch, D to Q combinational, GATE_N to Q falling_edge"),
+    ("sky130_fd_sc_hd__dlclkp_4", "a clock gate, GATE kept-level pulses, CLK to GCLK combinational"),
+])
+def test_arcs_not_measured_yet_fail_with_the_cell(name, missing):
+    with pytest.raises(benches.BenchError) as raised:
+        benches.measured(benches.prepare(name))
+    assert str(raised.value) == f"{name}: not measured yet: {missing}"
+
+
+def test_dfxtp_is_measured():
+    setup = benches.prepare("sky130_fd_sc_hd__dfxtp_1")
+    assert benches.measured(setup) == benches.Bench(setup.cell.name, setup.ports, "CLK", "D", "Q")

@@ -533,8 +533,7 @@ def read(cell: kit.Cell, ports: tuple) -> CellBench:
 
 
 def next_state(bench: CellBench, levels: dict, state: int, edge: bool = True) -> int:
-    """The output level just after the active edge of the related pin, given the levels of the other inputs
-    and the stored level before the edge. Without the edge, the output level as the edge arrives."""
+    """The output level just after the active edge from the stored level before it, or as the edge arrives when edge is False."""
     model = bench.model
     missing = [name for name in model.inputs if name != model.related and name not in levels]
     if missing:
@@ -575,14 +574,26 @@ def prepare(cell_name):
 
 
 def measured(setup) -> Bench:
-    """The bench of the one setup and hold pin that the arcs measure, in its one side state."""
-    found = [constraint for constraint in setup.bench.constraints
-             if set(constraint.timing_types) == {"setup_rising", "hold_rising"}]
-    others = [f"{constraint.pin} {' and '.join(constraint.timing_types)}" for constraint in setup.bench.constraints
-              if constraint not in found]
-    others += [f"{constraint.pin} in {len(constraint.states)} side states" for constraint in found
-               if len(constraint.states) != 1]
-    if len(found) != 1 or others:
-        raise BenchError(f"{setup.cell.name}: the arcs measure one setup and hold pin in one side state, and this cell "
-                         f"has {', '.join(others) or 'no such pin'}")
+    """The bench of the one setup and hold pin of an edge flip-flop, the only arcs that the stages measure yet."""
+    cell = setup.bench
+    found = [constraint for constraint in cell.constraints
+             if set(constraint.timing_types) == {"setup_rising", "hold_rising"} and constraint.edge == "rise"]
+    missing = [f"a {cell.kind}"] if cell.kind != "flip-flop" else []
+    missing += [f"{constraint.pin} {' and '.join(constraint.timing_types)}" for constraint in cell.constraints
+                if constraint not in found]
+    if len(found) > 1:
+        missing.append(f"{len(found)} setup and hold pins")
+    for constraint in found:
+        if len(constraint.states) != 1:
+            missing.append(f"{constraint.pin} in {len(constraint.states)} side states")
+        if any(state.store for state in constraint.states):
+            missing.append(f"{constraint.pin} with a store state of its own")
+        if any(state.kept for state in constraint.states):
+            missing.append(f"{constraint.pin} kept-level pulses")
+    missing += [f"{delay.related} to {delay.output} {delay.timing_type}" for delay in cell.delays
+                if delay.timing_type != "rising_edge"]
+    if not found:
+        missing.append("no setup and hold pin")
+    if missing:
+        raise BenchError(f"{setup.cell.name}: not measured yet: {', '.join(missing)}")
     return found[0].states[0]

@@ -43,8 +43,7 @@ def characterise(name, build):
 
 
 def model_range(setup, build):
-    """The length-offset model library of the corner in use and the valid offset interval of each polarity, from
-    a DC operating point of every device geometry of the cell at each grid offset."""
+    """(length-offset model library, device geometries, valid offset interval of each polarity) at the corner in use."""
     library = models.offset_library(setup.paths.models, setup.paths.section, Path(build) / "runs" / "models")
     geometries = models.geometries(kit.devices(setup.paths.spice, setup.cell.name))
     text, keys = models.range_deck(setup.cell.name, geometries, setup.conditions, library, setup.paths.section)
@@ -54,9 +53,7 @@ def model_range(setup, build):
 
 
 def surfaces(setup, bench, build, operating, arcs):
-    """The model library of the offsets, the model range and the surface of each arc at the study slews, each point
-    searched warm about the arc's nominal far end as the committed grid gives it, or as measured where the grid
-    gives none."""
+    """(library, geometries, intervals, surface of each arc), each point searched warm about the arc's nominal far end."""
     library, geometries, intervals = model_range(setup, build)
     pair = study_pair(operating.unit)
     committed = grid_seeds(setup, bench)
@@ -95,7 +92,7 @@ DRAW_HALF = 4 * PS
 
 
 def monte_carlo(setup, bench, build, operating, found, library):
-    """Every valid draw of one arc searched warm about its fitted value, in sessions of the fixed chunks of draws."""
+    """(draws, outside, {index: (point, result)}) of one arc, each valid draw searched warm about its fitted value."""
     if found.fit is None or (0, 0) not in found.measured:
         raise CharacteriseError(f"{found.key} has no fitted surface to draw against")
     nominal = found.measured[(0, 0)].value
@@ -131,8 +128,7 @@ def monte_carlo(setup, bench, build, operating, found, library):
 
 
 def device_shifts(setup, bench, build, operating, surfaces_found):
-    """Each arc's device searches (devices.searches) by arc and key, all halving to 0.001 ps at the settings for
-    differenced searches about the arc's nominal far end."""
+    """(devices, {arc: {key: result}}) of each arc's device searches, halving to 0.001 ps about its nominal far end."""
     listed = kit.devices(setup.paths.spice, setup.cell.name)
     netlist = devices.netlist(setup.paths.spice, setup.cell.name, listed, Path(build).resolve() / "runs" / "devices")
     wanted = {}
@@ -180,8 +176,7 @@ def left_out(setup, bench, delay_failures, constraint_arcs, pulse_arcs=None):
 
 
 def output_limits(delays):
-    """max_transition at the last slew index of the delay tables, and max_capacitance where the output's own
-    transition reaches it, capped at the last load index."""
+    """max_transition at the last slew index, and max_capacitance where the output transition reaches it or the last load."""
     transitions = [delays[name] for name in ("rise_transition", "fall_transition")]
     index_1, index_2 = transitions[0]["index_1"], transitions[0]["index_2"]
     if any(table["index_1"] != index_1 or table["index_2"] != index_2 for table in transitions):

@@ -11,10 +11,10 @@ FINE_STEP = 0.001 * PS         # device sensitivities and their baseline halve d
 CONVERGED = 0.05 * PS          # widest final bracket that counts as converged
 EXTRA_TRIALS = 3               # trials allowed beyond the halvings down to CONVERGED
 KEPT_BAND = 0.10               # share of the swing a kept level may stray
-ROUNDING = 1e-6                # ps; skews pass through control variables of six digits
+ROUNDING = 1e-6                # ps, as skews pass through control variables of six digits
 FIRST_OFFSET = 4               # the first interpolated trial goes this share of the bracket past its estimate
 
-# whether a method interpolates, and the bracket width at which it stops
+# interpolation and stop width
 METHODS = {"illinois": (True, SETTLED), "halving": (False, SETTLED), "bisection": (False, FINAL_STEP),
            "fine": (False, FINE_STEP)}
 
@@ -24,8 +24,6 @@ def halvings(width, final):
 
 
 def trials_for(width, method="illinois"):
-    """Trials allowed inside a bracket: the halvings of the first build's bisection or of the fine search, or the
-    halvings down to the convergence bound and three more."""
     if method not in METHODS:
         raise DeckError(f"unknown search method {method!r}")
     if method in ("bisection", "fine"):
@@ -34,9 +32,7 @@ def trials_for(width, method="illinois"):
 
 
 def judge_lines(conditions, member, output, edge, t_stop, limit, clock, watch, before=(), until=None):
-    """Whether one output passes in the transient just run, left in tiskew_pass_N with its delay in tiskew_delay_N.
-    The delay runs from `clock` and the output is watched from `watch`, both numbers or control-language
-    values that the `before` lines measure. The output must keep its level up to `until`, or to the end."""
+    """Judges one output of the last transient into tiskew_pass_N, tiskew_kept_N and tiskew_delay_N (seconds)."""
     vdd = conditions.voltage
     middle = vdd * conditions.output_threshold
     if edge == "rise":
@@ -68,8 +64,7 @@ def judge_lines(conditions, member, output, edge, t_stop, limit, clock, watch, b
 
 
 def transient_lines(t_stop, max_step):
-    """One transient, leaving tiskew_ran at 1 when it reached its stop time, 0 when it aborted on the way and -1
-    when it made no plot at all (a model fatal)."""
+    """One transient that leaves tiskew_ran at 1 when complete, 0 when aborted and -1 without a plot (a model fatal)."""
     complete = number(t_stop * (1 - 1e-6))
     return ['set tiskew_before = "$curplot"', "reset", f"tran 1p {number(t_stop)} 0 {number(max_step)}",
             'set tiskew_after = "$curplot"', 'strcmp tiskew_same "$tiskew_before" "$tiskew_after"',
@@ -80,8 +75,6 @@ def transient_lines(t_stop, max_step):
 
 
 def retried_lines(t_stop, max_step):
-    """One transient, run once more with a quarter of the step where it aborts; tiskew_ran is 1 only when one of
-    the two reached its stop time."""
     return [*transient_lines(t_stop, max_step),
             "if $tiskew_ran = 0", 'echo "tiskew aborted retry=1"', "destroy all",
             *transient_lines(t_stop, max_step / 4),
@@ -89,8 +82,7 @@ def retried_lines(t_stop, max_step):
 
 
 def trial_lines(t_stop, max_step, judges, limits):
-    """One transient judged for every member of a search group; judges[n](limit) gives member n's lines.
-    A second abort of the transient voids the group."""
+    """One transient judged for every member of a group, where a second abort voids the whole group."""
     lines = ["if $tiskew_void = 0"]
     for member in range(len(judges)):
         lines += [f"set tiskew_pass_{member} = 0", f"set tiskew_kept_{member} = 0", f"set tiskew_delay_{member} = -1"]
@@ -101,7 +93,6 @@ def trial_lines(t_stop, max_step, judges, limits):
 
 
 def reference_lines(pcts):
-    """After the reference trial: each member's delay, whether it passed, and the delay limit of its later trials."""
     lines = []
     for member, pct in enumerate(pcts):
         lines += [f'set tiskew_reference_{member} = "$tiskew_delay_{member}"',
@@ -112,7 +103,7 @@ def reference_lines(pcts):
 
 
 def known_lines(references, pcts):
-    """In place of the reference trial: reference delays in seconds that an earlier search measured."""
+    """In place of the reference trial, from reference delays in seconds that an earlier search measured."""
     lines = []
     for member, (reference, pct) in enumerate(zip(references, pcts)):
         lines += [f'set tiskew_reference_{member} = "{number(reference)}"', f"set tiskew_reference_pass_{member} = 1",
@@ -121,14 +112,13 @@ def known_lines(references, pcts):
 
 
 def _split(name, target):
-    """Set target_whole and target_part from the vector name, in picoseconds."""
+    """Sets target_whole and target_part from the vector name, in picoseconds."""
     return [f"let {name}_whole = floor({name})", f"let {name}_part = {name} - {name}_whole",
             f'set {target}_whole = "$&{name}_whole"', f'set {target}_part = "$&{name}_part"']
 
 
 def _reciprocal(member, pct, target):
-    """Set target to the reciprocal pushout of the trial just run less that of the criterion, where the output
-    was captured, kept its level and came later than the reference; otherwise leave has_target at 0."""
+    """Sets target to the reciprocal pushout less the criterion's, and has_target to 1 only for a kept, late output."""
     return [f"set has_{target} = 0", f"if $tiskew_kept_{member} = 1",
             f"let pushout = ($tiskew_delay_{member}) / ($tiskew_reference_{member}) - 1", "if pushout > 0",
             f"let reciprocal = 1 / pushout - {number(100 / pct)}", f'set {target} = "$&reciprocal"',
@@ -136,7 +126,7 @@ def _reciprocal(member, pct, target):
 
 
 def _choose(member, stop, interpolate):
-    """Place the next trial of one member, or mark it done once its bracket is narrow enough or its count is spent."""
+    """Places one member's next trial, or marks it done once its bracket is narrow or its trials are spent."""
     m = member
     proof, slack = number(PROOF / PS), number(PROOF / PS + ROUNDING)
     lines = [f"set active_{m} = 0",
@@ -152,7 +142,7 @@ def _choose(member, stop, interpolate):
     if interpolate:
         lines += [f"if $halve_{m} = 0",
 
-                  # a new illinois estimate on the reciprocal pushout, settled once it moves by half a proof trial
+                  # illinois estimate
                   f"if $proving_{m} = 0", f"if $has_high_{m} = 1", f"if $has_low_{m} = 1",
                   f"set interpolated_{m} = 1", f"set illinois_{m} = 1",
                   f"let estimate = low + width * ($low_{m}) / (($low_{m}) - ($high_{m}))",
@@ -172,7 +162,7 @@ def _choose(member, stop, interpolate):
                   "end", "end",
                   "end", "end", "end",
 
-                  # a settled estimate or a seed is proved by a trial 0.01 ps on each side, the farther side first
+                  # proof trials, farther side first
                   f"if $proving_{m} = 1",
                   f"set interpolated_{m} = 1", f"set illinois_{m} = 0",
                   # a seed that proves wrong is no interpolation, so it leaves interpolation on
@@ -190,8 +180,7 @@ def _choose(member, stop, interpolate):
 
 
 def _update(member, pct):
-    """Move one bracket end to the trial just run, keep its reciprocal pushout, and apply the Illinois, proof and
-    halving rules."""
+    """Moves one bracket end to the trial just run and applies the Illinois, proof and halving rules."""
     m = member
     return [f"if $active_{m} = 1",
             f"let above = ($trial_{m}_whole) + ($trial_{m}_part) - ($estimate_{m}_whole) - ($estimate_{m}_part)",
@@ -208,7 +197,7 @@ def _update(member, pct):
             f'set high_{m} = "$&halved"', "end", "end", f"set side_{m} = -1", "else", f"set side_{m} = 0", "end",
             "if above > 0", f"set proving_{m} = 0", f"set seeded_{m} = 0", "end",
             "end",
-            # an interpolated trial that leaves more than half the bracket and a proof trial ends interpolation
+            # fall back to halving
             f"if $interpolated_{m} = 1",
             f"let width = ($hi_whole_{m}) + ($hi_part_{m}) - ($lo_whole_{m}) - ($lo_part_{m})",
             f"if width > ($width_{m}) / 2 + {number(PROOF / PS + ROUNDING)}", f"set halve_{m} = 1", "end",
@@ -218,11 +207,8 @@ def _update(member, pct):
 
 def lockstep(keys, wides, narrows, pcts, trials, reference, ends, assign, trial, known=None, method="illinois",
              seeds=None):
-    """Control lines of one or more searches that share every transient, each checking and closing its own bracket.
-    reference sets the skews of the reference trial, ends(values) sets every member's skew in seconds,
-    assign(member, whole, part) one member's skew in picoseconds, and trial(limits) runs one transient.
-    trials gives each member's count of trials inside its bracket. Given known reference delays, the reference
-    trial is left out. A member's seed in seconds, where it has one, is proved before anything is interpolated."""
+    """Control lines of searches that share every transient. ends(values) sets every skew in seconds, and
+    assign(member, whole, part) sets one in picoseconds. A seed (seconds) is proved before anything is interpolated."""
     if method not in METHODS:
         raise DeckError(f"unknown search method {method!r}")
     interpolate, stop = METHODS[method]
@@ -260,7 +246,7 @@ def lockstep(keys, wides, narrows, pcts, trials, reference, ends, assign, trial,
                   f"set tiskew_good_{member} = 1", "set tiskew_any = 1",
                   "end", "end", "end"]
 
-    # each member places its own trial in every shared transient until all are done or spent
+    # shared trials
     lines += ["if $tiskew_any = 1", f"repeat {max(trials)}", "set tiskew_busy = 0", "if $tiskew_void = 0"]
     for member in members:
         lines += _choose(member, stop, interpolate)
@@ -272,6 +258,7 @@ def lockstep(keys, wides, narrows, pcts, trials, reference, ends, assign, trial,
         lines += _update(member, pct)
     lines += ["end", "end"]
 
+    # results
     lines += ["if $tiskew_void = 1", *[f'echo "tiskew {key} void=1 transients=$tiskew_runs"' for key in keys], "else"]
     for member, key in zip(members, keys):
         lines += [f"if $tiskew_good_{member} = 1",
@@ -288,7 +275,6 @@ def lockstep(keys, wides, narrows, pcts, trials, reference, ends, assign, trial,
 
 @dataclass
 class Found:
-    """What one search gave."""
     search: object
     value: float = math.nan       # passing end, seconds
     failing: float = math.nan
@@ -312,13 +298,11 @@ def counts(measurement):
 
 
 def voided(search, measurement):
-    """A search that a model fatal or a second abort of one transient voided."""
     status = "aborted twice" if measurement.aborts >= 2 else "void"
     return Found(search, status=status, notes=tuple(measurement.notes), **counts(measurement))
 
 
 def bracketed(search, fields, notes, counted=None):
-    """A Found from the two ends of a closed bracket; one wider than 0.05 ps is not converged."""
     value = (float(fields["pass_whole"]) + float(fields["pass_part"])) * PS
     failing = (float(fields["fail_whole"]) + float(fields["fail_part"])) * PS
     found = Found(search, value=value, failing=failing, reference=float(fields["reference"]), notes=notes,
@@ -334,13 +318,11 @@ def has_value(found):
 
 
 def state(found):
-    """The status of a search, told apart from an "ok" that carries no finite value."""
     return "ok without a finite value" if found.status == "ok" and not has_value(found) else found.status
 
 
 def two_rounds(wanted, run, again, label, suffix):
-    """Results by key of a round of searches, where again(search, result) gives a search to run in its place in a
-    second round, or None to keep the result."""
+    """Results by key, where again(search, result) gives a search for a second round, or None to keep the result."""
     if not wanted:
         return {}
     found = run(list(wanted.values()), label)

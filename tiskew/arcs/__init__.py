@@ -30,7 +30,6 @@ def _delay_arc(cell, related, output):
 
 
 def _estimate(lookup, name, point, direct):
-    """The interpolated value at a check point; a table entry or direct value that is not finite fails."""
     try:
         estimate = lookup()
     except ValueError as error:
@@ -41,8 +40,7 @@ def _estimate(lookup, name, point, direct):
 
 
 def interpolation_misses(index_1, index_2, values, checks, name="table"):
-    """Check points (x, y, direct) whose interpolated value misses by more than 5 % or 2 ps; ns throughout. A value
-    that is not finite fails the check."""
+    """(x, y, direct, estimate) in ns of each check (x, y, direct) that interpolation misses by over 5 % or 2 ps."""
     misses = []
     for x, y, direct in checks:
         estimate = _estimate(lambda: tables.lookup(index_1, index_2, values, x, y), name, (x, y), direct)
@@ -53,8 +51,7 @@ def interpolation_misses(index_1, index_2, values, checks, name="table"):
 
 
 def width_misses(axis, values, checks, name="pulse width"):
-    """Check slews (slew, direct) whose interpolated width misses by more than 5 % or 2 ps; ns throughout. A value
-    that is not finite fails the check."""
+    """(slew, None, direct, estimate) in ns of each check (slew, direct) that interpolation misses by over 5 % or 2 ps."""
     misses = []
     for slew, direct in checks:
         estimate = _estimate(lambda: tables.lookup_1d(axis, values, slew), name, slew, direct)
@@ -83,8 +80,7 @@ GRIDS = Path(__file__).resolve().parents[1] / "grids"
 
 
 def read_grid(cell, folder=None):
-    """The committed grid record of a cell, or None where none is committed. A file that is not JSON, or a pin entry
-    whose axes are missing or garbled or whose seeds do not fit its axes, fails naming the file and the field."""
+    """The committed grid record of a cell, or None without one. A garbled file fails naming the file and field."""
     path = Path(folder or GRIDS) / f"{cell}.json"
     if not path.exists():
         return None
@@ -144,6 +140,6 @@ NOTE = ("generated; seeds_ns are the operating points measured on this grid and 
 def _write_record(path, record):
     path.parent.mkdir(parents=True, exist_ok=True)
     text = json.dumps(record, indent=1)
-    # one line for each list of numbers keeps the file short
+    # one line per list
     text = re.sub(r"\[\s*([-0-9.e,\s]+?)\s*\]", lambda match: "[" + ", ".join(match[1].split()).replace(",,", ",") + "]", text)
     path.write_text(text + "\n")

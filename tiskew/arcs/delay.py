@@ -13,7 +13,7 @@ QUICK_SLEW = 50 * PS
 
 @dataclass(frozen=True)
 class Point:
-    """One transient: the clock captures a one, then a zero."""
+    """One transient in which the clock captures a one, then a zero."""
     slew: float
     load: float
 
@@ -69,8 +69,7 @@ def control(bench, conditions, point, max_step):
 
 
 def edge_lines(conditions, name, wave, edge, middle, start, at):
-    """The wave's first edge after `start`: name_delay from `at` to its crossing of `middle`, name_slew between
-    the slew thresholds, and name_ok where all three crossings were found. Gives the lines and the echo fields."""
+    """(lines, echo fields) for name_delay from `at`, name_slew and name_ok of the wave's first edge after `start`."""
     vdd = conditions.voltage
     lines = []
     for label, level in (("cross", middle), ("low", vdd * conditions.slew_lower), ("high", vdd * conditions.slew_upper)):
@@ -131,7 +130,7 @@ def session_deck(bench, conditions, points, models, section, netlist, max_step, 
 
 
 def read(point, measurement):
-    """{edge: (delay, slew)} in seconds; a void or a failed measure gives none."""
+    """{edge: (delay, slew)} in seconds, or None for a void or a failed measure."""
     if measurement.void:
         return None
     fields = measurement.fields

@@ -76,7 +76,7 @@ def probe(conditions, kind, edge, slew_clock, slew_data, width, pct=10.0, refere
 
 
 def times(conditions, kind, slew_clock, slew_data):
-    """50 % times of every clock and data edge, room left for the widest pulse, and the stop time."""
+    """(50 % time of every clock and data edge, stop time), with room left for the widest pulse."""
     ramp, ramp_data = conditions.ramp(slew_clock), conditions.ramp(slew_data)
     far = setup_hold.far_skew(conditions, slew_data)
     wide = widest(conditions, slew_clock)
@@ -100,11 +100,10 @@ def times(conditions, kind, slew_clock, slew_data):
 
 
 def sources_of(bench, kind, shape):
-    """The clock and data sources of a session; every time point is a parameter expression."""
     clock = Waveform("vclock", bench.related.lower())
     low, high = ("0", "vdd") if kind == "high" else ("vdd", "0")
 
-    # the pulse, a triangle stopping short of the rail where it is narrower than its ramp
+    # pulse shape
     if shape == "trapezoid":
         pulse = [("t_pulse-ramp_clock/2", low), ("t_pulse+ramp_clock/2", high),
                  ("t_pulse+width-ramp_clock/2", high), ("t_pulse+width+ramp_clock/2", low)]
@@ -114,6 +113,7 @@ def sources_of(bench, kind, shape):
     else:
         raise DeckError(f"a pulse is a trapezoid or a triangle, not {shape!r}")
 
+    # clock edges
     clock.add("0", "0").add("t_store-ramp_clock/2", "0").add("t_store+ramp_clock/2", "vdd")
     if kind == "high":
         clock.add("t_fall-ramp_clock/2", "vdd").add("t_fall+ramp_clock/2", "0")
@@ -125,6 +125,7 @@ def sources_of(bench, kind, shape):
         clock.add("t_fall-ramp_clock/2", "vdd").add("t_fall+ramp_clock/2", "0")
     clock.add("t_next-ramp_clock/2", "0").add("t_next+ramp_clock/2", "vdd")
 
+    # data edges
     data = Waveform("vdata", bench.pin.lower())
     data.add("0", "level_old")
     data.add("t_data-ramp_data/2", "level_old").add("t_data+ramp_data/2", "level_new")
@@ -133,7 +134,6 @@ def sources_of(bench, kind, shape):
 
 
 def check_width(conditions, shape, width, slew_clock, where=""):
-    """A trapezoid must reach the rail and a triangle must cross its 50 % level twice."""
     ramp = conditions.ramp(slew_clock)
     if shape == "trapezoid" and not width > ramp:
         raise DeckError(f"a trapezoid pulse of {width / PS:.6g} ps is no wider than its ramp ({ramp / PS:.6g} ps){where}")
@@ -179,7 +179,6 @@ def _next_lines(conditions, output, edge, t_watch, t_stop):
 
 
 def control(bench, conditions, search, max_step=decks.MAX_STEP):
-    """The control lines of one pulse search or probe."""
     values = check(bench, conditions, search)
     _, t_stop = times(conditions, search.kind, search.slew_clock, search.slew_data)
     key = search.key
@@ -229,7 +228,6 @@ def control(bench, conditions, search, max_step=decks.MAX_STEP):
 
 
 def session_deck(bench, conditions, searches, models, section, netlist, load, max_step=decks.MAX_STEP):
-    """One deck whose control section runs every search of the list in turn; they share kind and shape."""
     if not searches:
         raise DeckError("a session needs at least one search")
     first = searches[0]
@@ -254,7 +252,7 @@ def session_deck(bench, conditions, searches, models, section, netlist, load, ma
 
 
 def read(search, measurement):
-    """A Found from one parsed result. Nothing missing turns into a number."""
+    """A Found from one parsed result, where a missing field raises rather than turning into a number."""
     fields = measurement.fields
     notes = tuple(measurement.notes)
     if measurement.void:

@@ -21,7 +21,7 @@ SETTLE = 1 * NS
 COMPLETE_MARGIN = 1 * PS
 WARM_HALF = 10 * PS            # a warm bracket spans this either side of its seed
 
-# partner offsets of a contour branch from the far end of the other arc, halving toward the bend
+# partner offsets (ps) of a contour branch from the far end of the other arc, halving toward the bend
 BRANCH_OFFSETS = (1000, 500, 250, 125, 64, 32, 16, 8, 4, 2, 1)
 
 STUDY_SLEWS = (50 * PS, 50 * PS)
@@ -30,13 +30,12 @@ CONSTRAINT_LOAD_INDEX = 0      # constraints are measured at the lightest load o
 
 @dataclass(frozen=True)
 class Search:
-    """One search of the setup or hold skew with the other skew fixed, of the knee along the diagonal through the
-    corner of the far ends, or one probe at both skews."""
+    """A far-end search with the other skew fixed, a knee search along the diagonal, or one probe at both skews."""
     kind: str                 # setup, hold, knee or probe
     edge: str                 # rise: the pulse rises first
     slew_clock: float
     slew_data: float
-    partner: float = math.nan  # the fixed skew; for a probe the hold skew
+    partner: float = math.nan  # the fixed skew, or a probe's hold skew
     narrow: float = math.nan   # for a probe the setup skew
     wide: float = math.nan
     trials: int = 0            # trials allowed inside the bracket
@@ -74,7 +73,6 @@ def far_skew(conditions, slew_data):
 
 
 def cold(conditions, kind, edge, slew_clock, slew_data, partner=None, pct=10.0, method="illinois"):
-    """A search from the cold bracket, with the partner skew at the far skew unless given."""
     far = far_skew(conditions, slew_data)
     partner = far if partner is None else partner
     ramp_data = conditions.ramp(slew_data)
@@ -110,8 +108,7 @@ def cold_again(conditions, search, result):
 
 
 def knee(conditions, edge, slew_clock, slew_data, far_setup, far_hold, pct=10.0):
-    """The knee search: an offset added to both far ends, from the corner or the shortest complete pulse on the
-    diagonal out to where one skew reaches the far skew."""
+    """An offset added to both far ends, from the corner or the shortest complete pulse to where one skew reaches the far skew."""
     far = far_skew(conditions, slew_data)
     shortest = (conditions.ramp(slew_data) + COMPLETE_MARGIN - far_setup - far_hold) / 2
     narrow = max(0.0, shortest)
@@ -203,7 +200,6 @@ def _set_skews(setup, hold):
 
 
 def control(bench, conditions, search, max_step=MAX_STEP):
-    """The control lines of one search."""
     found = timing(conditions, search)
     values = found.values
     key = search.key
@@ -257,7 +253,6 @@ def control(bench, conditions, search, max_step=MAX_STEP):
 
 
 def session_deck(bench, conditions, searches, models, section, netlist, load, max_step=MAX_STEP, title=None):
-    """One deck whose control section runs every search of the list in turn."""
     if not searches:
         raise DeckError("a session needs at least one search")
     # an altered parameter stays altered for the rest of the session, so every search must set the same ones
@@ -292,7 +287,7 @@ def session_deck(bench, conditions, searches, models, section, netlist, load, ma
 
 
 def read(search, measurement):
-    """A Found from one parsed result. Nothing missing turns into a number."""
+    """A Found from one parsed result, where a missing field raises rather than turning into a number."""
     fields = measurement.fields
     notes = tuple(measurement.notes)
     if measurement.void:
@@ -310,14 +305,13 @@ def read(search, measurement):
 
 
 def probed(search, fields, notes):
-    """A Found of one trial at a given point, judged against its reference."""
     return Found(search, reference=float(fields["reference"]), notes=notes,
                  status="ok" if fields["reference_pass"] == "1" else "reference failed",
                  passed=fields["pass"] == "1", delay=float(fields["delay"]))
 
 
 def branch_searches(conditions, edge, slew_clock, slew_data, far_setup, far_hold, pct=10.0):
-    """Contour points: setup searched at hold skews closing in on the hold limit, and the reverse."""
+    """Contour points, with setup searched at hold skews closing in on the hold limit, and the reverse."""
     far = far_skew(conditions, slew_data)
     searches = []
     for offset in BRANCH_OFFSETS:
@@ -577,8 +571,7 @@ def contours(setup, bench, build, operating):
 
 
 def branch_settled(traced, unit):
-    """Whether the far end of a branch, its first point, lies within 0.1 ps of its neighbour; (partner, value) in
-    library units."""
+    """Whether a branch's far end, its first point, lies within 0.1 ps of the next, from (partner, value) in library units."""
     if len(traced) < 2:
         return False
     move = abs(traced[0][1] - traced[1][1]) * unit

@@ -12,7 +12,7 @@ NS = 1e-9
 MAX_STEP = 50 * PS
 
 OPTIONS = "method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 noinit"
-# searches whose results are differenced; at OPTIONS their pass test flips back and forth within 0.01 ps
+# for searches whose results are differenced, because at OPTIONS their pass test flips back and forth within 0.01 ps
 FINE_OPTIONS = "method=gear reltol=1e-5 chgtol=1e-16 trtol=0.15 noinit"
 
 
@@ -25,7 +25,6 @@ _OPERATORS = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.m
 
 
 def evaluate(expression: str, values: dict) -> float:
-    """The value of a SPICE parameter expression made of numbers, names, + - * / and parentheses."""
     def walk(node):
         if isinstance(node, ast.Expression):
             return walk(node.body)

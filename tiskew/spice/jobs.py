@@ -7,7 +7,7 @@ from pathlib import Path
 
 from . import cache, ngspice
 
-# searches per session; fixed so that deck texts and cache keys do not depend on the machine
+# searches per session, fixed so that deck texts and cache keys do not depend on the machine
 CHUNK = 8
 
 
@@ -54,8 +54,7 @@ def _to_cache(found):
 
 
 def run(jobs: list[Job], build: Path, log=sys.stderr, empty=None) -> list[dict]:
-    """Every job's parsed results, in order. A failed session stops the stage, and its folder keeps the log.
-    empty(number, result) counts the searches of job number that gave no value, for the progress line."""
+    """Parsed results in job order, where empty(number, result) counts one job's searches without a value."""
     build = Path(build)
     store = cache.Cache(build / "cache")
     executable = ngspice.executable()
@@ -94,7 +93,6 @@ def run(jobs: list[Job], build: Path, log=sys.stderr, empty=None) -> list[dict]:
 
 
 def tally(label, found, log=sys.stderr, nouns=("search", "searches")):
-    """One line of the searches of a stage and their transients, counted by the control script."""
     counts = [result.transients for result in found]
     if counts:
         print(f"tiskew: {label}: {len(counts)} {nouns[1]}, {sum(counts) / len(counts):.2f} transients a {nouns[0]}, "
@@ -123,8 +121,7 @@ def _has_value(result):
 
 
 def sessions(batch, render, read, build, log=sys.stderr, valued=_has_value):
-    """Every item's result by key. render(session) gives a session's deck, and read(item, measurement) the result
-    of one item. The progress line counts the results that valued() rejects, where it is given."""
+    """Every item's result by key, where render(session) gives a deck and read(item, measurement) one result."""
     # results are read back by key, so two items under one key would both get the last one's result
     keys = [item.key for session in batch for item in session.items]
     if len(set(keys)) != len(keys):

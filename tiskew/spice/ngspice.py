@@ -32,7 +32,7 @@ def _either(patterns):
     return re.compile("|".join(f"(?:{pattern})" for pattern in patterns))
 
 
-# what ngspice prints on its own in batch mode, and nothing more
+# batch output of ngspice itself
 ACCEPTED = _either([
     r"",
     r"Note: Compatibility modes selected: .*",
@@ -66,7 +66,7 @@ ACCEPTED = _either([
 
 # a transient that stops short, which the control script must answer with a "tiskew aborted" line
 ABORT = re.compile(r"^\s*doAnalyses: TRAN: +Timestep too small.*")
-# what follows an abort, from ngspice and from the control script's look at the empty plot
+# output after an abort
 AFTER_ABORT = _either([
     r"tran simulation\(s\) aborted",
     r"Error: incomplete or empty netlist",
@@ -75,11 +75,11 @@ AFTER_ABORT = _either([
     r"Warning from checkvalid: vector (time|rows) is not available or has zero length\.",
     r'Error: RHS "length\(time\)" invalid',
 ])
-# BSIM4 parameter checks, kept with the measurement in progress
+# BSIM4 parameter checks
 NOTE = re.compile(r"^\s*Warning: .*(is negative|may be too small|is too small|too large|is smaller|is greater|is less than).*"
                   r"|^Checking parameters for BSIM .*", re.I)
 FATAL = re.compile(r"^\s*Fatal( error)?: .*|.*is not positive.*")
-# what BSIM4 and ngspice print after a fatal parameter check, before the control script voids the point
+# after a fatal parameter check
 AFTER_FATAL = _either([
     r"\s+model \S+ of device instance \S+",
     r"doAnalyses: .*",
@@ -88,7 +88,7 @@ AFTER_FATAL = _either([
 
 
 def parse(text: str, keys: list[str]) -> dict[str, Measurement]:
-    """Results of one session. Every line is placed or the session fails."""
+    """Results of one session by key, failing on any line that cannot be placed."""
     found: dict[str, Measurement] = {}
     current = None
     ended = False

@@ -9,7 +9,7 @@ from ..spice import ngspice
 from ..spice.deck import NS, PS, DeckError, number
 
 SETTLE = 1.5 * NS
-# share of the swing a kept level may stray; set here again so that these benches share no judge with the searches
+# share of the swing a kept level may stray, set here again so that these benches share no judge with the searches
 BAND = 0.10
 OPTIONS = "method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 noinit"
 SUPPLIES = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "vgnd", "VNB": "vgnd"}
@@ -75,7 +75,6 @@ def _header(bench, conditions, models, section, netlist, title):
 
 
 def _copy(bench, index, clock, data, load):
-    """The instance lines of copy index, clocked by net clock and driven from net data."""
     ports = []
     side = dict(bench.side)
     for port in bench.ports:
@@ -117,7 +116,7 @@ def _simulate(text, folder, columns, t_stop):
 
 
 def deck(bench, conditions, cases, slew_clock, slew_data, models, section, netlist, load, max_step):
-    """A plain deck with one copy of the cell for each case, all clocked by one source and run in one transient."""
+    """(deck text, t_clock, t_stop) of one transient with a copy of the cell for each case, all on one clock."""
     ramp_clock, ramp_data = conditions.ramp(slew_clock), conditions.ramp(slew_data)
     longest = max(case.setup for case in cases)
     t_store = 0.1 * NS + ramp_clock / 2
@@ -137,7 +136,7 @@ def deck(bench, conditions, cases, slew_clock, slew_data, models, section, netli
 
 
 def crossing(times, values, level, rising, after):
-    """First time after `after` at which the wave crosses the level in the given sense, by linear interpolation."""
+    """First crossing of the level after `after` in the given sense, linearly interpolated, or None."""
     for index in range(1, len(times)):
         if times[index] <= after:
             continue
@@ -178,8 +177,7 @@ def run(bench, conditions, cases, slew_clock, slew_data, models, section, netlis
 # clock pulse benches
 
 def pulse_shape(vdd, ramp, kind, start, width):
-    """Points of a clock pulse whose 50 % points lie at start and start + width. A pulse narrower than its ramp is
-    the meeting of its two edges, short of the far rail."""
+    """(time, level) points with 50 % points at start and start + width, short of the far rail when narrower than the ramp."""
     if not width > 0:
         raise DeckError(f"a pulse of {width / PS:.6g} ps has no width")
     if width > ramp:
@@ -196,8 +194,7 @@ def pulse_shape(vdd, ramp, kind, start, width):
 
 
 def pulse_timeline(conditions, kind, slew_clock, widest):
-    """50 % times of a copy's edges, with room for its widest pulse: the store edge, the pulse, the data moving
-    to the new level and back, the clock edge that restores a rest level, and the next rising edge."""
+    """50 % times of a copy's edges by name, with room for its widest pulse."""
     ramp, ramp_data = conditions.ramp(slew_clock), conditions.ramp(DATA_SLEW)
     store = 0.1 * NS + ramp / 2
     if kind == "high":
@@ -235,7 +232,7 @@ def pulse_data(conditions, case, timeline):
 
 
 def pulse_deck(bench, conditions, cases, slew_clock, models, section, netlist, load, max_step):
-    """One transient with a copy of the cell for each case, each with its own clock and data sources."""
+    """(deck text, timelines, t_stop) of one transient with a copy of the cell for each case, each on its own clock."""
     widest = max(case.width for case in cases)
     timelines, lines, saved = [], _header(bench, conditions, models, section, netlist, "clock pulse runs"), []
     for index, case in enumerate(cases):
@@ -278,10 +275,8 @@ def _fails(outcome, reference, pct):
 
 
 def pulse_misses(outcomes, pct, points):
-    """Where the written width of one pulse disagrees with these runs, empty where it agrees. outcomes maps
-    (edge, name) to a PulseOutcome for edges rise and fall and names reference, written and narrower. The written
-    width agrees when both levels are captured, kept and restored, its larger pushout exceeds the criterion by at
-    most points, and the narrower width fails for at least one level."""
+    """Reasons the written width disagrees with these runs, empty when it agrees. outcomes maps (edge, name) to a
+    PulseOutcome, with name reference, written or narrower."""
     missing = [f"{edge} {name}" for edge in ("rise", "fall") for name in ("reference", "written", "narrower")
                if (edge, name) not in outcomes]
     if missing:

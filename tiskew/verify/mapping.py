@@ -19,7 +19,7 @@ FLOP_OUTPUT = "flop/Q"
 WRITTEN = "written.lib"
 KIT = "kit.lib"
 
-# yosys's own flip-flop and latch cells, coarse and fine
+# yosys flop and latch cells
 FLOP = re.compile(r"^\$_?(?:s|a|al)?(?:dff|dlatch|sr)", re.I)
 HEADING = re.compile(r"^(\d+)\. Executing (.*)$")
 WARNING = re.compile(r"\bWarning\b")
@@ -39,7 +39,7 @@ def _library(path):
 
 
 def library_cells(path):
-    """Library name and cell names of a Liberty file."""
+    """(library name, cell names) of a Liberty file."""
     library = _library(path)
     cells = [str(group.args[0]).strip('"') for group in library.get_groups("cell")]
     if not cells:
@@ -109,7 +109,7 @@ def _cell_counts(path):
 
 
 def flop_problems(before, after, written_cells):
-    """Every flop of the synthesised design must become a cell of the written library."""
+    """(problems, flops, mapped), where every flop of the synthesised design must become a cell of the written library."""
     flops = sum(count for name, count in before.items() if FLOP.match(name))
     mapped = sum(count for name, count in after.items() if name in written_cells)
     problems = []
@@ -144,7 +144,7 @@ def tcl_word(text):
 
 
 def run_sta(folder, settings, script):
-    """OpenSTA sources the script after setting its variables; gives the exit status and every line printed."""
+    """(exit status, every non-empty line printed) of OpenSTA sourcing the script after it sets the variables."""
     executable = shutil.which("sta")
     if executable is None:
         raise MappingError("sta (OpenSTA) is not on PATH")
@@ -192,6 +192,7 @@ def output_limit(path, cell=FLOP_CELL, pin="Q"):
     """max_capacitance of one pin in farads, or None where the pin states none."""
     library = _library(path)
 
+    # capacitance unit
     units = library.get_attributes("capacitive_load_unit")
     if len(units) != 1 or not isinstance(units[0], list) or len(units[0]) != 2:
         raise MappingError(f"{path}: capacitive_load_unit is not given once as (number, unit)")
@@ -202,6 +203,7 @@ def output_limit(path, cell=FLOP_CELL, pin="Q"):
     except (ValueError, KeyError):
         raise MappingError(f"{path}: capacitive_load_unit ({number}, {unit}) is not a capacitance") from None
 
+    # limit of the pin
     groups = [group for group in library.get_groups("cell") if str(group.args[0]).strip('"') == cell]
     if len(groups) != 1:
         raise MappingError(f"{path}: {len(groups)} cells named {cell}")

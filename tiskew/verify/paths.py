@@ -71,7 +71,7 @@ def _names(text):
 
 
 def read_verilog(path):
-    """One flat module of cell instances with named connections; anything else fails."""
+    """One flat module of cell instances with named connections, failing on anything else."""
     try:
         text = Path(path).read_text()
     except OSError as error:
@@ -255,7 +255,7 @@ def clock_node(capture):
 
 
 def circuit(design, bench, ports_of, output_load):
-    """Instance and load cards. The launch flop and each capture flop have clocks of their own."""
+    """(instance cards, load cards), with a clock of its own for the launch flop and for each capture flop."""
     cards = []
     for instance in design.netlist.instances:
         ports = ports_of[instance.cell]
@@ -346,7 +346,6 @@ def _header(key, values, data, kind, edge, sign, voltage):
 
 
 def _check(design, bench, values, data, sign, skews, where):
-    """Every waveform at each given set of skews, one for each capture."""
     for chosen in skews:
         given = dict(values)
         for capture in design.captures:
@@ -441,8 +440,7 @@ def path_search(conditions, design, capture, kind, edge, slew_clock, arrival, sl
 
 
 def group_control(design, bench, conditions, group, max_step):
-    """Searches of every capture flop of a design for one check, data edge and clock slew, sharing each
-    transient. Setup skew is the capture edge less the D arrival, and hold skew the D arrival less the edge."""
+    """One lockstep group of every capture flop, with setup skew the capture edge less the D arrival and hold the reverse."""
     first = group[0]
     names = [capture.name for capture in design.captures]
     if [search.capture for search in group] != names or any(
@@ -457,7 +455,7 @@ def group_control(design, bench, conditions, group, max_step):
     ramp_clock = values["ramp_clock"]
     t_stop = max(data[search.capture] + max(sign * search.far, sign * search.narrow, sign * search.wide)
                  for search in group) + ramp_clock / 2 + SETTLE
-    # setup: Q takes the new level; hold: Q keeps the old one, which it reaches from the new level stored first
+    # for setup Q takes the new level, and for hold Q keeps the old one, reached from the new level stored first
     output_edge = first.edge if first.kind == "setup" else ("fall" if first.edge == "rise" else "rise")
     middle = conditions.voltage * conditions.input_threshold
 
@@ -516,14 +514,14 @@ FIGURES = ("arrival max", "arrival min", "setup required", "hold required")
 
 
 def compare(sta, spice, path_delay):
-    """Error against ngspice and its bound, 10 % of the ngspice path delay; a missing figure misses."""
+    """(error, bound, met) against ngspice, the bound 10 % of the ngspice path delay, where a missing figure is not met."""
     error = abs(sta - spice) if spice is not None and math.isfinite(spice) else math.nan
     bound = SHARE * path_delay if path_delay is not None and math.isfinite(path_delay) else math.nan
     return error, bound, bool(math.isfinite(error) and math.isfinite(bound) and error <= bound)
 
 
 def worst(rows):
-    """The row whose error takes the largest share of its bound; a row without an error is worst of all."""
+    """The row whose error takes the largest share of its bound, a row without an error counting as worst of all."""
     if not rows:
         raise PathError("no path figures to judge")
 
@@ -567,6 +565,7 @@ def run(liberty, build, folder=CASES, designs=DESIGNS, slews=CLOCK_SLEWS, max_st
     ports_of = {setup.cell.name: setup.ports}
     found = {name: read_design(folder, name, bench, load_unit) for name in designs}
 
+    # OpenSTA checks
     sta = {}
     for design in found.values():
         for slew in slews:
@@ -575,6 +574,7 @@ def run(liberty, build, folder=CASES, designs=DESIGNS, slews=CLOCK_SLEWS, max_st
                                                time_unit, load_unit)
     print(f"tiskew: OpenSTA timed {len(sta)} designs and clock slews", file=log)
 
+    # D arrival runs
     cards = {name: circuit(design, bench, ports_of, output_load) for name, design in found.items()}
     batch = [jobs.Session(f"path-{design.name}-c{slew / PS:g}-arrival",
                           [Arrival(design.name, slew, edge) for edge in ("rise", "fall")])
@@ -596,6 +596,7 @@ def run(liberty, build, folder=CASES, designs=DESIGNS, slews=CLOCK_SLEWS, max_st
             for capture, value in measured[item.key].items():
                 arrivals[(item.design, item.slew_clock, capture, item.edge)] = value
 
+    # skew searches
     groups = {}
     for design in found.values():
         for slew in slews:
@@ -625,6 +626,7 @@ def run(liberty, build, folder=CASES, designs=DESIGNS, slews=CLOCK_SLEWS, max_st
         results |= _search(found, bench, conditions, setup.paths, cards, retry, build, "path-cold", max_step, log)
         groups |= retry
 
+    # compared figures
     rows = []
     for design in found.values():
         for slew in slews:
@@ -650,7 +652,7 @@ def _data_slew(arrivals, search):
 
 
 def _search(found, bench, conditions, paths, cards, groups, build, label, max_step, log):
-    """Results by search key; each session holds the groups of one design and clock slew, a few at a time."""
+    """Results by search key, each session holding a few groups of one design and clock slew."""
     by_deck = {}
     for (name, slew, _, _), group in groups.items():
         by_deck.setdefault((name, slew), []).append(group)
