@@ -320,3 +320,19 @@ def test_rerun_of_one_cell_rewrites_its_file_alone(tmp_path, monkeypatch):
     library = (tmp_path / "build" / "lib" / "tt" / "tiskew__tt_025C_1v80.lib").read_text()
     assert cell_names(library) == ["sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__dfxtp_copy"]
     assert "area : 20;" in library
+
+
+@pytest.mark.parametrize("fresh_name, committed_name", [("sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__dfxtp_copy"),
+                                                        ("sky130_fd_sc_hd__dfxtp_copy", "sky130_fd_sc_hd__dfxtp_1")])
+def test_library_files_are_in_name_order_and_a_fresh_file_wins(tmp_path, monkeypatch, fresh_name, committed_name):
+    committed = tmp_path / "liberty" / "cells"
+    fresh = tmp_path / "build" / "lib" / "tt" / "cells"
+    committed.mkdir(parents=True)
+    fresh.mkdir(parents=True)
+    renamed_cell(committed, committed_name)
+    renamed_cell(committed, fresh_name)
+    newer = renamed_cell(fresh, fresh_name)
+    monkeypatch.chdir(tmp_path)
+    files = cli._library_files(Path("build"))
+    assert [path.name for path in files] == ["sky130_fd_sc_hd__dfxtp_1.lib", "sky130_fd_sc_hd__dfxtp_copy.lib"]
+    assert newer.relative_to(tmp_path) in files and (committed / f"{committed_name}.lib").relative_to(tmp_path) in files
