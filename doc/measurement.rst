@@ -24,6 +24,8 @@ The cell is instantiated once, with VPWR and VPB at the supply and VGND and VNB 
    * - end of the transient
      - 1 ns after the later of the pulse end and the clock edge, plus the clock ramp
 
+The bench of each constrained pin is derived from the cell's storage group and pin functions in the kit's tt Liberty (``tiskew/benches.py``). It gives the related pin and its active edge, the output and its sense, the level of every side pin, and every side state that sensitises the pin, with a store state for the earlier edge that loads the starting level and a measure state held from a far skew before the pulse. ``next_state`` must give the starting level at the store edge, and at the active edge the pulse's next state, or the stored level again for a kept-level pulse. The stages measure one setup and hold pin of an edge flip-flop in one side state, with a rising-edge clock-to-output arc, which is dfxtp_1's D. A cell with any other arc stops before its first session with one line that names those arcs.
+
 A pulse whose setup and hold skews add up to less than its own ramp never reaches the rail, and is never simulated. The deck generator rejects any waveform whose time points do not increase, because ngspice only warns before it clips such a waveform.
 
 Pass criterion
@@ -126,7 +128,7 @@ For a high pulse the flop first stores the old level, D then takes the new level
 
 A search first tries trapezoids, with its bracket running from the ramp plus 1 ps to the reference width. Where the shortest trapezoid still passes, the search runs again over triangles from 1 ps to the ramp, with the reference delay that the trapezoid search measured. The search is the constraint search, with its bracket check and its convergence bound. Each width is searched for a pulse that stores a 1 and one that stores a 0, and the wider of the two is written. The high pulse is written as the ``rise_constraint`` and the low pulse as the ``fall_constraint`` of the ``min_pulse_width`` group on CLK.
 
-The written widths are checked by a second simulation (``direct.pulse_run``) with one cell copy per case in one transient, each copy on its own clock and data sources, judged in Python from the saved waveforms. Its reference pulse is 1.5 ns wider than the ramp, and it runs at a step of at most 5 ps. The low pulse at the slow clock slews sits on a cliff where Q goes from no capture to a delay below the reference within 0.5 ps of width. There the pushout at a given width still grows as the step falls from 50 ps to 1 ps, so the check does not run at the search's own step of 50 ps.
+The written widths are checked by a second simulation (``pulse_run`` in ``tiskew/verify/direct.py``) with one cell copy per case in one transient, each copy on its own clock and data sources, judged in Python from the saved waveforms. Its reference pulse is 1.5 ns wider than the ramp, and it runs at a step of at most 5 ps. The low pulse at the slow clock slews sits on a cliff where Q goes from no capture to a delay below the reference within 0.5 ps of width. There the pushout at a given width still grows as the step falls from 50 ps to 1 ps, so the check does not run at the search's own step of 50 ps.
 
 The axis starts from the kit's three clock slews. ``tiskew grid --arcs pulse`` adds the midpoints at which linear interpolation misses a direct search by more than 5 % or 2 ps, and ``make run`` checks the committed axis at the midpoint of every interval. A table that misses, or that lacks a value, is left out on the same terms as a constraint table.
 
@@ -134,6 +136,11 @@ Output limits
 -------------
 
 ``max_transition`` of Q is the last slew index of its delay tables, and ``max_capacitance`` is the least load at which its rise or fall transition table reaches that slew, interpolated along the load, or the last load index where no row reaches it. The transition is linear in the input slew between rows, so the rows alone decide the least load. Every input pin carries the kit header's ``default_max_transition``, which the written header repeats.
+
+Library
+-------
+
+Each characterised cell is written as a file of its cell group alone (``build/lib/tt/cells/CELL.lib``), and the library is assembled from the cell files in name order, the fresh file of a cell where the build wrote one and its committed copy in ``liberty/cells/`` otherwise. The header is the kit header's operating conditions, units and thresholds, and the table templates are those that the cells name. ``tiskew characterise CELL...`` rewrites the files of the named cells alone. signoff's rebuilt check compares each sample cell's file and the assembled library with their committed copies.
 
 Timed paths
 -----------
