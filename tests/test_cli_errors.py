@@ -9,7 +9,9 @@ import pytest
 
 from tiskew import arcs, benches, cli, kit
 from tiskew.arcs import CharacteriseError, pulse_width, setup_hold
+from tiskew.spice.cache import CacheError
 from tiskew.spice.deck import DeckError
+from tiskew.spice.ngspice import SessionError
 from tiskew.verify import mapping, paths
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -100,8 +102,16 @@ def test_grid_without_data_axis_fails_before_ngspice(tmp_path, ngspice, monkeypa
     assert not ngspice.started.exists()
 
 
-@pytest.mark.parametrize("error", [kit.KitError, CharacteriseError, DeckError, benches.BenchError, paths.PathError,
-                                   mapping.MappingError])
+def test_missing_pending_list_ends_in_one_line(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setattr(cli.mapping, "sta_after_kit", lambda *arguments: [])
+    monkeypatch.setattr(cli.mapping, "yosys_after_kit", lambda *arguments: [])
+    assert cli.main(["read", "--library", "written.lib"]) == 1
+    assert capsys.readouterr().err == "tiskew: signoff/pending is missing\n"
+
+
+@pytest.mark.parametrize("error", [kit.KitError, CharacteriseError, DeckError, benches.BenchError, SessionError,
+                                   CacheError, FileNotFoundError, paths.PathError, mapping.MappingError])
 def test_own_errors_end_in_one_line(error, monkeypatch, capsys):
     def run(arguments):
         raise error(f"{arguments.library}: first\nsecond")

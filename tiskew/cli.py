@@ -449,7 +449,7 @@ def main(argv=None):
     try:
         return arguments.run(arguments)
     except (kit.KitError, CharacteriseError, DeckError, benches.BenchError, SessionError, CacheError,
-            paths.PathError, mapping.MappingError) as error:
+            FileNotFoundError, paths.PathError, mapping.MappingError) as error:
         print("tiskew: " + " ".join(str(error).splitlines()), file=sys.stderr)
         return 1
 
