@@ -67,6 +67,13 @@ def test_unknown_cell_names_the_cell_and_the_kit_file(tmp_path, ngspice):
     assert not ngspice.started.exists()
 
 
+def test_cell_not_measured_yet_stops_the_run_before_any_session(tmp_path, ngspice):
+    done = tiskew(["characterise", CELL, "sky130_fd_sc_hd__dlxtn_1", "--build", str(tmp_path / "build")], ngspice)
+    assert one_line(done) == ("tiskew: sky130_fd_sc_hd__dlxtn_1: not measured yet: a latch, D to Q combinational, "
+                              "GATE_N to Q falling_edge")
+    assert not ngspice.started.exists() and not (tmp_path / "build" / "lib").exists()
+
+
 def test_cell_without_sequential_function_fails_before_ngspice(tmp_path, ngspice):
     done = tiskew(["characterise", "sky130_fd_sc_hd__inv_1", "--build", str(tmp_path / "build")], ngspice)
     line = one_line(done)

@@ -309,7 +309,7 @@ def test_rerun_of_one_cell_rewrites_its_file_alone(tmp_path, monkeypatch):
     found = SimpleNamespace(record=record, results={}, left_out={},
                             setup=SimpleNamespace(kit_conditions=kit.read_conditions(kit.kit_paths().liberty)))
     monkeypatch.chdir(tmp_path)
-    monkeypatch.setattr(cli.characterise, "characterise", lambda name, build: found)
+    monkeypatch.setattr(cli.characterise, "characterise", lambda planned, build: found)
     monkeypatch.setattr(cli.report, "render", lambda results, command: "")
     monkeypatch.setattr(cli, "listed", lambda: set())
 

@@ -23,18 +23,31 @@ class Characterised:
     left_out: dict          # pending key: reason, of every table left out of the record
 
 
-def characterise(name, build):
-    """Every arc of one cell, measured on its committed grids."""
+@dataclass
+class Planned:
+    setup: benches.Setup
+    bench: benches.Bench
+    axes: tuple             # the committed constraint grid, clock and data slews
+    axis: list              # the committed pulse-width slews
+
+
+def plan(name):
+    """A cell's bench and committed grids, read before any session, so that a cell whose arcs are not measured yet
+    or a garbled grid fails at once."""
     setup = benches.prepare(name)
     bench = benches.measured(setup)
-    # the committed grids are read before any session, so that a garbled one fails at once
     axes = setup_hold.grid_axes(setup, bench)
     axis = pulse_width.pulse_axis(setup, bench)
     setup_hold.grid_seeds(setup, bench)
+    return Planned(setup, bench, axes, axis)
 
+
+def characterise(planned, build):
+    """Every arc of one cell, measured on its committed grids."""
+    setup, bench = planned.setup, planned.bench
     delays, delay_failures, capacitance, delay_arc = delay.delay_tables(setup, bench, build)
-    constraint_arcs, operating = setup_hold.constraint_tables(setup, bench, build, axes)
-    pulse_arcs, pulses = pulse_width.pulse_tables(setup, bench, build, axis)
+    constraint_arcs, operating = setup_hold.constraint_tables(setup, bench, build, planned.axes)
+    pulse_arcs, pulses = pulse_width.pulse_tables(setup, bench, build, planned.axis)
     contours = setup_hold.contours(setup, bench, build, operating)
     results = report.results(setup, bench, delay_failures, capacitance, constraint_arcs, contours, pulse_arcs)
     record = cell_record(setup, bench, operating.pct, delays, delay_failures, capacitance, delay_arc, constraint_arcs,

@@ -5,8 +5,7 @@ import sys
 from pathlib import Path
 
 from . import benches, characterise, kit, liberty, report, study
-from .arcs import CharacteriseError
-from .arcs import pulse_width, setup_hold
+from .arcs import CharacteriseError, pulse_width, setup_hold
 from .report import findings, histograms, variation as variation_report
 from .spice.cache import CacheError
 from .spice.deck import DeckError
@@ -41,9 +40,12 @@ def _library_files(build):
 
 def run_characterise(arguments):
     build = Path(arguments.build)
+    pending = listed()
+    planned = [characterise.plan(name) for name in arguments.cells]
     unlisted = {}
-    for name in arguments.cells:
-        found = characterise.characterise(name, build)
+    for cell in planned:
+        name = cell.setup.cell.name
+        found = characterise.characterise(cell, build)
         path = build / CELL_FILES / f"{name}.lib"
         path.parent.mkdir(parents=True, exist_ok=True)
         command = f"tiskew characterise {name}"
@@ -56,13 +58,11 @@ def run_characterise(arguments):
         (build / "results" / f"{name}.md").write_text(text)
         print(text)
         print(f"tiskew: wrote {path}")
-        pending = listed()
         unlisted |= {key: reason for key, reason in found.left_out.items() if key not in pending}
-        conditions = found.setup.kit_conditions
 
     library = build / "lib" / "tt" / f"{LIBRARY}.lib"
     files = _library_files(build)
-    library.write_text(liberty.assemble(LIBRARY, conditions, files,
+    library.write_text(liberty.assemble(LIBRARY, planned[0].setup.kit_conditions, files,
                                         f"written by: tiskew characterise {' '.join(arguments.cells)}"))
     print(f"tiskew: wrote {library} of {len(files)} cell files")
     for key, reason in unlisted.items():

@@ -3,7 +3,7 @@ import re
 from decimal import Decimal
 from pathlib import Path
 
-from liberty.parser import parse_liberty
+from liberty.parser import LibertyParserError, parse_liberty
 
 from tiskew import kit
 from tiskew.tables import check_index
@@ -394,8 +394,8 @@ def _cell_file(path: Path):
     body = "\n".join(lines)
     try:
         group = parse_liberty(body)
-    except Exception as error:
-        raise ValueError(f"{path}: not a cell group ({str(error).splitlines()[0] if str(error) else type(error).__name__})") from None
+    except LibertyParserError as error:
+        raise ValueError(f"{path}: not a cell group ({str(error).splitlines()[0]})") from None
     if group.group_name != "cell" or len(group.args) != 1:
         raise ValueError(f"{path}: holds a {group.group_name} group where a cell file holds one cell group")
     templates = {}
