@@ -3,9 +3,7 @@ from dataclasses import dataclass, replace
 from pathlib import Path
 
 from . import benches, kit, report, tables
-from .arcs import CharacteriseError
-from .arcs import delay, pulse_width, setup_hold
-from .arcs.setup_hold import grid_seeds, run_searches, study_pair
+from .arcs import CharacteriseError, delay, pulse_width, setup_hold
 from .search import two_rounds
 from .spice import jobs
 from .spice.deck import PS
@@ -68,8 +66,8 @@ def model_range(setup, build):
 def surfaces(setup, bench, build, operating, arcs):
     """(library, geometries, intervals, surface of each arc), each point searched warm about the arc's nominal far end."""
     library, geometries, intervals = model_range(setup, build)
-    pair = study_pair(operating.unit)
-    committed = grid_seeds(setup, bench)
+    pair = setup_hold.study_pair(operating.unit)
+    committed = setup_hold.grid_seeds(setup, bench)
     slew_clock, slew_data = operating.key("setup", "rise", *pair)[2:]
     plans, wanted = {}, {}
     for kind, edge in arcs:
@@ -85,7 +83,7 @@ def surfaces(setup, bench, build, operating, arcs):
             wanted[(kind, edge, point)] = search
 
     def run(searches, label):
-        return run_searches(setup, bench, searches, build, label, operating.load, models=library)
+        return setup_hold.run_searches(setup, bench, searches, build, label, operating.load, models=library)
 
     def again(search, result):
         return setup_hold.cold_again(setup.conditions, search, result)
@@ -125,16 +123,16 @@ def monte_carlo(setup, bench, build, operating, found, library):
             group.append(search)
         chunked.append(group)
     label = f"{setup.cell.name}-{bench.pin}-montecarlo"
-    results = run_searches(setup, bench, [search for group in chunked for search in group], build, label,
-                           operating.load, models=library, groups=chunked)
+    results = setup_hold.run_searches(setup, bench, [search for group in chunked for search in group], build, label,
+                                      operating.load, models=library, groups=chunked)
     retries = {}
     for index, (point, search) in wanted.items():
         again = setup_hold.cold_again(setup.conditions, search, results[search.key])
         if again is not None:
             retries[index] = again
     if retries:
-        second = run_searches(setup, bench, list(retries.values()), build, f"{label}-cold", operating.load,
-                              models=library)
+        second = setup_hold.run_searches(setup, bench, list(retries.values()), build, f"{label}-cold",
+                                         operating.load, models=library)
         results |= {wanted[index][1].key: second[search.key] for index, search in retries.items()}
     measured = {index: (point, results[search.key]) for index, (point, search) in wanted.items()}
     return points, outside, measured
@@ -154,7 +152,7 @@ def device_shifts(setup, bench, build, operating, surfaces_found):
             wanted[(arc, index)] = search
 
     def run(searches, label):
-        return run_searches(setup, bench, searches, build, label, operating.load, netlist=netlist)
+        return setup_hold.run_searches(setup, bench, searches, build, label, operating.load, netlist=netlist)
 
     def again(search, result):
         return setup_hold.cold_again(setup.conditions, search, result)

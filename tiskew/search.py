@@ -111,7 +111,7 @@ def known_lines(references, pcts):
     return lines
 
 
-def _split(name, target):
+def split_lines(name, target):
     """Sets target_whole and target_part from the vector name, in picoseconds."""
     return [f"let {name}_whole = floor({name})", f"let {name}_part = {name} - {name}_whole",
             f'set {target}_whole = "$&{name}_whole"', f'set {target}_part = "$&{name}_part"']
@@ -151,7 +151,7 @@ def _choose(member, stop, interpolate):
                   f"let offset = 2 * abs(estimate - ($estimate_{m}_whole) - ($estimate_{m}_part))",
                   f"if offset <= {proof}", f"set proving_{m} = 1", "end",
                   "end",
-                  *_split("estimate", f"estimate_{m}"), f"set estimated_{m} = 1",
+                  *split_lines("estimate", f"estimate_{m}"), f"set estimated_{m} = 1",
 
                   # past the estimate toward the farther end, so that a right estimate halves the bracket
                   f"if $proving_{m} = 0",
@@ -175,7 +175,7 @@ def _choose(member, stop, interpolate):
                   "end", "end",
                   "end",
                   "end"]
-    lines += _split("trial", f"trial_{m}")
+    lines += split_lines("trial", f"trial_{m}")
     return lines + ["end", "end", "end", "end"]
 
 

@@ -15,14 +15,14 @@ class CharacteriseError(Exception):
     pass
 
 
-def _arc(cell, pin, timing_type):
+def kit_arc(cell, pin, timing_type):
     for arc in cell.arcs:
         if arc.pin == pin and arc.timing_type == timing_type:
             return arc
     raise CharacteriseError(f"{cell.name} has no {timing_type} arc on {pin} in the kit's Liberty")
 
 
-def _delay_arc(cell, related, output):
+def kit_delay_arc(cell, related, output):
     for arc in cell.arcs:
         if arc.pin == output and arc.related_pin == related and arc.timing_type in ("rising_edge", "falling_edge"):
             return arc
@@ -137,7 +137,7 @@ NOTE = ("generated; seeds_ns are the operating points measured on this grid and 
         "and widths_ns are the pulse widths measured on their axis, kept for the record")
 
 
-def _write_record(path, record):
+def write_record(path, record):
     path.parent.mkdir(parents=True, exist_ok=True)
     text = json.dumps(record, indent=1)
     # one line per list

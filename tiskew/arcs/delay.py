@@ -5,7 +5,7 @@ from ..search import retried_lines
 from ..spice import deck as decks
 from ..spice import jobs
 from ..spice.deck import MAX_STEP, NS, PS, DeckError, Waveform, number
-from . import CharacteriseError, _delay_arc
+from . import CharacteriseError, kit_delay_arc
 
 SETTLE = 4 * NS
 QUICK_SLEW = 50 * PS
@@ -177,7 +177,7 @@ def run_delays(setup, bench, points, build, label, capacitance_load, max_step=MA
 def delay_tables(setup, bench, build):
     unit = setup.kit_conditions.time_unit
     load_unit = setup.kit_conditions.capacitive_load_unit
-    arc = _delay_arc(setup.cell, bench.related, bench.output)
+    arc = kit_delay_arc(setup.cell, bench.related, bench.output)
     slews, loads = list(arc.index_1), list(arc.index_2)
     points = [Point(slew * unit, load * load_unit) for slew in slews for load in loads]
     light = loads[0] * load_unit

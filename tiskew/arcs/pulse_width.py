@@ -9,7 +9,8 @@ from ..spice import deck as decks
 from ..spice import jobs
 from ..spice.jobs import tally
 from ..spice.deck import NS, PS, DeckError, Waveform, number, split_ps
-from . import GRIDS, NOTE, REFINE_ROUNDS, ArcResult, CharacteriseError, _write_record, midpoints, read_grid, width_misses
+from . import (GRIDS, NOTE, REFINE_ROUNDS, ArcResult, CharacteriseError, midpoints, read_grid, width_misses,
+               write_record)
 from . import setup_hold
 from .setup_hold import COMPLETE_MARGIN, STUDY_SLEWS, constraint_setup
 
@@ -418,5 +419,5 @@ def write_pulse_axis(setup, bench, axis, found, command):
         "widths_ns": {kind: [round(value, 7) for value in found[kind].values] for kind in TABLES}}
     record["pulse_widths_by"] = command
     record["note"] = NOTE
-    _write_record(path, record)
+    write_record(path, record)
     return path

@@ -4,14 +4,14 @@ import sys
 from dataclasses import dataclass, field, replace
 
 from .. import tables
-from ..search import (Found, _split, bracketed, counts, has_value, judge_lines, lockstep, reference_lines, state,
+from ..search import (Found, bracketed, counts, has_value, judge_lines, lockstep, reference_lines, split_lines, state,
                       trial_lines, trials_for, two_rounds, voided)
 from ..spice import deck as decks
 from ..spice import jobs
 from ..spice.deck import MAX_STEP, NS, PS, DeckError, Waveform, number, split_ps
 from ..spice.jobs import tally
-from . import (GRIDS, NOTE, REFINE_ROUNDS, ArcResult, CharacteriseError, _arc, _delay_arc, _write_record,
-               interpolation_misses, midpoints, read_grid)
+from . import (GRIDS, NOTE, REFINE_ROUNDS, ArcResult, CharacteriseError, interpolation_misses, kit_arc, kit_delay_arc,
+               midpoints, read_grid, write_record)
 
 # brackets and contours
 FAR_BASE = 2 * NS              # far skew is this plus the constrained pin's ramp
@@ -244,7 +244,7 @@ def control(bench, conditions, search, max_step=MAX_STEP):
             return [f"alterparam {searched}_whole = {whole}", f"alterparam {searched}_part = {part}"]
         lines = []
         for name, end in zip(("setup", "hold"), search.corner):
-            lines += [f"let {name}_knee = ({whole}) + ({part}) + {number(end / PS)}", *_split(f"{name}_knee", f"{name}_knee"),
+            lines += [f"let {name}_knee = ({whole}) + ({part}) + {number(end / PS)}", *split_lines(f"{name}_knee", f"{name}_knee"),
                       f"alterparam {name}_whole = ${name}_knee_whole", f"alterparam {name}_part = ${name}_knee_part"]
         return lines
 
@@ -333,10 +333,10 @@ def constraint_arc(kind, edge):
 
 
 def constraint_setup(setup, bench):
-    arc = _arc(setup.cell, bench.pin, "setup_rising")
+    arc = kit_arc(setup.cell, bench.pin, "setup_rising")
     if arc.violation_delay_degrade_pct is None:
         raise CharacteriseError(f"{setup.cell.name} {bench.pin}: the kit states no violation_delay_degrade_pct")
-    delay_arc = _delay_arc(setup.cell, bench.related, bench.output)
+    delay_arc = kit_delay_arc(setup.cell, bench.related, bench.output)
     load = delay_arc.index_2[CONSTRAINT_LOAD_INDEX] * setup.kit_conditions.capacitive_load_unit
     return arc, arc.violation_delay_degrade_pct, load
 
@@ -493,7 +493,7 @@ def grid_axes(setup, bench, folder=None):
     entry = record["pins"].get(bench.pin) if record else None
     if entry:
         return list(entry["related_pin_transition"]), list(entry["constrained_pin_transition"])
-    arc = _arc(setup.cell, bench.pin, "setup_rising")
+    arc = kit_arc(setup.cell, bench.pin, "setup_rising")
     return list(arc.index_1), list(arc.index_2)
 
 
@@ -524,7 +524,7 @@ def write_grid(setup, bench, axes, found, command):
     record["pins"][bench.pin] = {"related_pin_transition": axes[0], "constrained_pin_transition": axes[1],
                                  "seeds_ns": {f"{kind}/{edge}": [[round(value, 7) for value in row] for row in result.values]
                                               for (kind, edge), result in found.items()}}
-    _write_record(path, record)
+    write_record(path, record)
     return path
 
 
