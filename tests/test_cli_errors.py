@@ -184,7 +184,8 @@ def test_repeated_slew_fails_and_the_next_one_up_reads(tmp_path):
     record = json.loads(json.dumps(GRID))
     record["pins"]["D"]["constrained_pin_transition"] = [0.01, 0.01]
     path = write_grid(tmp_path, record)
-    with pytest.raises(CharacteriseError, match=f"{path}: pins.D.constrained_pin_transition is .*, not an increasing"):
+    message = f"{path}: pins.D.constrained_pin_transition does not strictly increase \\(0.01 then 0.01\\)"
+    with pytest.raises(CharacteriseError, match=message):
         setup_hold.grid_axes(SETUP, BENCH, tmp_path)
 
     record["pins"]["D"]["constrained_pin_transition"] = [0.01, 0.010001]

@@ -258,3 +258,11 @@ def test_searches_that_share_a_key_fail_before_any_deck_is_run(order, tmp_path):
     with pytest.raises(arcs.CharacteriseError, match="more than one search has the key"):
         setup_hold.run_searches(None, BENCH, searches, tmp_path, "shared", 1e-15, groups=[searches[:1], searches[1:]])
     assert not any(tmp_path.iterdir())
+
+
+def test_other_errors_of_the_runner_are_not_read_as_shared_keys(tmp_path, monkeypatch):
+    setup = benches.prepare("sky130_fd_sc_hd__dfxtp_1")
+    monkeypatch.setenv("TISKEW_JOBS", "three")
+    with pytest.raises(ValueError, match="TISKEW_JOBS is 'three'") as raised:
+        setup_hold.run_searches(setup, benches.measured(setup), [search()], tmp_path, "garbled", 1e-15)
+    assert not isinstance(raised.value, arcs.CharacteriseError)

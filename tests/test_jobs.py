@@ -56,7 +56,7 @@ def test_second_run_reads_from_the_cache_exactly(tmp_path):
 def test_items_that_share_a_key_fail_before_any_deck_is_run(tmp_path, order):
     items = [Item("same", 1), Item("same", 2)][::1 if order == 0 else -1]
     batch = [jobs.Session("first", items[:1]), jobs.Session("second", items[1:])]
-    with pytest.raises(ValueError, match="more than one search has the key same"):
+    with pytest.raises(jobs.SharedKeyError, match="more than one search has the key same"):
         jobs.sessions(batch, render, read, tmp_path)
     assert not (tmp_path / "runs").exists()
 

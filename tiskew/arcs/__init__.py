@@ -108,10 +108,12 @@ def read_grid(cell, folder=None):
         if key not in entry:
             fail(f"{name}.{key} is missing")
         values = entry[key]
-        if not (numbers(values) and values and all(math.isfinite(value) for value in values)
-                and all(low < high for low, high in zip(values, values[1:]))):
-            fail(f"{name}.{key} is {values!r}, not an increasing list of numbers")
-        return values
+        if not numbers(values):
+            fail(f"{name}.{key} is {values!r}, not a list of numbers")
+        try:
+            return tables.check_index(values, f"{name}.{key}")
+        except ValueError as error:
+            fail(str(error))
 
     group(record, "the record")
     if "pins" not in record:

@@ -355,7 +355,7 @@ def run_searches(setup, bench, searches, build, label, load, max_step=MAX_STEP, 
 
     try:
         found = jobs.sessions(batch, render, read, build)
-    except ValueError as error:
+    except jobs.SharedKeyError as error:
         raise CharacteriseError(f"{label}: {error}") from None
     tally(label, found.values())
     return found

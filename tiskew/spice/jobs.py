@@ -99,6 +99,10 @@ def tally(label, found, log=sys.stderr, nouns=("search", "searches")):
               f"worst {max(counts)}", file=log, flush=True)
 
 
+class SharedKeyError(ValueError):
+    pass
+
+
 @dataclass
 class Session:
     name: str
@@ -126,7 +130,7 @@ def sessions(batch, render, read, build, log=sys.stderr, valued=_has_value):
     keys = [item.key for session in batch for item in session.items]
     if len(set(keys)) != len(keys):
         shared = sorted({key for key in keys if keys.count(key) > 1})
-        raise ValueError(f"more than one search has the key {shared[0]}")
+        raise SharedKeyError(f"more than one search has the key {shared[0]}")
 
     deck_jobs = [Job(session.name, render(session), [item.key for item in session.items]) for session in batch]
 
