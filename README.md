@@ -51,7 +51,7 @@ cp build/lib/tt/tiskew__tt_025C_1v80.lib liberty/
 
 ## Using the library
 
-The library holds the tt corner only (`tt_025C_1v80`) and no power groups, so it gives no leakage or internal power. It replaces the timing of the cells it holds and must be read after the kit's own `sky130_fd_sc_hd__tt_025C_1v80.lib`, as `tcl/read.tcl` does. OpenSTA times a cell from the last library read, but `report_instance` names the first one, so it shows the kit's library for a cell that the written library times. An ideal clock must be given `set_clock_transition`, because the constraint and delay tables are indexed by the clock slew and OpenSTA ignores `set_input_transition` on a clock port.
+The library holds the tt corner only (`tt_025C_1v80`) and no power groups, so it gives no leakage or internal power. It replaces the timing of the cells it holds and must be read after the kit's own `sky130_fd_sc_hd__tt_025C_1v80.lib`, as `tcl/read.tcl` does. Its figures come from the plain netlist, which lacks the layout's parasitics, and its CLK to Q delays lie a median 28.41 % (rise) and 37.84 % (fall) below the kit's tables (the findings report of `tiskew study` at 6dff5d1), so it serves comparison with the kit's timing rather than the timing sign-off of a chip. OpenSTA times a cell from the last library read, but `report_instance` names the first one, so it shows the kit's library for a cell that the written library times. An ideal clock must be given `set_clock_transition`, because the constraint and delay tables are indexed by the clock slew and OpenSTA ignores `set_input_transition` on a clock port.
 
 ```
 read_liberty $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
